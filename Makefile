@@ -1,0 +1,39 @@
+# vistaglimiter: the project's commands. `signoff` (installed on the machine) is the sign-off;
+# these targets only call it and the project's own short tests.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS    ?= $(shell nproc)
+PYTHON  ?= python3
+
+.PHONY: sim test unit signoff bench crossings clean
+
+# The main job: the whole limiter at the typical corner through the function sequence, both
+# ranges, printing each check's value and the number of misses.
+sim:
+	signoff sim signoff/vistaglimiter.toml function --corner tt
+
+# One bench at one corner while designing: make bench B=vlim C=tt
+B ?= function
+C ?= tt
+bench:
+	signoff sim signoff/vistaglimiter.toml $(B) --corner $(C)
+
+# What CI runs: the project's own tests, then signoff run on every configuration in signoff/,
+# then the open items. Passes only where each run ends SIGNOFF PASS or SIGNOFF OPEN.
+test: unit signoff
+	@echo "== open items (signoff/pending)"
+	@cat signoff/pending
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@set -e; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  mkdir -p build; signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-run.log; \
+	  last=$$(tail -n 1 build/signoff-run.log); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "verdict: $$last"; exit 1;; esac; \
+	done
+
+clean:
+	rm -rf build
