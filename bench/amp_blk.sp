@@ -1,0 +1,251 @@
+amp_blk: vgl_amp alone: open-loop gain and bandwidth, adaptive current, slew, supply, OUT low
+* Copies of the amplifier, each its own test (with --samples each copy draws its own mismatch;
+* every figure comes from one copy alone):
+*  xa: AC. VREF pin at 1.2 V; VFB = VREF + AC + servo, where the servo is -0.01 x (OUT - 0.9 V)
+*      through a 1e9 s low-pass, so the DC point is held at OUT = 0.9 V (the amplifier's own
+*      balance, whatever its offset) and the loop is open above 1e-8 Hz. Gain is read as
+*      V(OUT)/V(VFB pin), so the source network does not enter it. Then the servo is cut and
+*      VFB is swept (DC, continuation) from 5 mV below to 15 mV beyond xa's own balance; the
+*      adaptive current at the last point is read (the regenerative trip has two states near
+*      its threshold, so a lone .op could land on either). In the transient, xa's VFB (servo
+*      still cut) ramps from 5 mV below its balance to 15 mV above and back at 20 mV/ms: the
+*      trip point on the way up and the release point on the way down, both from xa's balance,
+*      are printed; the release must stay above 0 mV in every sample, or the adaptive current
+*      could stay on at the balance point (review R5).
+*  xb: balance in a transient: VRECT ramped from 0 to 2.7 V in 100 us, VFB = VREF + (0.9 V - OUT)
+*      (a servo of loop gain 1 at the amplifier's GBW); supply current and adaptive current
+*      averaged over the last 0.5 ms.
+*  xc: slew: VRECT ramped to 2.7 V; VFB 50 mV below VREF, then at 1.0 ms an edge of 1 us to
+*      40 mV above VREF. Slew is OUT's slope from 1.6 to 2.1 V (past the step of
+*      Cc's current across Rz, about 1 V), and the delay
+*      from the edge to OUT = 0.8 V (the shunt's threshold) is printed too.
+*  xd: power-up: VRECT ramped 0 to 2.3 V over 1 ms, VFB = 0.4 x VRECT, the IBN stand-in starting
+*      late (from 0.7 ms, VRECT = 1.6 V); the highest OUT over the run.
+*  xe: fast pull-down: held by the servo at OUT = 1.2 V (the gate of a 5 mA shunt), then at
+*      1.5 ms VFB falls by an edge of 2 us to 120 mV below VREF (VRECT 3.0 -> 2.7 V at RANGE 1);
+*      time from the edge to OUT below 0.35 V.
+*  xf: disabled: ENB at VRECT, VFB 50 mV above VREF, IBN stand-in off (vgl_bias is off when
+*      EN is low): OUT and supply current.
+* Each VFB reaches its pin through 100 kOhm and 4 pF (stand-in for the divider's output:
+* Cff 2 pF and 2 pF to VSS), VREF through 10 kOhm. Each OUT is loaded by 2.5 pF, the stand-in
+* for the shunt's gate load in the loop (vgl_shunt budget). Ideal current sinks from IBN to VSS
+* stand in for vgl_bias: 20 nA at tt 27 C; with ibtrack=1 (default) they follow the bias law
+* IB = n UT ln(K) / RB, i.e. 20 nA x (T / 300 K) x (R(tt, 27 C) / R) with R read from a bench
+* rhigh (so Rz gm2 and the GBW move as they will with vgl_bias); ibtrack=0 holds 20 nA.
+* Ideal sources are in the bench only.
+.include ../netlist/vgl_amp.spice
+
+.param vr=2.7 vlo=2.3 ibias=20n ibtrack=1 vtg=0.9 vtge=1.2
+
+* bias stand-in level (volts = nA): rhigh replica read at 1 V; 324.13 kOhm at tt 27 C
+vrt rt 0 1
+xrt rt 0 0 rhigh w=0.5u l=100u b=0
+bib ibase 0 v = {ibias}*1e9*(1 + {ibtrack}*((temper + 273.15)/300.15*324130*(-i(vrt)) - 1))
+rib ibase 0 1meg
+* enables of the stand-ins (0..1)
+vone one 0 1
+vibr ibr 0 pwl(0 0 10u 1)
+vibd ibd0 0 pwl(0 0 700u 0 720u 1)
+
+* ---------------- xa: AC and 15 mV DC
+vra vra 0 {vr}
+vrfa vrefa0 0 1.2
+rrfa vrefa0 vrefa 10k
+bia iba 0 i = v(one)*v(ibase)*1e-9
+vena ena 0 0
+eerr ea1 0 outa 0 1
+vtga ea1 ea2 {vtg}
+rlpa ea2 lpa 1e9
+clpa lpa 0 1
+vofa xa1 vrefa dc 0 pwl(0 0 1 0)
+vaca xa2 xa1 dc 0 ac 1
+efba fba0 xa2 lpa 0 -0.01
+rfba fba0 vfba 100k
+cfba vfba 0 4p
+cla outa 0 2.5p
+xa vra 0 vrefa vfba outa iba ena vgl_amp
+
+* ---------------- xb: balance in a transient
+vrb vrb 0 pwl(0 0 100u {vr})
+vrfb vrefb0 0 1.2
+rrfb vrefb0 vrefb 10k
+bib2 ibb 0 i = v(ibr)*v(ibase)*1e-9
+venb enb 0 0
+bfbb fbb0 0 v = 1.2 + ({vtg} - v(outb))
+rfbb fbb0 vfbb 100k
+cfbb vfbb 0 4p
+clb outb 0 2.5p
+xb vrb 0 vrefb vfbb outb ibb enb vgl_amp
+
+* ---------------- xc: slew
+vrc vrc 0 pwl(0 0 100u {vr})
+vrfc vrefc0 0 1.2
+rrfc vrefc0 vrefc 10k
+bic ibc 0 i = v(ibr)*v(ibase)*1e-9
+venc enc 0 0
+vfbc fbc0 0 pwl(0 1.15 1000u 1.15 1001u 1.24)
+rfbc fbc0 vfbc 100k
+cfbc vfbc 0 4p
+clc outc 0 2.5p
+xc vrc 0 vrefc vfbc outc ibc enc vgl_amp
+
+* ---------------- xd: power-up, VFB = 0.4 VRECT, bias late
+vrd vrd 0 pwl(0 0 1000u {vlo})
+vrfd vrefd0 0 1.2
+rrfd vrefd0 vrefd 10k
+bid ibd 0 i = v(ibd0)*v(ibase)*1e-9
+vend end 0 0
+bfbd fbd0 0 v = 0.4*v(vrd)
+rfbd fbd0 vfbd 100k
+cfbd vfbd 0 4p
+cld outd 0 2.5p
+xd vrd 0 vrefd vfbd outd ibd end vgl_amp
+
+* ---------------- xe: fast pull-down from the 5 mA gate level
+vre vre 0 pwl(0 0 100u {vr})
+vrfe vrefe0 0 1.2
+rrfe vrefe0 vrefe 10k
+bie ibe 0 i = v(ibr)*v(ibase)*1e-9
+vene ene 0 0
+vswe swe 0 pwl(0 0 1500u 0 1502u 1)
+bfbe fbe0 0 v = (1 - v(swe))*(1.2 + ({vtge} - v(oute))) + v(swe)*1.08
+rfbe fbe0 vfbe 100k
+cfbe vfbe 0 4p
+cle oute 0 2.5p
+xe vre 0 vrefe vfbe oute ibe ene vgl_amp
+
+* ---------------- xf: disabled
+vrf vrf 0 pwl(0 0 100u {vr})
+vrff vreff0 0 1.2
+rrff vreff0 vreff 10k
+venf enf 0 pwl(0 0 100u {vr})
+vfbf fbf0 0 1.25
+rfbf fbf0 vfbf 100k
+cfbf vfbf 0 4p
+clf outf 0 2.5p
+xf vrf 0 vreff vfbf outf ibf enf vgl_amp
+* IBN stand-in off when disabled: the wire is left to the amplifier (gate line at VRECT)
+rbf ibf 0 1e12
+
+.control
+* ---- xa: DC point and AC
+op
+let ib_na = v(ibase)
+echo "ibias_na = $&ib_na"
+let vbal = v(vfba) - v(vrefa)
+let outa_op = v(outa)
+let vset15 = vbal + 0.015
+let vset0 = vbal - 0.005
+set vs0 = "$&vset0"
+let vbal_mv = vbal*1e3
+set vs15 = "$&vset15"
+set vbalmv = "$&vbal_mv"
+ac dec 40 1m 10meg
+let g = db(v(outa)/v(vfba))
+let ph = 180/pi*cph(v(outa)/v(vfba))
+meas ac gain_db find g at=1m
+meas ac gbw_hz when g=0
+meas ac phgbw find ph when g=0
+meas ac p2_hz when ph=-135
+meas ac ph40k find ph at=40k
+if (length(gbw_hz) = 0)
+  let gbw_hz = 1e6
+end
+let pm_deg = 180 + phgbw
+let exph40k_deg = -90 - ph40k
+echo "gain_db = $&gain_db"
+echo "gbw_hz = $&gbw_hz"
+echo "pm_deg = $&pm_deg"
+echo "p2_hz = $&p2_hz"
+echo "exph40k_deg = $&exph40k_deg"
+echo "vbal_mv = $vbalmv"
+
+* ---- xa: servo cut, VFB 15 mV beyond its own balance (DC)
+alter @efba[gain] = 0
+save v(vfba) v(vrefa) @n.xa.xpad.nsg13_hv_pmos[ids]
+dc vofa $vs0 $vs15 0.25m
+let iadv = @n.xa.xpad.nsg13_hv_pmos[ids]*1e6
+let vfbv = (v(vfba) - v(vrefa))*1e3
+let nlast = length(iadv) - 1
+let iadapt15_ua = iadv[nlast]
+let vfb15_mv = vfbv[nlast]
+echo "iadapt15_ua = $&iadapt15_ua"
+echo "vfb15_mv = $&vfb15_mv"
+* trip and release in the transient below: xa's VFB (servo still cut) ramps from 5 mV below
+* its balance to 15 mV above (0.5 to 1.5 ms) and back (to 2.5 ms), 20 mV/ms
+alter @vofa[pwl] = [ 0 $vs0 0.5m $vs0 1.5m $vs15 2.5m $vs0 ]
+
+* ---- transient for xb .. xf
+save v(outb) v(outc) v(outd) v(oute) v(outf) v(vfbb) v(vrefb) i(vrb) i(vrf)
+save @n.xb.xpad.nsg13_hv_pmos[ids] @n.xb.xnad.nsg13_hv_nmos[ids] @n.xc.xpad.nsg13_hv_pmos[ids]
+save @n.xd.xpad.nsg13_hv_pmos[ids] @n.xd.xfd.nsg13_hv_nmos[ids] @n.xa.xpad.nsg13_hv_pmos[ids]
+tran 0.2u 2.5m 0 0.5u
+* xa: trip (adaptive above 1 uA, rising) and release (below 10 nA, falling), mV from balance
+meas tran tatrip when @n.xa.xpad.nsg13_hv_pmos[ids]=1u rise=1 from=0.5m
+meas tran tarel when @n.xa.xpad.nsg13_hv_pmos[ids]=10n fall=1 from=1.5m
+if (length(tatrip) = 0)
+  let trip_mv = 1e6
+else
+  let trip_mv = -5 + (tatrip - 0.5m)*2e4
+end
+if (length(tarel) = 0)
+  let release_mv = -1e6
+else
+  let release_mv = 15 - (tarel - 1.5m)*2e4
+end
+echo "trip_mv = $&trip_mv"
+echo "release_mv = $&release_mv"
+* xb: balance
+meas tran iqb avg i(vrb) from=2.0m to=2.5m
+meas tran iadb avg @n.xb.xpad.nsg13_hv_pmos[ids] from=2.0m to=2.5m
+meas tran iadbmax max @n.xb.xpad.nsg13_hv_pmos[ids] from=2.0m to=2.5m
+meas tran outbmin min v(outb) from=2.0m to=2.5m
+meas tran outbmax max v(outb) from=2.0m to=2.5m
+let iq_na = -iqb*1e9
+let iadapt_bal_na = iadbmax*1e9
+let outb_ripple_mv = (outbmax - outbmin)*1e3
+echo "iq_na = $&iq_na"
+echo "iadapt_bal_na = $&iadapt_bal_na"
+echo "outb_ripple_mv = $&outb_ripple_mv"
+* xc: slew
+meas tran tc1 when v(outc)=1.6 rise=1 from=1000u
+meas tran tc2 when v(outc)=2.1 rise=1 from=1000u
+meas tran tc08 when v(outc)=0.8 rise=1 from=1000u
+meas tran iadc max @n.xc.xpad.nsg13_hv_pmos[ids] from=1000u to=1100u
+meas tran outcpre max v(outc) from=200u to=1000u
+if (length(tc2) = 0)
+  let slew_vpms = -1e6
+  let tdel_us = 1e6
+else
+  let slew_vpms = 0.5/(tc2 - tc1)/1000
+  let tdel_us = (tc08 - 1000u)*1e6
+end
+let iadapt_slew_ua = iadc*1e6
+echo "slew_vpms = $&slew_vpms"
+echo "tdel_us = $&tdel_us"
+echo "iadapt_slew_ua = $&iadapt_slew_ua"
+echo "outc_idle_v = $&outcpre"
+* xd: power-up
+meas tran out_low_v max v(outd) from=0 to=1200u
+meas tran iadd max @n.xd.xpad.nsg13_hv_pmos[ids] from=0 to=1200u
+let iadapt_pu_na = iadd*1e9
+echo "out_low_v = $&out_low_v"
+echo "iadapt_pu_na = $&iadapt_pu_na"
+* xe: fast pull-down
+meas tran oute_pre find v(oute) at=1499u
+meas tran tpd when v(oute)=0.35 fall=1 from=1500u
+if (length(tpd) = 0)
+  let tpd_us = 1e6
+else
+  let tpd_us = (tpd - 1500u)*1e6
+end
+echo "oute_pre_v = $&oute_pre"
+echo "tpd_us = $&tpd_us"
+* xf: disabled
+meas tran outf_max max v(outf) from=200u to=2.5m
+meas tran iqf avg i(vrf) from=2.0m to=2.5m
+let iq_dis_na = -iqf*1e9
+echo "out_dis_v = $&outf_max"
+echo "iq_dis_na = $&iq_dis_na"
+.endc
+.end
