@@ -15,7 +15,7 @@ sim:
 B ?= function
 C ?= tt
 bench:
-	signoff sim signoff/vistaglimiter.toml $(B) --corner $(C)
+	signoff sim signoff/vistaglimiter.toml $(B) --corner $(C) --samples 0
 
 # What CI runs: the project's own tests, then signoff run on every configuration in signoff/,
 # then the open items. Passes only where each run ends SIGNOFF PASS or SIGNOFF OPEN.

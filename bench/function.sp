@@ -31,7 +31,8 @@ Rref vref0 vref 10k
 * EN: low until 1.0 ms, then high (a 1 us edge into the tag's CMOS driver)
 Ven en_in 0 pwl(0 0 1.0m 0 1.001m 3.3)
 xen vr en_in en 0 tb_drv
-Vrg rg_in 0 {3.3*range}
+* the driver's input is VRECT-referred (RANGE x VRECT), as the tag's logic would give it
+Brg rg_in 0 V={range}*V(vr)
 xrg vr rg_in rng 0 tb_drv
 Vpar pvnom 0 {vnom}
 Rpar pvnom 0 1

@@ -14,9 +14,10 @@ Vsense vr vrect dc 0
 xdut vrect 0 vref en rng vistaglimiter
 Vref0 vref0 0 1.2
 Rref vref0 vref 10k
-Ven en_in 0 3.3
+Ben en_in 0 V=V(vr)
 xen vr en_in en 0 tb_drv
-Vrg rg_in 0 {3.3*range}
+* the driver's input is VRECT-referred (RANGE x VRECT), as the tag's logic would give it
+Brg rg_in 0 V={range}*V(vr)
 xrg vr rg_in rng 0 tb_drv
 
 .control

@@ -22,14 +22,15 @@ Vshd vrect shd dc 0
 xdut vrect 0 vref en rng x x shd vgl_loopwrap
 Vref0 vref0 0 1.2
 Rref vref0 vref 10k
-Ven en_in 0 3.3
+Ben en_in 0 V=V(vr)
 xen vr en_in en 0 tb_drv
-Vrg rg_in 0 {3.3*range}
+* the driver's input is VRECT-referred (RANGE x VRECT), as the tag's logic would give it
+Brg rg_in 0 V={range}*V(vr)
 xrg vr rg_in rng 0 tb_drv
 
 .control
 save v(vrect) i(vsense) i(vshd)
-tran 1u 6m 0 5u
+tran 0.2u 6m 0 1u
 meas tran vlo avg v(vrect) from=2.5m to=3m
 meas tran iqlo avg i(vsense) from=2.5m to=3m
 meas tran islo avg i(vshd) from=2.5m to=3m
@@ -42,7 +43,7 @@ alterparam ilo = $&ilo_new
 alterparam ihi = $&ihi_new
 reset
 save v(vrect) i(vshd)
-tran 1u 6m 0 5u
+tran 0.2u 6m 0 1u
 meas tran v1 avg v(vrect) from=2.5m to=3m
 meas tran pp1 pp v(vrect) from=2.5m to=3m
 meas tran i1 avg i(vshd) from=2.5m to=3m

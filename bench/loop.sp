@@ -2,8 +2,9 @@ loop: phase margin of the limiter's loop, Tian probe between vgl_amp.OUT and vgl
 * The top's wiring is repeated in loop_wrap.inc with the loop opened at the shunt gate. The
 * operating point is found by transients from power-up: a first guess of the source, then the
 * source set from the measured VRECT and quiescent current plus ishunt, and run again. The AC
-* runs follow only at that point; bench/loopgain.py gives no figure unless the shunt carries
-* ishunt within 10% both in the transient and at the AC operating point.
+* runs (voltage and current injection) are made by bench/loopgain.py, the post script, at that
+* state; it gives no figure unless the shunt carries ishunt within 10% both in the transient
+* and at the AC operating point, and the operating point is the transient's.
 .include ../netlist/vistaglimiter.spice
 .include tb_front.inc
 .include loop_wrap.inc
@@ -12,9 +13,13 @@ loop: phase margin of the limiter's loop, Tian probe between vgl_amp.OUT and vgl
 * first guess of the rectifier source: the nominal limit across 2 kOhm, plus the shunt current
 .param isrc={(2.5+0.5*range)/2000+ishunt}
 .param vac=0 iac=0
+* settling time of each transient: at 10 uA the loop's crossover is only hundreds of Hz
+.param tsettle={ishunt < 1e-4 ? 25e-3 : 4e-3}
+.csparam tsettle={tsettle}
+.csparam twin={tsettle - 0.5e-3}
 
 * rectifier model: current source (ramped from zero over 1 ms, at most 6.5 mA/ms) || 2 kOhm, 1 nF
-Isrc 0 vr dc {isrc} pwl(0 0 1m {isrc})
+Isrc 0 vr dc {isrc} pwl(0 0 1m {isrc} 100 {isrc})
 Rsrc vr 0 2k
 Csrc vr 0 1n
 Vsense vr vrect dc 0
@@ -26,48 +31,54 @@ Iinj 0 y dc 0 ac {iac}
 * bandgap output through its own source impedance
 Vref0 vref0 0 1.2
 Rref vref0 vref 10k
-* EN high from the start, RANGE static, each from the tag's CMOS driver on VRECT
-Ven en_in 0 3.3
+* EN high from the start, RANGE static, each from the tag's CMOS driver on VRECT, whose input
+* is VRECT-referred (so no operating point at a high VRECT can hold EN low)
+Ben en_in 0 V=V(vr)
 xen vr en_in en 0 tb_drv
-Vrg rg_in 0 {3.3*range}
+* the driver's input is VRECT-referred (RANGE x VRECT), as the tag's logic would give it
+Brg rg_in 0 V={range}*V(vr)
 xrg vr rg_in rng 0 tb_drv
 * the row's target shunt current, as a node the control block can read
 Vpar ptarget 0 {ishunt}
 Rpar ptarget 0 1
 
 .control
-set wr_singlescale
-set wr_vecnames
 save v(vrect) i(vsense) i(vshd) v(ptarget)
-tran 1u 4m 0 5u
-meas tran vr1 avg v(vrect) from=3.5m to=4m
-meas tran il1 avg i(vsense) from=3.5m to=4m
-meas tran is1 avg i(vshd) from=3.5m to=4m
+tran 0.2u $&tsettle 0 1u
+meas tran vr1 avg v(vrect) from=$&twin to=$&tsettle
+meas tran il1 avg i(vsense) from=$&twin to=$&tsettle
+meas tran is1 avg i(vshd) from=$&twin to=$&tsettle
 let target = v(ptarget)[0]
+* vectors live in their analysis's plot: carry values across the next run as variables
+set tgt = "$&target"
 let inew = vr1/2000 + (il1 - is1) + target
-alterparam isrc = $&inew
-reset
-save v(vrect) i(vsense) i(vshd)
-tran 1u 4m 0 5u
-meas tran vr2 avg v(vrect) from=3.5m to=4m
-meas tran is2 avg i(vshd) from=3.5m to=4m
-echo "ish_target = $&target"
-echo "ish_tran = $&is2"
-echo "vrect_tran = $&vr2"
-op
-let vop = v(vrect)
-let iop = i(vshd)
-echo "ish_op = $&iop"
-echo "vrect_op = $&vop"
-alterparam vac = 1
-alterparam iac = 0
-reset
-ac dec 20 1 10meg
-wrdata loop_v.txt v(x) v(y)
-alterparam vac = 0
-alterparam iac = 1
-reset
-ac dec 20 1 10meg
-wrdata loop_i.txt i(vinj)
+set isrcset = "$&inew"
+* two corrections: at 10 uA the first transient may end before VRECT has settled
+repeat 2
+  set isrcused = "$isrcset"
+  alterparam isrc = $isrcused
+  reset
+  save v(vrect) i(vsense) i(vshd)
+  tran 0.2u $&tsettle 0 1u
+  meas tran vr2 avg v(vrect) from=$&twin to=$&tsettle
+  meas tran il2 avg i(vsense) from=$&twin to=$&tsettle
+  meas tran is2 avg i(vshd) from=$&twin to=$&tsettle
+  set vr2set = "$&vr2"
+  set is2set = "$&is2"
+  let inew = vr2/2000 + (il2 - is2) + $tgt
+  set isrcnext = "$&inew"
+  if abs(is2 - $tgt) > 0.02*$tgt
+    set isrcset = "$isrcnext"
+  end
+end
+echo "ish_target = $tgt"
+echo "ish_tran = $is2set"
+echo "vrect_tran = $vr2set"
+echo "isrc_set = $isrcused"
+* every node's voltage at the end of the settled transient: bench/loopgain.py makes them the
+* nodesets of the AC runs, so that their operating point is this state and not another
+* solution of the DC equations (the bias's start-up is dynamic, so DC alone also admits its
+* zero-current state)
+wrnodev nodes.ic
 .endc
 .end

@@ -3,7 +3,10 @@
 
 The loop bench opens the loop between the amplifier's output X (the driving side) and the
 shunt's gate Y (the loaded side) with a series voltage source Vinj (Y positive, X negative) and a
-current source Iinj from ground into Y, and runs two AC analyses:
+current source Iinj from ground into Y. It settles the loop by transients from power-up and
+writes every node's final voltage (nodes.ic). This script then runs ngspice once more on the
+same deck (run.sp) with those voltages as nodesets, so that the AC runs linearise the settled
+state and not another DC solution, and takes two AC analyses:
 
   voltage run (Vinj = 1, Iinj = 0): Tv = -v(X) / v(Y)
   current run (Vinj = 0, Iinj = 1): Ti = -i_out / i_load, where the driver's output current is
@@ -21,6 +24,7 @@ taken. A check that can't be made gives the failing sentinel -1e6 (the row is a 
 import math
 import os
 import re
+import subprocess
 import sys
 
 import numpy as np
@@ -107,15 +111,67 @@ def logged(path, name):
     return float(found[-1])
 
 
+AC_CONTROL = """.control
+op
+let vop = v(vrect)
+let iop = i(vshd)
+echo "ish_op = $&iop"
+echo "vrect_op = $&vop"
+set wr_singlescale
+set wr_vecnames
+alterparam vac = 1
+alterparam iac = 0
+reset
+ac dec 20 1 10meg
+wrdata loop_v.txt v(x) v(y)
+alterparam vac = 0
+alterparam iac = 1
+reset
+ac dec 20 1 10meg
+wrdata loop_i.txt i(vinj)
+.endc
+"""
+
+
+def ac_deck(deck, nodes, isrc):
+    """The bench's deck with its control block replaced by the AC runs, every node's settled
+    voltage as a nodeset, and the source at the level the transient settled with."""
+    found = re.findall(r"(?im)^\.ic\s+v\(([^)\s]+)\)\s*=\s*(" + NUMBER + r")\s*$", nodes)
+    if len(found) < 10:
+        raise Unreadable(f"the settled state holds {len(found)} node voltages")
+    body, count = re.subn(r"(?ims)^\.control\b.*?^\.endc\b[^\n]*\n", "", deck)
+    if count != 1 or not re.search(r"(?im)^\.end\s*$", body):
+        raise Unreadable("the deck has no single control block, or no .end")
+    lines = [f".nodeset v({name})={value}" for name, value in found] + [f".param isrc={isrc!r}", AC_CONTROL]
+    return re.sub(r"(?im)^\.end\s*$", lambda _: "\n".join(lines) + "\n.end", body, count=1)
+
+
+def run_ac(folder, ngspice="ngspice"):
+    """Writes ac.sp beside the run and simulates it there; its log is ac.log."""
+    log = os.path.join(folder, "run.log")
+    try:
+        deck = open(os.path.join(folder, "run.sp")).read()
+        nodes = open(os.path.join(folder, "nodes.ic")).read()
+    except OSError as error:
+        raise Unreadable(f"{error.filename}: {error.strerror}") from None
+    open(os.path.join(folder, "ac.sp"), "w").write(ac_deck(deck, nodes, logged(log, "isrc_set")))
+    with open(os.path.join(folder, "ac.log"), "w") as out:
+        done = subprocess.run([ngspice, "-b", "ac.sp"], cwd=folder, stdout=out, stderr=subprocess.STDOUT, timeout=600)
+    text = open(os.path.join(folder, "ac.log")).read()
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|Fatal)\b|Timestep too small|aborted", text):
+        raise Unreadable("the AC runs failed; see ac.log")
+
+
 def figures(folder):
     """The loop bench's figures from the files of one run: pm_deg and fc_hz, or the sentinel."""
     log = os.path.join(folder, "run.log")
+    ac_log = os.path.join(folder, "ac.log")
     target = logged(log, "ish_target")
-    for name in ("ish_tran", "ish_op"):
-        got = logged(log, name)
+    for name, where in (("ish_tran", log), ("ish_op", ac_log)):
+        got = logged(where, name)
         if not abs(got - target) <= 0.1 * target:
             raise Unreadable(f"{name} = {got:.4g} A, not within 10% of {target:.4g} A")
-    vtran, vop = logged(log, "vrect_tran"), logged(log, "vrect_op")
+    vtran, vop = logged(log, "vrect_tran"), logged(ac_log, "vrect_op")
     if not abs(vtran - vop) <= 5e-3:
         raise Unreadable(f"the operating point (VRECT {vop:.4f} V) is not the settled transient's ({vtran:.4f} V)")
     freq, volts = read_wrdata(os.path.join(folder, "loop_v.txt"), ["v(x)", "v(y)"])
@@ -131,8 +187,9 @@ def figures(folder):
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
     try:
+        run_ac(folder)
         pm, fc = figures(folder)
-    except Unreadable as error:
+    except (Unreadable, subprocess.TimeoutExpired) as error:
         print(f"loopgain: {error}", file=sys.stderr)
         print(f"pm_deg = {FAIL:g}")
         return 0

@@ -85,7 +85,9 @@ def write_run(folder, target=1e-3, ish_tran=1e-3, ish_op=1e-3, vop=3.0, header=N
     vx, vy = -loop, np.ones_like(loop)
     ii = np.full_like(loop, 1 - 1e-9)
     with open(os.path.join(folder, "run.log"), "w") as log:
-        log.write(f"ish_target = {target}\nish_tran = {ish_tran}\nvrect_tran = 3.0\nish_op = {ish_op}\nvrect_op = {vop}\n")
+        log.write(f"ish_target = {target}\nish_tran = {ish_tran}\nvrect_tran = 3.0\n")
+    with open(os.path.join(folder, "ac.log"), "w") as log:
+        log.write(f"ish_op = {ish_op}\nvrect_op = {vop}\n")
     with open(os.path.join(folder, "loop_v.txt"), "w") as out:
         out.write(header or " frequency v(x) v(x) v(y) v(y)\n")
         for f, a, b in zip(FREQ, vx, vy):
@@ -132,3 +134,33 @@ def test_garbled_and_missing_inputs_fail(tmp_path, capsys):
     # the command itself then prints the failing sentinel, never a margin
     assert loopgain.main(["loopgain.py", str(tmp_path)]) == 0
     assert "pm_deg = -1e+06" in capsys.readouterr().out
+
+
+DECK = """loop deck
+Isrc 0 vr dc {isrc}
+.param isrc=1e-3
+.control
+tran 1u 1m
+wrnodev nodes.ic
+.endc
+.end
+"""
+NODES = "* Intermediate Transient Solution\n" + "".join(f".ic v(xdut.n{k}) = {0.1 * k}\n" for k in range(12))
+
+
+def test_ac_deck_takes_the_settled_state():
+    text = loopgain.ac_deck(DECK, NODES, 2.5e-3)
+    assert ".nodeset v(xdut.n3)=0.30000000000000004" in text or ".nodeset v(xdut.n3)=0.3" in text
+    assert text.count(".control") == 1 and "tran 1u 1m" not in text and "ac dec" in text
+    # the settled source level comes after the deck's own default, so it wins
+    assert text.index(".param isrc=0.0025") > text.index(".param isrc=1e-3")
+    assert text.rstrip().endswith(".end")
+
+
+def test_ac_deck_refuses_garbled_inputs():
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.ac_deck(DECK, NODES.split("\n", 5)[0], 1e-3)
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.ac_deck(DECK.replace(".control", "*"), NODES, 1e-3)
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.run_ac("/nonexistent-folder")
