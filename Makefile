@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
 
-.PHONY: sim test unit signoff bench crossings clean
+.PHONY: sim test unit signoff bench readme clean
 
 # The main job: the whole limiter at the typical corner through the function sequence, both
 # ranges, printing each check's value and the number of misses.
@@ -34,6 +34,12 @@ signoff:
 	  last=$$(tail -n 1 build/signoff-run.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "verdict: $$last"; exit 1;; esac; \
 	done
+
+# The README's table of results, from the last signoff run's spec/table.md (run `make test`
+# first); RUN names that run.
+RUN ?= signoff run signoff/vistaglimiter.toml, $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)
+readme:
+	$(PYTHON) tools/readme_table.py build/signoff/vistaglimiter "$(RUN)"
 
 clean:
 	rm -rf build

@@ -180,9 +180,10 @@ save v(outb) v(outc) v(outd) v(oute) v(outf) v(vfbb) v(vrefb) i(vrb) i(vrf)
 save @n.xb.xpad.nsg13_hv_pmos[ids] @n.xb.xnad.nsg13_hv_nmos[ids] @n.xc.xpad.nsg13_hv_pmos[ids]
 save @n.xd.xpad.nsg13_hv_pmos[ids] @n.xd.xfd.nsg13_hv_nmos[ids] @n.xa.xpad.nsg13_hv_pmos[ids]
 tran 0.2u 2.5m 0 0.5u
-* xa: trip (adaptive above 1 uA, rising) and release (below 10 nA, falling), mV from balance
-meas tran tatrip when @n.xa.xpad.nsg13_hv_pmos[ids]=1u rise=1 from=0.5m
-meas tran tarel when @n.xa.xpad.nsg13_hv_pmos[ids]=10n fall=1 from=1.5m
+* xa: onset (adaptive above 30 nA, rising) and release (below 5 nA, falling), mV from
+* balance; the adaptive current is proportional to the excess, so onset is a level, not a trip
+meas tran tatrip when @n.xa.xpad.nsg13_hv_pmos[ids]=30n rise=1 from=0.5m
+meas tran tarel when @n.xa.xpad.nsg13_hv_pmos[ids]=5n fall=1 from=1.5m
 if (length(tatrip) = 0)
   let trip_mv = 1e6
 else

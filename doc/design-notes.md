@@ -48,3 +48,62 @@ BENCH --corner C`, schematic netlists).
 10. **IBN spread from mismatch.** With 2u/10u mirror PMOS the IBN sigma was 5.1% (20 seeds at tt,
    by hand); 4u/20u brought it to 3.9%, at 7 us more start-up at ss 0 C. Its 3 sigma still
    exceeds the corner margins above; the bias budget does not count mismatch.
+
+## vgl_amp (block work, amp_blk bench)
+
+11. **Adaptive bursts of 47 uA gave a relaxation oscillation** in the block bench: the V-to-I
+    NMOS had no current limit. Fixed first by degeneration; the current is now proportional (item
+    20).
+12. **Slew stalled:** the first load mirror (w 1 um, l 80 um) could not sink microamps. Fix:
+    w 8 um, l 10 um, the same area.
+13. **The fast pull-down fired, and N1 was kicked, during adaptive bursts:** the sense units
+    shared the main tail and their slow mirrors lagged. Fix: separate sense pairs, each with its
+    own tail and n-well.
+14. **At power-up OUT rose to VGS2 (0.47 V):** stage 2's pull-up came on before stage 1 had
+    headroom. Fix: a PMOS gate (XSW, gate at VREF) in series with the pull-up, passing it only
+    above VRECT of about 2.05 V; w 1 um, l 2 um, since a wide one still leaked at 1.66 V.
+15. **The sense node floated up while its pair was starved** (VRECT 1.6 V), tripping the
+    adaptive current. Fix: a 1 nA sink on S from the bias line.
+16. **A lone .op at +15 mV landed on the off state.** Fix in the bench: DC sweep continuation,
+    and onset and release read from a transient ramp.
+17. **Excess phase of 20 deg at 40 kHz** with Rz about 1.2/gm2 (load-mirror doublet plus
+    stage 2's pole). Fix: Rz about 1.5/gm2 (500 kOhm).
+18. **GBW 1.7 kHz at ff 70 C.** Fix: Cc from 10 to 11.6 pF.
+19. **A clamp from N1 to VSS cut the DC gain from 109 to 81 dB** (it leaked at balance). Fix:
+    the idle clamp is a diode from N1 to OUT, off in regulation.
+
+## The whole loop (vlim, loop, function benches at tt)
+
+20. **The tripped adaptive current made the whole loop oscillate.** In the block bench the
+    amplifier met its budgets, but in the loop VRECT swung between 2.8 and 3.9 V: each time the
+    comparator-style adaptive current tripped (regenerative, about 3 to 6 uA), its pull-up
+    current into OUT crossed the 500 kOhm nulling resistor and stepped the shunt gate by 1 to 2 V
+    within a microsecond; the shunt emptied the 1 nF node, the fast pull-down tripped, and the
+    cycle repeated. Removing the adaptive current showed the small-signal loop itself regulating
+    at 3.000 V, but with 0.43 V/ms of slew VRECT overshot to 4.8 V. Fix: the adaptive current is
+    now proportional to the sense pair's excess current (a diode at S and a 160x mirror, no
+    regeneration), so it rises smoothly with the error and hands over to the small-signal loop:
+    vlim at tt -0.08 mV, peak at tt 3.21 to 3.23 V.
+21. **The adaptive tail at 4x the pull-up crashed N1 and pulled the Cc/Rz node below VSS**
+    (-0.35 V), and ngspice stopped there. Cause: the tail's share reaching N1 exceeded what the
+    1.5x pull-up could carry through Cc, so M2 turned off. Fix: tail 1x against pull-up 1.5x, so
+    M2 keeps conducting and takes the difference.
+
+## Benches and the solver
+
+22. **The loop bench's operating point was not the settled state.** The AC runs linearise an
+    operating point; ngspice's .op found VRECT at 9.2 V with the shunt off (the bench's EN
+    driver had a ground-referenced input, so at 9 V its output was not high) and, after that
+    was fixed, VRECT near 0 V (the bias's start-up is dynamic, so DC also admits the bias's
+    zero-current state). Nodesets on a few nodes and ngspice's transient operating point did
+    not help. Fix: the EN and RANGE drivers take VRECT-referred inputs; the loop bench settles
+    the loop by transients from power-up, writes every node's final voltage (wrnodev), and its
+    post script runs the AC analyses with those as nodesets; it gives no figure unless the AC
+    operating point is the transient's (VRECT within 5 mV) and the shunt carries ishunt within
+    10%.
+23. **At 10 uA the first correction of the source overshot** (the shunt carried 19.6 uA): the
+    loop had not settled in 4 ms, so the measured VRECT was 19 mV high. Fix: up to two
+    corrections, and 25 ms transients at 10 uA (the loop's crossover there is hundreds of Hz).
+24. **'Timestep too small' at scattered events** (the adaptive onset, the EN edge, the power-up
+    ramp), a different run each time the stepping changed. Fix: the configuration's solver
+    options add rshunt = 1e14 ohm (moves VLIM by under 0.01 mV) and trtol = 1.
