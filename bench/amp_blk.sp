@@ -6,10 +6,10 @@ amp_blk: vgl_amp alone: open-loop gain and bandwidth, adaptive current, slew, su
 *      balance, whatever its offset) and the loop is open above 1e-8 Hz. Gain is read as
 *      V(OUT)/V(VFB pin), so the source network does not enter it. Then the servo is cut and
 *      VFB is swept (DC, continuation) from 5 mV below to 15 mV beyond xa's own balance; the
-*      adaptive current at the last point is read (the regenerative trip has two states near
-*      its threshold, so a lone .op could land on either). In the transient, xa's VFB (servo
-*      still cut) ramps from 5 mV below its balance to 15 mV above and back at 20 mV/ms: the
-*      trip point on the way up and the release point on the way down, both from xa's balance,
+*      adaptive current at the last point is read (a continuation, not a lone .op). In the
+*      transient, xa's VFB (servo still cut) ramps from 5 mV below its balance to 35 mV above
+*      and back at 40 mV/ms: the onset on the way up and the release on the way down, both
+*      from xa's balance,
 *      are printed; the release must stay above 0 mV in every sample, or the adaptive current
 *      could stay on at the balance point (review R5).
 *  xb: balance in a transient: VRECT ramped from 0 to 2.7 V in 100 us, VFB = VREF + (0.9 V - OUT)
@@ -139,6 +139,8 @@ let vset0 = vbal - 0.005
 set vs0 = "$&vset0"
 let vbal_mv = vbal*1e3
 set vs15 = "$&vset15"
+let vset35 = vbal + 0.035
+set vs35 = "$&vset35"
 set vbalmv = "$&vbal_mv"
 ac dec 40 1m 10meg
 let g = db(v(outa)/v(vfba))
@@ -171,9 +173,10 @@ let iadapt15_ua = iadv[nlast]
 let vfb15_mv = vfbv[nlast]
 echo "iadapt15_ua = $&iadapt15_ua"
 echo "vfb15_mv = $&vfb15_mv"
-* trip and release in the transient below: xa's VFB (servo still cut) ramps from 5 mV below
-* its balance to 15 mV above (0.5 to 1.5 ms) and back (to 2.5 ms), 20 mV/ms
-alter @vofa[pwl] = [ 0 $vs0 0.5m $vs0 1.5m $vs15 2.5m $vs0 ]
+* onset and release in the transient below: xa's VFB (servo still cut) ramps from 5 mV below
+* its balance to 35 mV above (0.5 to 1.5 ms) and back (to 2.5 ms), 40 mV/ms (to 15 mV, the
+* onset was out of reach in 1 of 30 samples)
+alter @vofa[pwl] = [ 0 $vs0 0.5m $vs0 1.5m $vs35 2.5m $vs0 ]
 
 * ---- transient for xb .. xf
 save v(outb) v(outc) v(outd) v(oute) v(outf) v(vfbb) v(vrefb) i(vrb) i(vrf)
@@ -187,12 +190,12 @@ meas tran tarel when @n.xa.xpad.nsg13_hv_pmos[ids]=5n fall=1 from=1.5m
 if (length(tatrip) = 0)
   let trip_mv = 1e6
 else
-  let trip_mv = -5 + (tatrip - 0.5m)*2e4
+  let trip_mv = -5 + (tatrip - 0.5m)*4e4
 end
 if (length(tarel) = 0)
   let release_mv = -1e6
 else
-  let release_mv = 15 - (tarel - 1.5m)*2e4
+  let release_mv = 35 - (tarel - 1.5m)*4e4
 end
 echo "trip_mv = $&trip_mv"
 echo "release_mv = $&release_mv"

@@ -107,3 +107,11 @@ BENCH --corner C`, schematic netlists).
 24. **'Timestep too small' at scattered events** (the adaptive onset, the EN edge, the power-up
     ramp), a different run each time the stepping changed. Fix: the configuration's solver
     options add rshunt = 1e14 ohm (moves VLIM by under 0.01 mV) and trtol = 1.
+25. **The proportional adaptive current was too weak for the specification's slew floor.** With
+    a 160x mirror, amp_blk gave 57 nA of adaptive current at 15 mV beyond balance and OUT
+    slewed only 11.7 V/ms for a 40 mV step (the specification asks at least 40 V/ms); the loop
+    rows were met all the same (peak 3.265 V at ss 70 C). Fix: a 640x mirror (XNAD w 40 um):
+    40.4 V/ms and 0.23 uA at 15 mV in amp_blk at tt; peak at ss 3.16 to 3.17 V. The plan's
+    budget of 2 uA at 15 mV (200 V/ms) is not reached: the proportional current reaches it
+    only further from balance; over 30 seeds the slew is 29 to 47 V/ms, so the 40 V/ms floor
+    is not held in every sample. Both stand open in signoff/pending (amp_slew_budget).
