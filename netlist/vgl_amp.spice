@@ -16,7 +16,8 @@
 * (ABBA / BAAB cross-quad, own n-well at CS). 2 more units (A, B) are the adaptive sense pair
 * (own n-well at CSA) and 2 (A, B) the fast pull-down sense pair (own n-well at CSF); each
 * sense pair compares its branch currents with an NMOS mirror of set ratio:
-*   adaptive onset S: I(A) > I(B) + 1 nA (of 10 nA), VFB about 7 mV above VREF
+*   adaptive onset S: I(A) > I(B) + 1 nA (of 10 nA), VFB about 7 mV above VREF (estimate);
+*                     amp_blk reads 30 nA of adaptive current at 7 to 17 mV over 30 seeds
 *   pull-down trip F: I(B) > 6 I(A),    VFB about 65 mV below VREF (nUT ln 6)
 * At the loop's balance both trip nodes sit within about 0.1 V of VSS (their NMOS mirrors win
 * by 1 nA and by 500%), so the NMOS devices they gate carry only leakage: no adaptive current and
@@ -75,14 +76,15 @@ XNF F NSA VSS VSS sg13_hv_nmos w=6u l=4u ng=1 ; 6 x I(A) into F (the 65 mV thres
 
 * ---- one-sided adaptive current, proportional to the sense pair's excess: the diode XNSD
 * takes I(A) - I(B) - 1 nA from node S once that is positive (VFB about 7 mV above VREF at
-* tt), and XNAD mirrors it about 640 x into the PMOS diode XPAD (about 0.2 uA at 15 mV, 1 uA
-* at 40 mV beyond balance: OUT slews 40 V/ms for a 40 mV step, amp_blk); copies: main tail x1, stage-2 pull-up x1.5. At balance the excess is negative,
-* S sits near 0.05 V and XNAD carries leakage only. A proportional (not tripped) current gives
+* tt), and XNAD mirrors it about 640 x into the PMOS diode XPAD (amp_blk at tt: 0.23 uA at
+* 15 mV beyond balance; OUT slews 40 V/ms for a 40 mV step); copies: main tail x1, stage-2
+* pull-up x1.5. At balance the excess is negative, S sits near 0.05 V and XNAD carries
+* leakage only (at most 0.004 nA over 30 seeds). A proportional (not tripped) current gives
 * a smooth hand-over to the small-signal loop: the tripped, regenerative first cut drove the
 * whole loop into a relaxation oscillation (doc/design-notes.md).
 XNSD S S VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 ; excess-current diode at S, W/L 1/16
 XNAD NAD S VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ; mirror of XNSD, W/L 40: about 640 x (160 x gave only 12 V/ms for a 40 mV step)
-XPAD NAD NAD VRECT VRECT sg13_hv_pmos w=10u l=1u ng=2 ; adaptive diode, VSG ~0.7 V at 1 uA
+XPAD NAD NAD VRECT VRECT sg13_hv_pmos w=10u l=1u ng=2 ; adaptive diode; short L: the copies need little headroom
 XPAT CS NAD VRECT VRECT sg13_hv_pmos w=10u l=1u ng=2 ; adaptive main tail, 1 x: less than the pull-up (1.5 x), so N1 stays up and M2 takes the difference (4 x crashed N1 and pulled NZ below VSS)
 XPAO OUT NAD VRECT VRECT sg13_hv_pmos w=15u l=1u ng=3 ; adaptive pull-up, 1.5 x: Miller current plus gate charge
 

@@ -8,7 +8,7 @@
 * set by matching, not by resistance: the kit's rhigh mismatch is about 0.52% (1 sigma) for a
 * 0.5 um x 185 um unit, which gave a ratio sigma of 0.166% at n = 10 in the 30 fixed-seed
 * samples, over the 0.12% budget; 0.7 um x 273.5 um (twice the area, same squares) gives
-* 0.112% at n = 10 and 0.090% at n = 12 on the same seeds (0.102% over 100 strings by hand).
+* 0.112% at n = 10 and 0.090% at n = 12 on the same seeds (0.102% over 100 strings in an ngspice run outside the registered benches).
 * Wider still (1.0 um) reaches 0.076% but its own capacitance spoils the AC flatness.
 * Each unit is its own instance (mismatch), same size and orientation (terminal 1 up, towards VRECT), body bn
 * to VSS. Unit k runs from node t<k> down to t<k-1>; t0 = VSS, t25 = VRECT.

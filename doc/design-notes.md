@@ -46,7 +46,7 @@ BENCH --corner C`, schematic netlists).
    clamped until 8 to 26 us after the core starts; OUT now peaks at 0.7 to 9 mV after EN rises
    (startup bench with the real vgl_amp).
 10. **IBN spread from mismatch.** With 2u/10u mirror PMOS the IBN sigma was 5.1% (20 seeds at tt,
-   by hand); 4u/20u brought it to 3.9%, at 7 us more start-up at ss 0 C. Its 3 sigma still
+   ngspice runs outside the registered benches); 4u/20u brought it to 3.9%, at 7 us more start-up at ss 0 C. Its 3 sigma still
    exceeds the corner margins above; the bias budget does not count mismatch.
 
 ## vgl_amp (block work, amp_blk bench)
