@@ -19,8 +19,8 @@ collapses; at balance F sits within millivolts of VSS and cannot touch the loop)
 own bench ``drop`` applies the case: settled at 5 mA, the source falls in 2 us to 1.35 mA.
 Rows ``field_drop_vmin`` (lowest VRECT at least 1.5 V, the lowest VRECT the specification
 covers) and ``field_drop_recovery`` (back within 50 mV of 2.70 V with the shunt off within
-100 us) in signoff/vistaglimiter.toml. At tt: 1.62 V and 17 us (``signoff sim ... drop --corner
-tt``). The pull-down reacts only after VFB has fallen past its threshold, so VRECT still dips
+100 us) in signoff/vistaglimiter.toml. In the full run (``make test``, 2026-12-22): 1.61 V and
+17.0 us at tt, worst 1.57 V and 18.5 us at ss. The pull-down reacts only after VFB has fallen past its threshold, so VRECT still dips
 by about 1.4 V; it does not sense a falling VRECT directly.
 
 2. The assembled top layout gets no DRC, LVS or extracted simulation
@@ -55,4 +55,5 @@ first 90% passes a core that is really late.
 Answer: fixed in the bench. ``startup`` times the last entry of both the core current (read as
 the voltage across RB) and IBN into a +/-10% band around their settled values, from VRECT
 crossing 1.5 V and from EN's rising edge, and reports the later; 1e6 unless the settled IBN is
-within 12 to 35 nA and the injector is under 2 nA. Worst at tt: 28 us (tramp 1 us, 0 C).
+within 12 to 35 nA and the injector is under 2 nA. Worst in the full run: 33.7 us (ss, tramp
+1 us, 0 C).
