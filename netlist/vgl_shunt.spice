@@ -18,8 +18,4 @@ XM1 VRECT GSH VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
 XM2 VRECT GSH VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
 XM3 VRECT GSH VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
 XM4 VRECT GSH VSS VSS sg13_hv_nmos w=30u l=0.5u ng=6
-* estimated wire loads: the wide drain strap over the four devices (about 60 um of stacked
-* metal), and the gate's poly/Metal1 comb joining 24 fingers
-xcw1 VRECT VSS cparasitic c=40f
-xcw2 GSH VSS cparasitic c=15f
 .ends vgl_shunt

@@ -1,0 +1,309 @@
+"""Draws vgl_bias, vgl_amp, vgl_div, vgl_shunt and the top vistaglimiter with the kit's PCells."""
+import math
+import os
+import re
+import sys
+
+import klayout.db as db
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+KLPY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
+sys.path += [KLPY, os.path.join(KLPY, "pycell4klayout-api", "source", "python")]
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the library SG13_dev
+
+# GDS layers (drawing 0, text 25)
+LAYER = {"Activ": 1, "GatPoly": 5, "Cont": 6, "nSD": 7, "Metal1": 8, "Metal2": 10, "pSD": 14,
+         "Via1": 19, "Via2": 29, "Metal3": 30, "NWell": 31, "MIM": 36, "TGO": 44, "Via3": 49,
+         "Metal4": 50, "Via4": 66, "Metal5": 67, "EXTBlock": 111, "TopVia1": 125, "TopMetal1": 126}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+TRACK_W = 0.32      # M3 track width
+TRACK_PITCH = 0.8   # M3 track pitch (0.21 rule, pads 0.29)
+SPINE_PITCH = 0.8   # M4 spine pitch
+GAP = 2.0           # between device outlines: covers NWell space to another net (1.8)
+
+SUFFIX = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
+
+
+def um(text):
+    """A SPICE length in metres ('10u', '0.5u', '273.5u') in um."""
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([a-z]*)", text.strip().lower())
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    value, unit = float(match.group(1)), match.group(2)
+    return value * SUFFIX[unit[0]] if unit else value * 1e6
+
+
+def read_subckt(name):
+    """Ports and instances [(name, nodes, model, params)] of netlist/NAME.spice."""
+    lines, joined = open(os.path.join(ROOT, "netlist", f"{name}.spice")).read().split("\n"), []
+    for line in lines:
+        line = line.split(";")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    ports, insts, inside = None, [], False
+    for line in joined:
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == name:
+            ports, inside = words[2:], True
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0] in "xX":
+            plain = [w for w in words[1:] if "=" not in w]
+            params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            insts.append((words[0], plain[:-1], plain[-1], params))
+    if ports is None:
+        raise ValueError(f"no subcircuit {name} in netlist/{name}.spice")
+    return ports, insts
+
+
+class Block:
+    """A cell drawn as rows of devices, each row with a channel of M3 net tracks above it; every
+    terminal rises on M2 to its net's track, and nets shared by channels meet on M4 spines."""
+
+    def __init__(self, layout, name):
+        self.layout, self.name = layout, name
+        self.cell = layout.create_cell(name)
+        self.ports, insts = read_subckt(name)
+        self.inst = {i[0]: i for i in insts}
+        self.terms = []          # (net, x, y, row): points on M2 that must reach the row's channel
+        self.rows = []           # (y bottom, y top) of each row of devices
+        self.placed = set()
+
+    # ---- drawing primitives
+    def box(self, layer, x1, y1, x2, y2, cell=None):
+        (cell or self.cell).shapes(self.layout.layer(LAYER[layer], 0)).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, x, y, lower, upper):
+        """Stacked vias at (x, y) from metal `lower` up to `upper`, with pads."""
+        a, b = METALS.index(lower), METALS.index(upper)
+        for k in range(a, b):
+            if VIAS[k] == "TopVia1":
+                self.box("TopVia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+                self.box("Metal5", x - 0.32, y - 0.32, x + 0.32, y + 0.32)
+                self.box("TopMetal1", x - 0.82, y - 0.82, x + 0.82, y + 0.82)
+            else:
+                self.box(VIAS[k], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                for m in (METALS[k], METALS[k + 1]):
+                    e = 0.145 if m == "Metal1" else 0.2   # Mn.d: 0.144 um2 for a lone pad
+                    self.box(m, x - e, y - e, x + e, y + e)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(LAYER[layer], 25)).insert(db.DText(text, x, y))
+
+    def make(self, device, params):
+        cell = self.layout.create_cell(device, "SG13_dev", params)
+        if cell is None:
+            raise RuntimeError(f"the kit's PCell {device} did not build")
+        return cell
+
+    def put(self, cell, x, y, trans=db.DTrans.R0):
+        self.cell.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(trans, db.DVector(x, y))))
+        return cell
+
+    def pcell(self, device, params, x, y, trans=db.DTrans.R0):
+        return self.put(self.make(device, params), x, y, trans)
+
+    def shapes_of(self, cell, layer):
+        return sorted([s.dbbox() for s in cell.shapes(self.layout.layer(LAYER[layer], 0)).each()],
+                      key=lambda b: (b.left, b.bottom))
+
+    # ---- devices
+    def mos(self, name, x, y, row):
+        """One sg13_hv MOS at (x, y) (its active area's lower left), gate joined by a poly bar
+        above the fingers with one contact beyond the last strip, and its bulk tap to the right.
+        Returns the right edge of what it drew."""
+        iname, (d, g, s, b), model, p = self.inst[name]
+        w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", "1"))
+        pmos = model == "sg13_hv_pmos"
+        dev = self.pcell("pmosHV" if pmos else "nmosHV",
+                         {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}, x, y)
+        wf = w / ng
+        strips = [s_ for s_ in self.shapes_of(dev, "Metal1") if s_.height() >= wf - 1e-6]
+        fingers = [f for f in self.shapes_of(dev, "GatPoly") if f.height() > wf]
+        if len(strips) != ng + 1 or len(fingers) != ng:
+            raise RuntimeError(f"{name}: {len(strips)} strips and {len(fingers)} fingers for ng={ng}")
+        for k, st in enumerate(strips):
+            cx = x + st.center().x
+            self.via(cx, y + wf - 0.145, "Metal1", "Metal2")
+            self.terms.append((s if k % 2 == 0 else d, cx, y + wf - 0.145, row))
+        # gate: poly bar over the finger ends, contact beyond the last strip
+        xr = x + strips[-1].right
+        top = y + wf + 0.18
+        self.box("GatPoly", x + fingers[0].left, top, xr + 0.78, top + 0.36)
+        gx, gy = xr + 0.6, top + 0.18
+        self.box("Cont", gx - 0.08, gy - 0.08, gx + 0.08, gy + 0.08)
+        self.box("Metal1", gx - 0.18, gy - 0.18, gx + 0.18, gy + 0.18)
+        self.via(gx, gy, "Metal1", "Metal2")
+        self.terms.append((g, gx, gy, row))
+        # bulk tap beside the gate contact, inside the device's own well for a PMOS
+        tx = xr + 1.4
+        th = max(1.0, min(wf, 2.0))
+        if pmos:
+            self.pcell("ntap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
+            right = tx + 1.0 + 0.62
+            self.box("NWell", x - 0.62, y - 0.62, right, y + max(wf, th) + 0.62)
+        else:
+            self.pcell("ptap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
+            right = tx + 1.0
+        self.via(tx + 0.5, y + th / 2, "Metal1", "Metal2")
+        self.terms.append((b, tx + 0.5, y + th / 2, row))
+        self.placed.add(name)
+        return right, y + max(wf, th) + (0.62 if pmos else 0.55)
+
+    def res(self, name, x, y, row):
+        """One rhigh unit, folded (odd b, so both heads lie together) and turned so that its
+        heads are on top; its lowest point at y. Returns the right edge and the top."""
+        iname, (n1, n2, bn), model, p = self.inst[name]
+        w, l, b = um(p["w"]), um(p["l"]), int(p.get("b", "0"))
+        if b % 2 == 0:
+            raise ValueError(f"{name}: b = {b}; the layout folds rhigh units with an odd b")
+        dev = self.make("rhigh", {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "b": str(b), "ps": "0.18u"})
+        heads, bbox = self.shapes_of(dev, "Metal1"), dev.dbbox()
+        ox, oy = x - bbox.left, y + bbox.top
+        self.put(dev, ox, oy, db.DTrans.M0)
+        for net, h in zip((n1, n2), heads):
+            cx, cy = ox + h.center().x, oy - h.center().y
+            self.via(cx, cy, "Metal1", "Metal2")
+            self.terms.append((net, cx, cy, row))
+        self.placed.add(name)
+        return x + bbox.width(), y + bbox.height()
+
+    def mim(self, name, x, y, row):
+        """One cap_cmim at (x, y), lower left of its Metal5 plate; the bottom plate leaves by a
+        Metal5 tab on the left, the top plate by a TopMetal1 tab on the right, each dropped to
+        Metal2. Returns the right edge and the top."""
+        iname, (top, bot), model, p = self.inst[name]
+        w, l = um(p["w"]), um(p["l"])
+        self.pcell("cmim", {"w": f"{w:.3f}u", "l": f"{l:.3f}u"}, x + 0.6 + 1.4, y + 0.6)
+        # bottom plate Metal5 (drawn by the PCell from -0.6 to w+0.6), tab to the left
+        bx, by = x + 0.6, y + 0.6 + l / 2
+        self.box("Metal5", x, by - 0.5, x + 2.0, by + 0.5)
+        self.via(bx, by, "Metal2", "Metal5")
+        self.terms.append((bot, bx, by, row))
+        # top plate TopMetal1 (w x l), tab to the right, down to Metal2
+        tx = x + 2.0 + w + 0.6 + 2.4
+        self.box("TopMetal1", x + 2.0 + w - 1.0, by - 0.82, tx + 0.82, by + 0.82)
+        self.via(tx, by, "Metal2", "TopMetal1")
+        self.terms.append((top, tx, by, row))
+        self.placed.add(name)
+        return tx + 1.2, y + l + 1.2
+
+    # ---- rows, channels and spines
+    def nets_of(self, name):
+        nodes, model = self.inst[name][1], self.inst[name][2]
+        return set(nodes if model != "rhigh" else nodes[:2]) | ({"VSS"} if model == "rhigh" else set())
+
+    def build(self, rows, gaps=None):
+        """Rows of devices, bottom up, each with a channel above it; nets in more than one
+        channel, and the ports, meet on M4 spines at the right, whose upper ends carry the
+        port labels."""
+        gaps = gaps or [GAP] * len(rows)
+        in_rows = {}
+        for r, names in enumerate(rows):
+            for name in names:
+                for net in self.nets_of(name):
+                    in_rows.setdefault(net, set()).add(r)
+        spines = sorted(n for n in in_rows if len(in_rows[n]) > 1 and n not in self.ports)
+        spines = list(self.ports) + spines
+        far = 1e9
+        self.track_y, y = {}, 0.0
+        for r, names in enumerate(rows):
+            top = self.row(names, r, y, gaps[r])
+            # left-edge packing of the channel's nets into tracks
+            nets = {}
+            for net, x, _, rr in self.terms:
+                if rr == r:
+                    lo, hi = nets.get(net, (x, x))
+                    nets[net] = (min(lo, x), max(hi, x))
+            ends = []
+            for net in sorted(nets, key=lambda n: (nets[n][0], n)):
+                lo, hi = nets[net]
+                hi = far if net in spines else hi
+                for k, end in enumerate(ends):
+                    if end + 1.0 < lo:
+                        ends[k] = hi
+                        break
+                else:
+                    k = len(ends)
+                    ends.append(hi)
+                self.track_y[(r, net)] = top + 2.0 + k * TRACK_PITCH
+            y = top + 2.0 + len(ends) * TRACK_PITCH + 1.0
+        self.top = y
+        right = max(self.cell.dbbox().right, max(t[1] for t in self.terms)) + 2.0
+        self.spine_x = {n: right + k * SPINE_PITCH for k, n in enumerate(spines)}
+        for (r, net), ty in self.track_y.items():
+            pts = [(x, yy) for n, x, yy, rr in self.terms if rr == r and n == net]
+            x1 = min(x for x, _ in pts)
+            x2 = self.spine_x.get(net, max(x for x, _ in pts))
+            self.box("Metal3", x1 - 0.16, ty - TRACK_W / 2, x2 + 0.16, ty + TRACK_W / 2)
+            for x, yy in pts:
+                self.box("Metal2", x - 0.1, yy, x + 0.1, ty)
+                self.via(x, ty, "Metal2", "Metal3")
+            if net in self.spine_x:
+                self.via(self.spine_x[net], ty, "Metal3", "Metal4")
+        for net, x in self.spine_x.items():
+            ys = [ty for (r, n), ty in self.track_y.items() if n == net]
+            self.box("Metal4", x - 0.15, min(ys, default=y) - 0.15, x + 0.15, y)
+        for port in self.ports:
+            self.label("Metal4", port, self.spine_x[port], y - 0.3)
+        missing = set(self.inst) - self.placed
+        if missing:
+            raise RuntimeError(f"{self.name}: {sorted(missing)} of the netlist not drawn")
+
+    def row(self, names, rowi, y, gap):
+        """A row of devices left to right with its lowest point at y; returns its top."""
+        x, top, mos = 0.0, y, False
+        for name in names:
+            model = self.inst[name][2]
+            if model in ("sg13_hv_nmos", "sg13_hv_pmos"):
+                x, t = self.mos(name, x + 0.7, y + 0.7, rowi)
+                mos = True
+            elif model == "rhigh":
+                x, t = self.res(name, x + 0.3, y, rowi)
+            elif model == "cap_cmim":
+                x, t = self.mim(name, x, y, rowi)
+            else:
+                raise ValueError(f"{name}: no drawing for model {model}")
+            x += gap
+            top = max(top, t)
+        if mos:
+            self.box("TGO", -0.2, y - 0.2, x - gap + 0.7, top + 0.5)
+        self.rows.append((y, top))
+        return top
+
+
+def vgl_shunt(layout):
+    blk = Block(layout, "vgl_shunt")
+    blk.build([["XM1", "XM2", "XM3", "XM4"]])
+    return blk
+
+
+def vgl_div(layout):
+    blk = Block(layout, "vgl_div")
+    units = ["XRD1", "XRD2"] + [f"XR{k}" for k in range(1, 26)] + ["XRD3", "XRD4"]
+    blk.build([["XCFB", "XCFF"],
+               ["XMIP1", "XMIN1", "XMIP2", "XMIN2", "XMN12", "XMP12", "XMN10", "XMP10"],
+               units], gaps=[GAP, GAP, 0.6])
+    return blk
+
+
+def main():
+    out = os.path.join(ROOT, "build", "layout")
+    os.makedirs(out, exist_ok=True)
+    cells = sys.argv[1:] or ["vgl_shunt"]
+    for name in cells:
+        layout = db.Layout()
+        layout.dbu = 0.001
+        blk = globals()[name](layout)
+        layout.write(os.path.join(out, f"{name}.gds"))
+        box = blk.cell.dbbox()
+        print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()
