@@ -120,6 +120,8 @@ class Block:
         iname, (d, g, s, b), model, p = self.inst[name]
         w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", "1"))
         pmos = model == "sg13_hv_pmos"
+        if pmos and (l + 0.38) * ng > 15.0:
+            x += 2.4   # room for the left tap
         dev = self.pcell("pmosHV" if pmos else "nmosHV",
                          {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}, x, y)
         wf = w / ng
@@ -140,18 +142,17 @@ class Block:
         self.box("Metal1", gx - 0.18, gy - 0.18, gx + 0.18, gy + 0.18)
         self.via(gx, gy, "Metal1", "Metal2")
         self.terms.append((g, gx, gy, row))
-        # bulk tap beside the gate contact, inside the device's own well for a PMOS
-        tx = xr + 1.4
+        # bulk taps: beside the gate contact, and for a long PMOS also at its left end (LU.a:
+        # no P+ in a well further than 20 um from a tie); a PMOS's taps lie in its own well
         th = max(1.0, min(wf, 2.0))
+        taps = [xr + 1.4] + ([x - 2.4] if pmos and xr - x > 15.0 else [])
+        for tx in taps:
+            self.pcell("ntap1" if pmos else "ptap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
+            self.via(tx + 0.5, y + th / 2, "Metal1", "Metal2")
+            self.terms.append((b, tx + 0.5, y + th / 2, row))
+        right = taps[0] + 1.0 + (0.62 if pmos else 0.0)
         if pmos:
-            self.pcell("ntap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
-            right = tx + 1.0 + 0.62
-            self.box("NWell", x - 0.62, y - 0.62, right, y + max(wf, th) + 0.62)
-        else:
-            self.pcell("ptap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
-            right = tx + 1.0
-        self.via(tx + 0.5, y + th / 2, "Metal1", "Metal2")
-        self.terms.append((b, tx + 0.5, y + th / 2, row))
+            self.box("NWell", min(taps[-1], x) - 0.62, y - 0.62, right, y + max(wf, th) + 0.62)
         self.placed.add(name)
         return right, y + max(wf, th) + (0.62 if pmos else 0.55)
 
@@ -289,6 +290,17 @@ def vgl_div(layout):
     blk.build([["XCFB", "XCFF"],
                ["XMIP1", "XMIN1", "XMIP2", "XMIN2", "XMN12", "XMP12", "XMN10", "XMP10"],
                units], gaps=[GAP, GAP, 0.6])
+    return blk
+
+
+def vgl_bias(layout):
+    blk = Block(layout, "vgl_bias")
+    blk.build([[f"xrb{k}" for k in range(1, 7)] + ["xcr", "xcx", "xmein", "xnn1", "xnn2", "xmrr",
+                                                   "xmrst", "xmcn"],
+               ["xmn1"] + [f"xmn2{c}" for c in "abcd"],
+               [f"xmn2{c}" for c in "efgh"] + ["xmn3"],
+               ["xmp1", "xmp2", "xmpr", "xmpd", "xmi"],
+               ["xmeip", "xnp1", "xnp2", "xmen", "xmcp"]])
     return blk
 
 
