@@ -278,9 +278,79 @@ class Block:
         return top
 
 
+def via_array(blk, lower, upper, x1, y1, x2, y2):
+    """Vias of every level from `lower` to `upper` filling the box (pitch 0.48: 0.29 apart, as
+    arrays over 3 x 3 need), the box itself drawn on each metal."""
+    a, b = METALS.index(lower), METALS.index(upper)
+    for m in METALS[a:b + 1]:
+        blk.box(m, x1, y1, x2, y2)
+    for k in range(a, b):
+        top = VIAS[k] == "TopVia1"          # TopVia1: 0.42 square, 0.42 apart, TopMetal1 0.42 around
+        size, pitch, inset = (0.42, 0.84, 0.42) if top else (0.19, 0.48, 0.05)
+        nx = int((x2 - x1 - 2 * inset - size) // pitch) + 1
+        ny = int((y2 - y1 - 2 * inset - size) // pitch) + 1
+        ox = x1 + (x2 - x1 - (nx - 1) * pitch) / 2
+        oy = y1 + (y2 - y1 - (ny - 1) * pitch) / 2
+        for i in range(nx):
+            for j in range(ny):
+                cx, cy = ox + i * pitch, oy + j * pitch
+                blk.box(VIAS[k], cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
+
+
 def vgl_shunt(layout):
+    """Four devices in a row; every source and drain strip carries Metal1 and Metal2 with a via
+    per 0.41 um; drains join a Metal3-5 strap over the upper half of the fingers, sources one
+    over the lower half; VRECT leaves on TopMetal1 at the right, VSS on its own TopMetal1 strap
+    at the left; a ptap ring guards the row."""
     blk = Block(layout, "vgl_shunt")
-    blk.build([["XM1", "XM2", "XM3", "XM4"]])
+    x, top = 3.5, 0.0
+    for name in ["XM1", "XM2", "XM3", "XM4"]:
+        x, t = blk.mos(name, x + 0.7, 0.0, 0)
+        x, top = x + 1.0, max(top, t)
+    wf = um(blk.inst["XM1"][3]["w"]) / int(blk.inst["XM1"][3]["ng"])
+    mid, right = wf / 2, x + 1.0
+    for net, cx, cy, _ in blk.terms:
+        if net == "GSH":
+            blk.box("Metal2", cx - 0.1, cy, cx + 0.1, wf + 2.0)
+            blk.via(cx, wf + 2.0, "Metal2", "Metal3")
+        elif cy > 1.5:   # a source or drain strip: Metal1 and Metal2 over its whole length
+            blk.box("Metal1", cx - 0.145, 0.0, cx + 0.145, wf)
+            blk.box("Metal2", cx - 0.145, 0.0, cx + 0.145, wf)
+            for k in range(int((wf - 0.1) // 0.41)):
+                vy = 0.15 + k * 0.41
+                blk.box("Via1", cx - 0.095, vy, cx + 0.095, vy + 0.19)
+            lo, hi = (mid + 0.2, wf) if net == "VRECT" else (0.0, mid - 0.2)
+            for k in range(int((hi - lo - 0.1) // 0.41)):
+                vy = lo + 0.1 + k * 0.41
+                blk.box("Via2", cx - 0.095, vy, cx + 0.095, vy + 0.19)
+        else:            # a bulk tap: down to the source strap
+            blk.box("Metal2", cx - 0.2, 0.2, cx + 0.2, cy)
+            blk.box("Via2", cx - 0.095, 0.4, cx + 0.095, 0.59)
+    # straps on Metal3, 4 and 5, with via arrays between them
+    via_array(blk, "Metal3", "Metal5", 0.0, mid + 0.2, right + 4.0, wf)
+    via_array(blk, "Metal3", "Metal5", -3.0, 0.0, right, mid - 0.2)
+    # GSH track over the row
+    gx = [cx for net, cx, cy, _ in blk.terms if net == "GSH"]
+    blk.box("Metal3", min(gx) - 0.2, wf + 1.84, right + 4.0, wf + 2.16)
+    # pins: VRECT on TopMetal1 at the right end, VSS on its own TopMetal1 strap at the left
+    via_array(blk, "Metal5", "TopMetal1", right + 0.5, mid + 0.2 - 2.0, right + 4.0, wf)
+    blk.box("Metal5", right + 0.5, mid + 0.2 - 2.0, right + 4.0, wf)
+    via_array(blk, "Metal5", "TopMetal1", -3.0, -2.5, 0.5, mid - 0.2)
+    blk.box("Metal5", -3.0, -2.5, 0.5, mid - 0.2)
+    blk.label("TopMetal1", "VRECT", right + 2.25, mid)
+    blk.label("TopMetal1", "VSS", -1.25, -1.0)
+    blk.label("Metal3", "GSH", right + 3.0, wf + 2.0)
+    # thick-oxide marker and the ptap guard ring (its Metal1 joined to the source strap)
+    ring = (-1.2, -4.0, right + 5.5, wf + 3.2)
+    x1, y1, x2, y2 = ring
+    blk.box("TGO", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
+    for bx1, by1, bx2, by2 in [(x1, y1, x2, y1 + 1.0), (x1, y2 - 1.0, x2, y2),
+                               (x1, y1 + 1.6, x1 + 1.0, y2 - 1.6), (x2 - 1.0, y1 + 1.6, x2, y2 - 1.6)]:
+        blk.pcell("ptap1", {"w": f"{bx2 - bx1:.2f}u", "l": f"{by2 - by1:.2f}u"}, bx1, by1)
+    for bx1, by1, bx2, by2 in [(x1, y1, x1 + 1.0, y2), (x2 - 1.0, y1, x2, y2)]:
+        blk.box("Metal1", bx1 + 0.08, by1 + 0.08, bx2 - 0.08, by2 - 0.08)
+    via_array(blk, "Metal1", "Metal3", -1.0, y1 + 0.1, 0.0, 0.0)
+    blk.box("Metal3", -3.0, -0.1, 0.0, 0.5)
     return blk
 
 
