@@ -120,8 +120,6 @@ class Block:
         iname, (d, g, s, b), model, p = self.inst[name]
         w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", "1"))
         pmos = model == "sg13_hv_pmos"
-        if pmos and (l + 0.38) * ng > 15.0:
-            x += 2.4   # room for the left tap
         dev = self.pcell("pmosHV" if pmos else "nmosHV",
                          {"w": f"{w:.3f}u", "l": f"{l:.3f}u", "ng": str(ng)}, x, y)
         wf = w / ng
@@ -142,17 +140,24 @@ class Block:
         self.box("Metal1", gx - 0.18, gy - 0.18, gx + 0.18, gy + 0.18)
         self.via(gx, gy, "Metal1", "Metal2")
         self.terms.append((g, gx, gy, row))
-        # bulk taps: beside the gate contact, and for a long PMOS also at its left end (LU.a:
-        # no P+ in a well further than 20 um from a tie); a PMOS's taps lie in its own well
+        # bulk tap beside the gate contact; a long PMOS instead gets a tap strip along its
+        # whole length below it (LU.a: no P+ in a well further than 20 um from a tie); a
+        # PMOS's tap lies in its own well
         th = max(1.0, min(wf, 2.0))
-        taps = [xr + 1.4] + ([x - 2.4] if pmos and xr - x > 15.0 else [])
-        for tx in taps:
+        if pmos and xr - x > 15.0:
+            self.pcell("ntap1", {"w": f"{xr + 2.4 - x:.3f}u", "l": "1u"}, x, y - 1.9)
+            self.via(xr + 1.9, y - 1.4, "Metal1", "Metal2")
+            self.terms.append((b, xr + 1.9, y - 1.4, row))
+            right = xr + 2.4 + 0.62
+            self.box("NWell", x - 0.62, y - 2.52, right, y + wf + 0.62)
+        else:
+            tx = xr + 1.4
             self.pcell("ntap1" if pmos else "ptap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
             self.via(tx + 0.5, y + th / 2, "Metal1", "Metal2")
             self.terms.append((b, tx + 0.5, y + th / 2, row))
-        right = taps[0] + 1.0 + (0.62 if pmos else 0.0)
-        if pmos:
-            self.box("NWell", min(taps[-1], x) - 0.62, y - 0.62, right, y + max(wf, th) + 0.62)
+            right = tx + 1.0 + (0.62 if pmos else 0.0)
+            if pmos:
+                self.box("NWell", x - 0.62, y - 0.62, right, y + max(wf, th) + 0.62)
         self.placed.add(name)
         return right, y + max(wf, th) + (0.62 if pmos else 0.55)
 
@@ -337,6 +342,7 @@ def vgl_shunt(layout):
     blk.box("Metal5", right + 0.5, mid + 0.2 - 2.0, right + 4.0, wf)
     via_array(blk, "Metal5", "TopMetal1", -3.0, -2.5, 0.5, mid - 0.2)
     blk.box("Metal5", -3.0, -2.5, 0.5, mid - 0.2)
+    blk.ends = {"GSH": (right + 4.0, wf + 2.0), "VRECT": (right + 2.25, mid), "VSS": (-1.25, -1.0)}
     blk.label("TopMetal1", "VRECT", right + 2.25, mid)
     blk.label("TopMetal1", "VSS", -1.25, -1.0)
     blk.label("Metal3", "GSH", right + 3.0, wf + 2.0)
@@ -374,11 +380,107 @@ def vgl_bias(layout):
     return blk
 
 
+def width_of(blk, name):
+    """About how wide a device draws (um), for splitting rows."""
+    _, _, model, p = blk.inst[name]
+    if model == "cap_cmim":
+        return um(p["w"]) + 8.0
+    if model == "rhigh":
+        return (int(p.get("b", "0")) + 1) * (um(p["w"]) + 0.18) + 1.0
+    return (um(p["l"]) + 0.38) * int(p.get("ng", "1")) + 5.0
+
+
+def chunks(blk, names, most=110.0):
+    rows, row, width = [], [], 0.0
+    for name in names:
+        w = width_of(blk, name)
+        if row and width + w > most:
+            rows.append(row)
+            row, width = [], 0.0
+        row.append(name)
+        width += w + GAP
+    return rows + ([row] if row else [])
+
+
+PAIR_ROWS = [["XDP1", "XMA1", "XMB1", "XMB2", "XMA2", "XSA", "XSB"],
+             ["XMB3", "XMA3", "XMA4", "XMB4", "XFB", "XFA", "XDP2"]]
+
+
+def vgl_amp(layout):
+    """The input row as netlisted (ABBA over BAAB with the sense pairs and a dummy at each end),
+    the other devices in rows by kind, the passives at the bottom."""
+    blk = Block(layout, "vgl_amp")
+    pair = [[n for n in r if n in blk.inst] for r in PAIR_ROWS]
+    rest = [n for n in blk.inst if not any(n in r for r in pair)]
+    kind = lambda m: [n for n in rest if blk.inst[n][2] == m]
+    rows = chunks(blk, kind("cap_cmim") + kind("rhigh")) + chunks(blk, kind("sg13_hv_nmos"))
+    rows += chunks(blk, kind("sg13_hv_pmos")) + [r for r in pair if r]
+    blk.build(rows)
+    return blk
+
+
+class Top(Block):
+    """The top cell: the blocks side by side, a channel of M3 tracks above them for the nets
+    between blocks, and the pins: VRECT and VSS on the shunt's TopMetal1 pads (its own VSS
+    strap is the pin), VREF, EN and RANGE on their tracks."""
+
+    def __init__(self, layout):
+        self.layout, self.name = layout, "vistaglimiter"
+        self.ports, insts = read_subckt("vistaglimiter")
+        leaves = {model: globals()[model](layout) for _, _, model, _ in insts}
+        self.cell = layout.create_cell("vistaglimiter")
+        ends, x = [], 0.0      # (net, x, y): upper ends of the leaves' ports, and the shunt's
+        for iname, nodes, model, _ in insts:
+            leaf = leaves[model]
+            box = leaf.cell.dbbox()
+            dx, dy = x - box.left, -box.bottom
+            self.cell.insert(db.DCellInstArray(leaf.cell.cell_index(), db.DTrans(dx, dy)))
+            net = dict(zip(leaf.ports, nodes))
+            if model == "vgl_shunt":
+                shunt = (dx, dy, leaf, net)
+            else:
+                ends += [(net[p], leaf.spine_x[p] + dx, leaf.top + dy) for p in leaf.ports]
+            x += box.width() + 10.0
+        nets = list(dict.fromkeys(n for n, _, _ in ends))
+        base = max(e[2] for e in ends) + 3.0
+        ty = {n: base + k * 1.0 for k, n in enumerate(nets)}
+        # the shunt: GSH out on Metal3 and up on Metal4; VRECT and VSS up on TopMetal1
+        dx, dy, leaf, net = shunt
+        ex, ey = leaf.ends["GSH"]
+        gx = leaf.cell.dbbox().right + dx + 2.0
+        self.box("Metal3", ex + dx - 0.5, ey + dy - 0.16, gx + 0.2, ey + dy + 0.16)
+        ends.append((net["GSH"], gx, ey + dy))
+        self.via(gx, ey + dy, "Metal3", "Metal4")
+        pads = {p: (leaf.ends[p][0] + dx, leaf.ends[p][1] + dy) for p in ("VRECT", "VSS")}
+        for port, (px, py) in pads.items():
+            self.box("TopMetal1", px - 1.0, py, px + 1.0, ty[net[port]] + 1.0)
+            ends.append((net[port], px, None))
+            self.label("TopMetal1", port, px, py + 0.5)
+        spans = {}
+        for n, ex, ey in ends:
+            lo, hi = spans.get(n, (ex, ex))
+            spans[n] = (min(lo, ex), max(hi, ex))
+        for n, (lo, hi) in spans.items():
+            self.box("Metal3", lo - 2.0, ty[n] - TRACK_W / 2, hi + 0.3, ty[n] + TRACK_W / 2)
+        for n, ex, ey in ends:
+            if ey is None:
+                self.via(ex, ty[n], "Metal3", "TopMetal1")
+            else:
+                self.box("Metal4", ex - 0.15, ey - 0.3, ex + 0.15, ty[n] + 0.15)
+                self.via(ex, ty[n], "Metal3", "Metal4")
+        for port in self.ports:
+            if port not in pads:
+                self.label("Metal3", port, spans[port][0] - 1.5, ty[port])
+
+
+def vistaglimiter(layout):
+    return Top(layout)
+
+
 def main():
     out = os.path.join(ROOT, "build", "layout")
     os.makedirs(out, exist_ok=True)
-    cells = sys.argv[1:] or ["vgl_shunt"]
-    for name in cells:
+    for name in sys.argv[1:] or ["vgl_bias", "vgl_amp", "vgl_div", "vgl_shunt", "vistaglimiter"]:
         layout = db.Layout()
         layout.dbu = 0.001
         blk = globals()[name](layout)
