@@ -3,35 +3,43 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS    ?= $(shell nproc)
 PYTHON  ?= python3
+# the Python that has KLayout's module and the kit's PCells
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test unit signoff bench readme clean
+.PHONY: sim test unit signoff bench readme clean layout
 
 # The main job: the whole limiter at the typical corner through the function sequence, both
 # ranges, printing each check's value and the number of misses.
-sim:
+sim: layout
 	signoff sim signoff/vistaglimiter.toml function --corner tt
 
 # One bench at one corner while designing: make bench B=vlim C=tt
 B ?= function
 C ?= tt
-bench:
+bench: layout
 	signoff sim signoff/vistaglimiter.toml $(B) --corner $(C) --samples 0
 
 # What CI runs: the project's own tests, then signoff run on every configuration in signoff/,
 # then the open items. Passes only where each run ends SIGNOFF PASS or SIGNOFF OPEN.
-test: unit signoff
+test: unit layout signoff
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The four blocks and the top drawn with the kit's PCells into build/layout/ (GDS is never
+# committed); doc/layout.png is its picture.
+layout:
+	$(PYTHON_EXE) layout/vistaglimiter.py
+
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@set -e; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  mkdir -p build; signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-run.log; \
-	  last=$$(tail -n 1 build/signoff-run.log); \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  mkdir -p build; signoff run $$config -j $(JOBS) 2>&1 | tee $$log; \
+	  last=$$(tail -n 1 $$log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "verdict: $$last"; exit 1;; esac; \
 	done
 

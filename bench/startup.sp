@@ -1,5 +1,5 @@
 startup: vgl_bias start-up after VRECT ramps of tramp, and after EN rises (the startup row)
-* VRECT is a driven supply: a PWL voltage source through 10 Ohm (no divider or shunt here, so
+* VRECT is a driven supply: a PWL voltage source through 10 Ohm (no divider here, so
 * no loop clamps it): 0 V -> 1.5 V in tramp, hold 300 us, -> 3.0 V in 100 us, hold 100 us,
 * EN low for 100 us, EN high again, hold 200 us.
 * EN comes from the tag logic's driver (tb_drv: two sg13_hv inverters on VRECT, 10 kOhm to
@@ -7,7 +7,8 @@ startup: vgl_bias start-up after VRECT ramps of tramp, and after EN rises (the s
 * Load on IBN: the real next stage, vgl_amp, wired as netlist/vistaglimiter.spice wires it
 * (IBN, ENB from the bias; its PMOS diode and gate line are the load), with the 0 V source Vib
 * in the IBN wire (positive = sunk by the bias's IBN). VREF = 1.2 V, VFB held below VREF at
-* 1.1 V by a bench source through 1 MOhm, OUT loaded by 2.5 pF (the shunt gate).
+* 1.1 V by a bench source through 1 MOhm (the divider would close the loop on this stiff
+* supply), OUT loaded by the real vgl_shunt (drain on VRECT).
 * Injector current: a bench-side replica of the injector xmi (same 0.5u/20u) with its terminals
 * forced to xmi's node voltages by B sources (not part of the IP).
 *
@@ -47,7 +48,7 @@ xa vr 0 vref vfb out ibx enb vgl_amp
 Vref vref 0 dc 1.2
 Vfb0 vfb0 0 dc 1.1
 Rfb vfb0 vfb 1meg
-Cout out 0 2.5p
+xsh vr out 0 vgl_shunt
 * injector replica
 Bsi rsi 0 V=v(xb.si)
 Bx rx 0 V=v(xb.x)
