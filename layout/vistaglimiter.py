@@ -318,33 +318,35 @@ def vgl_shunt(layout):
         if net == "GSH":
             blk.box("Metal2", cx - 0.1, cy, cx + 0.1, wf + 2.0)
             blk.via(cx, wf + 2.0, "Metal2", "Metal3")
-        elif cy > 1.5:   # a source or drain strip: Metal1 and Metal2 over its whole length
+        elif cy > 1.5:   # a source or drain strip: Metal1 along it, Metal2 on past its end
+            drain = net == "VRECT"
             blk.box("Metal1", cx - 0.145, 0.0, cx + 0.145, wf)
-            blk.box("Metal2", cx - 0.145, 0.0, cx + 0.145, wf)
+            blk.box("Metal2", cx - 0.145, 0.0 if drain else -1.3, cx + 0.145, wf + 1.3 if drain else wf)
             for k in range(int((wf - 0.1) // 0.41)):
                 vy = 0.15 + k * 0.41
                 blk.box("Via1", cx - 0.095, vy, cx + 0.095, vy + 0.19)
-            lo, hi = (mid + 0.2, wf) if net == "VRECT" else (0.0, mid - 0.2)
+            lo, hi = (mid + 0.2, wf + 1.3) if drain else (-1.3, mid - 0.2)
             for k in range(int((hi - lo - 0.1) // 0.41)):
                 vy = lo + 0.1 + k * 0.41
                 blk.box("Via2", cx - 0.095, vy, cx + 0.095, vy + 0.19)
         else:            # a bulk tap: down to the source strap
             blk.box("Metal2", cx - 0.2, 0.2, cx + 0.2, cy)
             blk.box("Via2", cx - 0.095, 0.4, cx + 0.095, 0.59)
-    # straps on Metal3, 4 and 5, with via arrays between them
-    via_array(blk, "Metal3", "Metal5", 0.0, mid + 0.2, right + 4.0, wf)
-    via_array(blk, "Metal3", "Metal5", -3.0, 0.0, right, mid - 0.2)
+    # straps on Metal3, 4 and 5 with via arrays between them, reaching past the fingers' ends
+    via_array(blk, "Metal3", "Metal5", 0.0, mid + 0.2, right + 4.0, wf + 1.5)
+    via_array(blk, "Metal3", "Metal5", -4.0, -1.5, right, mid - 0.2)
     # GSH track over the row
     gx = [cx for net, cx, cy, _ in blk.terms if net == "GSH"]
     blk.box("Metal3", min(gx) - 0.2, wf + 1.84, right + 4.0, wf + 2.16)
     # pins: VRECT on TopMetal1 at the right end, VSS on its own TopMetal1 strap at the left
-    via_array(blk, "Metal5", "TopMetal1", right + 0.5, mid + 0.2 - 2.0, right + 4.0, wf)
-    blk.box("Metal5", right + 0.5, mid + 0.2 - 2.0, right + 4.0, wf)
-    via_array(blk, "Metal5", "TopMetal1", -3.0, -2.5, 0.5, mid - 0.2)
-    blk.box("Metal5", -3.0, -2.5, 0.5, mid - 0.2)
-    blk.ends = {"GSH": (right + 4.0, wf + 2.0), "VRECT": (right + 2.25, mid), "VSS": (-1.25, -1.0)}
-    blk.label("TopMetal1", "VRECT", right + 2.25, mid)
-    blk.label("TopMetal1", "VSS", -1.25, -1.0)
+    # (24 TopVia1 each: 2.2 Ohm / 24, under 0.5 mV at 5 mA)
+    via_array(blk, "Metal5", "TopMetal1", right + 0.5, mid + 0.2 - 2.0, right + 5.0, wf + 1.5)
+    via_array(blk, "Metal5", "TopMetal1", -4.0, -3.5, 0.5, mid - 0.2)
+    blk.box("Metal3", right, mid + 0.2, right + 5.0, wf + 1.5)
+    blk.box("Metal3", -4.0, -1.5, 0.0, mid - 0.2)
+    blk.ends = {"GSH": (right + 4.0, wf + 2.0), "VRECT": (right + 2.75, mid), "VSS": (-1.75, -1.0)}
+    blk.label("TopMetal1", "VRECT", right + 2.75, mid)
+    blk.label("TopMetal1", "VSS", -1.75, -1.0)
     blk.label("Metal3", "GSH", right + 3.0, wf + 2.0)
     # thick-oxide marker and the ptap guard ring (its Metal1 joined to the source strap)
     ring = (-1.2, -4.0, right + 5.5, wf + 3.2)
