@@ -6,7 +6,7 @@ PYTHON  ?= python3
 # the Python that has KLayout's module and the kit's PCells
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test unit signoff bench readme clean layout
+.PHONY: sim test unit signoff bench readme clean layout crossings
 
 # The main job: the whole limiter at the typical corner through the function sequence, both
 # ranges, printing each check's value and the number of misses.
@@ -43,11 +43,19 @@ signoff:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "verdict: $$last"; exit 1;; esac; \
 	done
 
-# The README's table of results, from the last signoff run's spec/table.md (run `make test`
-# first); RUN names that run.
-RUN ?= signoff run signoff/vistaglimiter.toml, $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)
+# The README's tables of results, from the last full run's spec/table.md of each
+# configuration (run `make test` first); RUN names that run.
+RUN ?= make test (signoff run of each configuration in signoff/, -j $(JOBS)), $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)
 readme:
-	$(PYTHON) tools/readme_table.py build/signoff/vistaglimiter "$(RUN)"
+	$(PYTHON) tools/results_table.py README.md "$(RUN)" $(CONFIGS)
+
+# The crossings, outside CI: each block's shortest bench at the crossings of the ranges.
+# Misses are recorded too: doc/crossings.md is written from whatever the run measured.
+CROSSRUN ?= make crossings (signoff run signoff/crossings/crossings.toml -j $(JOBS)), $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)
+crossings: layout
+	mkdir -p build
+	-signoff run signoff/crossings/crossings.toml -j $(JOBS) 2>&1 | tee build/signoff-crossings.log
+	$(PYTHON) tools/results_table.py doc/crossings.md "$(CROSSRUN)" signoff/crossings/crossings.toml
 
 clean:
 	rm -rf build

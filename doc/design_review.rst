@@ -1,59 +1,113 @@
-Second review of the plan: cases and what answers them
-=======================================================
+Design review: the review table
+===============================
 
-Four cases came from a second reading of the plan and the specification (nothing was simulated
-in that review). Each is restated briefly here with what the project did about it. Figures name
-the bench that made them; all are from schematic netlists.
+One row for each failing case of the plan's reviews: R1 to R8 (the plan, before any circuit),
+R9 to R15 (the first cut), R16 to R20 (the changed plan), and cases 1 to 4 of the second review
+of the plan. Severity: high (a binding row or the function fails), medium (a figure or a check
+is wrong or can't be trusted), low (the tree or its style). Figures are in the README's tables,
+which name the run that made them.
 
-1. The shunt gate cannot turn off quickly when the reader field falls
-----------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 40 30
 
-Held for the plan. With a one-sided adaptive current, a shunt gate set for 5 mA can fall only at
-tail/Cc (about 0.5 V/ms); if the source drops within microseconds to the 2.70 V level, the shunt
-takes the whole source current and VRECT collapses, after which the amplifier has no supply with
-which to release the gate.
-
-Answer: vgl_amp has a fast pull-down on OUT (a second sense pair whose trip node F rises when
-VFB falls about 65 mV below VREF; F keeps its charge, so the pull-down keeps working as VRECT
-collapses; at balance F sits within millivolts of VSS and cannot touch the loop). The project's
-own bench ``drop`` applies the case: settled at 5 mA, the source falls in 2 us to 1.35 mA.
-Rows ``field_drop_vmin`` (lowest VRECT at least 1.5 V, the lowest VRECT the specification
-covers) and ``field_drop_recovery`` (back within 50 mV of 2.70 V with the shunt off within
-100 us) in signoff/vistaglimiter.toml. In the full run (``make test``, 2026-12-22): 1.61 V and
-17.0 us at tt, worst 1.57 V and 18.5 us at ss. The pull-down reacts only after VFB has fallen past its threshold, so VRECT still dips
-by about 1.4 V; it does not sense a falling VRECT directly.
-
-2. The assembled top layout gets no DRC, LVS or extracted simulation
---------------------------------------------------------------------
-
-Held for the plan: a configuration of kind analog for each leaf would pass even with the top
-cell's wiring wrong, while the rows marked extracted ran on the schematic top.
-
-Answer: not built yet (no block is drawn in this landing). The rule is kept in
-signoff/pending (key ``top_layout``): the top cell gets its own configuration of kind analog with
-DRC and LVS, and vlim, loadreg, loop and peak run on the netlist extracted from the top layout,
-its top-level wiring included.
-
-3. The model omits the adaptive current
----------------------------------------
-
-Held for the plan: an integrator with a slew limit never reaches its slew limit on the peak
-ramp, and a model that keeps its bias through a 100% ASK gap misses the bias restart.
-
-Answer: not built yet (the model comes later). The rule is kept in signoff/pending (key
-``model``): the model's gate moves against the VFB error with separate rising and falling slew
-(the adaptive current and the fast pull-down, taken from amp_blk), loses and restarts its bias
-with VRECT (from startup), and is compared with the transistors on one ramp and one gap as well
-as on the settled voltage.
-
-4. The start-up time can be met by the injector's current alone
----------------------------------------------------------------
-
-Held for the plan: IBN carries the injector's pull while starting, so timing IBN alone to its
-first 90% passes a core that is really late.
-
-Answer: fixed in the bench. ``startup`` times the last entry of both the core current (read as
-the voltage across RB) and IBN into a +/-10% band around their settled values, from VRECT
-crossing 1.5 V and from EN's rising edge, and reports the later; 1e6 unless the settled IBN is
-within 12 to 35 nA and the injector is under 2 nA. Worst in the full run: 33.7 us (ss, tramp
-1 us, 0 C).
+   * - Case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - R1 phase margin fails at 5 mA at the highest GBW
+     - high
+     - loop budgeted from the worst case down: crossover at most 40 kHz, second pole at least 5 times higher
+     - row phase_margin (loop bench, 36 points, extracted)
+   * - R2 the shunt's Cgd multiplied by the loop
+     - high
+     - strong-inversion shunt, 4 x 30 um / 0.5 um; gate load under 2.5 pF at 5 mA
+     - shunt_blk (cgate_pf); row phase_margin
+   * - R3 one Cff cannot flatten both ranges
+     - medium
+     - Cff 2.5 pF and a fixed 2.4 pF from VFB to VSS
+     - div_blk (flat_min, flat_max, both ranges)
+   * - R4 peak VRECT over 3.30 V on the slew budget
+     - high
+     - stage 1's idle clamp, one-sided adaptive current, bias settled within 60 us of 1.5 V
+     - row peak (ss, 0 and 70 C, extracted)
+   * - R5 adaptive current live at balance
+     - high
+     - adaptive current from the sense pair's branch imbalance, zero at balance
+     - amp_blk over 30 seeds (iadapt_bal_na); row mismatch's ripple check
+   * - R6 loop bench sets the shunt current open-loop
+     - medium
+     - settled by transients, source set from measured VRECT and quiescent current, no figure unless the shunt carries ishunt within 10%
+     - loop bench; tests/test_loopgain.py
+   * - R7 start-up bench without a start instant
+     - medium
+     - timed from VRECT crossing 1.5 V and from EN's edge; settled from a 300 us hold; core and IBN both
+     - row startup (24 points)
+   * - R8 benches stepped the source
+     - high
+     - ramps of at most 6.5 mA/ms; VRECT above 3.30 V is a function miss
+     - rows function_tt and function
+   * - R9 loop slower than the specification describes
+     - medium
+     - GBW about 2 kHz at tt (Cc halved); see doc/design-notes.md, vgl_amp, second landing
+     - amp_blk (GBW); row phase_margin
+   * - R10 shunt-gate slew under 40 V/ms in mismatch samples
+     - high
+     - see doc/design-notes.md, vgl_amp, second landing
+     - rows amp_slew (every corner) and amp_slew_mismatch (30 seeds), slew bench
+   * - R11 the Rz-short fault is not caught
+     - medium
+     - Rz stays; its short keeps 66.7 deg, so the second circuit fault is another slip that the slew row catches
+     - the [[fault]] entries of signoff/vistaglimiter.toml
+   * - R12 a simulation output committed
+     - low
+     - build/ out of git and ignored
+     - the tree (git ls-files build is empty)
+   * - R13 review table split, no severity
+     - low
+     - this one table; doc/review.md folded in
+     - this file
+   * - R14 netlists open with long headers
+     - low
+     - a title line; sizing reasons beside the devices
+     - netlist/*.spice
+   * - R15 Cc of 11.6 pF cannot be drawn as one MIM
+     - high
+     - every cap_cmim at most 8 pF; Cc at the new GBW
+     - lvs of vgl_amp (signoff/vgl_amp.toml)
+   * - R16 circuit faults planted in schematics stop being simulated once drawn
+     - high
+     - the layout script draws the devices and nets that the netlist gives, and every fault's build is make layout
+     - the faults check (div_tap_slip fails spec:vlim on the extraction)
+   * - R17 loadreg cannot run on the extracted top
+     - medium
+     - loadreg on vistaglimiter; shunt current = the limiter's current less its quiescent current from the same run
+     - row load_regulation
+   * - R18 a row on amp_blk voids itself once drawn
+     - medium
+     - rows read node voltages on decks where vgl_bias feeds vgl_amp and vgl_shunt loads it; amp_blk keeps no row
+     - rows amp_slew, amp_slew_mismatch, amp_offset
+   * - R19 the top's wire loads fail its LVS
+     - medium
+     - no cparasitic in any drawn netlist; the top listed with its layout in the models configuration
+     - lvs of vistaglimiter (signoff/vistaglimiter_top.toml)
+   * - R20 CI budget no longer closes
+     - medium
+     - one amplifier in the slew deck; each bench's time from the full run in the README
+     - CI time of the landing
+   * - Case 1: the shunt gate cannot turn off quickly when the field falls
+     - high
+     - fast pull-down on OUT from a second sense pair whose trip node keeps its charge
+     - bench drop; rows field_drop_vmin and field_drop_recovery
+   * - Case 2: the assembled top gets no DRC, LVS or extracted simulation
+     - high
+     - the top drawn; its own configuration (DRC, LVS, one row); every bench on vistaglimiter simulates its extraction
+     - signoff/vistaglimiter_top.toml; the locked rows
+   * - Case 3: the model omits the adaptive current
+     - medium
+     - not built yet: the model comes with the next issue
+     - signoff/pending (model)
+   * - Case 4: start-up met by the injector alone
+     - medium
+     - the start-up bench times both the core current and IBN into their bands
+     - row startup
