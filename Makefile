@@ -33,6 +33,10 @@ unit:
 layout:
 	$(PYTHON_EXE) layout/vistaglimiter.py
 
+# The committed picture of the top layout (generated; its generator is tools/layout_png.py).
+doc/layout.png: layout
+	$(PYTHON_EXE) tools/layout_png.py build/layout/vistaglimiter.gds $@
+
 signoff:
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@set -e; for config in $(CONFIGS); do \

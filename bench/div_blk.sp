@@ -1,18 +1,19 @@
-div_blk: vgl_div alone: DC ratio, divider current, AC flatness, off-switch leakage
+div_blk: vgl_div with its real load: DC ratio, supply current, AC flatness, off-switch leakage
 * xd: the divider under test. VRECT from a bench source ramped from 0 V (power-up) to vtop over
 *     100 us through 1 kOhm, then held; RANGE = rng x VRECT from a bench source through 10 kOhm.
-*     VFB is loaded by a stand-in for the amplifier's input gate: 0.5 pF to VSS (the PMOS
-*     pair's gate with its overlap and wiring, as budgeted in architecture.md).
-*     ratio_err_pct = VFB x 25/n / VRECT - 1 (in %), as window means over the last 50 us.
+*     VFB is loaded by its real next stage, vgl_amp, biased by a real vgl_bias and driving a
+*     real vgl_shunt; below the limit (VFB under VREF) it idles, as it does at 2.7 V in use.
+*     ratio_err_pct = VFB x 25/n / VRECT - 1 (in %), as window means over the last 50 us;
+*     isup_na: the current that the divider, bias and amplifier draw from VRECT.
 *     flat_min / flat_max: |VFB/VRECT| from 1 kHz to 1 MHz over its value at 1 Hz (review R3).
 * xl: a second copy at VRECT = vleak (3.3 V) for the leakage: VFB is forced by a bench
 *     follower to the selected tap's own voltage, so the on switch has 0 V across it and
 *     carries no channel current; the follower's current is then what the switches leak into
 *     VFB (the off switch's channel plus the junctions of both switches on VFB), the current
 *     that would flow through the divider and shift the tap. Run with --at temp=70.
-.include ../netlist/vgl_div.spice
+.include ../netlist/vistaglimiter.spice
 
-.param vtop=2.7 rng=1 vleak=3.3 cgl=0.5p
+.param vtop=2.7 rng=1 vleak=3.3
 .param nsel={12 - 2*rng}
 * n (12 or 10) as a node voltage, so that .control can read it
 vnsel pn 0 {nsel}
@@ -24,8 +25,12 @@ rs vs vr 1k
 erng rsr 0 vr 0 {rng}
 rrng rsr rg 10k
 xd vr 0 rg vfb vgl_div
-* stand-in for the amplifier's input gate
-cgate vfb 0 {cgl}
+* the next stage: the amplifier with its bias, loaded by the shunt; EN high
+xb vr 0 vr enb ibn vgl_bias
+xa vr 0 vref vfb gsh ibn enb vgl_amp
+xsh vr gsh 0 vgl_shunt
+vref0 vref0 0 1.2
+rref vref0 vref 10k
 
 * --- xl: leakage into VFB with the on switch at 0 V
 vsl vrl 0 {vleak}
@@ -50,15 +55,19 @@ let mn = 1e6
 meas tran mn avg v(pn) from=350u to=400u
 let ratio_err_pct = (mvfb*25/mn/mvr - 1)*100
 let vfb_v = mvfb
-let idiv_na = miv*1e9
+let isup_na = miv*1e9
 let ileak_pa = abs(mil)*1e12
 echo "ratio_err_pct = $&ratio_err_pct"
 echo "vfb_v = $&vfb_v"
 echo "vrect_v = $&mvr"
-echo "idiv_na = $&idiv_na"
+echo "isup_na = $&isup_na"
 echo "ileak_pa = $&ileak_pa"
 
-* AC: the operating point uses the sources' DC values (VRECT = vtop)
+* AC: the operating point uses the sources' DC values (VRECT = vtop); bias_op_v is the top
+* of RB there (about 70 mV with the bias running, 0 if DC found the bias's off state)
+op
+let bias_op_v = v(xb.nrb)
+echo "bias_op_v = $&bias_op_v"
 ac lin 1 1 1
 let r0 = mag(v(vfb)/v(vr))
 set r0v = $&r0
