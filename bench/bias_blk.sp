@@ -6,8 +6,8 @@ bias_blk: vgl_bias alone: IB at 3.0 V and 1.5 V, core, injector, EN-off and quie
 *   -> 3.0 V at 1100 us; EN falls at 1150 us (ioff_na and the other EN-low figures at 1350-1400 us)
 * The block's own supply current is read through Vsense; the IBN load and the EN driver are fed
 * from vr directly, so they are not counted in it.
-* Load on IBN: a stand-in for vgl_amp's bias diode (diode-connected sg13_hv_pmos from VRECT,
-* 2u/20u), through the 0 V source Vib so that IBN reads as a current (positive = sunk by IBN).
+* Load on IBN: the real vgl_amp, through the 0 V source Vib so that IBN reads as a current
+* (positive = sunk by IBN).
 * EN: the tag logic's driver (tb_drv: two sg13_hv inverters on VRECT, 10 kOhm to the pin).
 * Replicas (bench-side probes, not part of the IP): inj = a copy of the injector xmi (same
 * 0.5u/20u) whose four terminals are forced to xmi's node voltages by B sources, so its drain
@@ -26,12 +26,18 @@ xb vrect 0 en enb ibn vgl_bias
 * EN: high from the start (control 3.3 V), falls at 1150 us with a 1 us edge
 Ven en_in 0 dc 3.3 pwl(0 3.3 1150u 3.3 1151u 0)
 xen vr en_in en 0 tb_drv
-* stand-in for the amplifier's PMOS bias diode
+* the next stage: the real amplifier on IBN (through Vib) and ENB, driving the real shunt,
+* idle with VFB held at 1.1 V by a bench source through 1 MOhm (the divider would close the
+* loop on this stiff supply); fed from vr, so its current is not counted in Vsense.
+* ENB = NOT(EN AND RDY): enb_on_v (EN high, core running) should read about 0 V and
+* enb_off_v VRECT.
 Vib ibx ibn dc 0
-xpl ibx ibx vr vr sg13_hv_pmos w=2u l=20u
-* load of ENB in the amplifier (its clamp gates): about 20 fF. ENB = NOT(EN AND RDY), so
-* enb_on_v (ENB with EN high, core running) should read about 0 V and enb_off_v VRECT.
-Cenb enb 0 20f
+xa vr 0 vref vfb gsh ibx enb vgl_amp
+xsh vr gsh 0 vgl_shunt
+Vfb0 vfb0 0 dc 1.1
+Rfb vfb0 vfb 1meg
+Vref0 vref0 0 1.2
+Rref vref0 vref 10k
 
 * injector replica
 Bsi rsi 0 V=v(xb.si)
@@ -42,12 +48,12 @@ xmir rd rx rsi vrect sg13_hv_pmos w=0.5u l=20u
 * RB replica (current in RB)
 Brb rrb 0 V=v(xb.nrb)
 Virb rrb rr0 dc 0
-xrr1 rr0 rr1 0 rhigh w=0.5u l=187u b=0
-xrr2 rr1 rr2 0 rhigh w=0.5u l=187u b=0
-xrr3 rr2 rr3 0 rhigh w=0.5u l=187u b=0
-xrr4 rr3 rr4 0 rhigh w=0.5u l=187u b=0
-xrr5 rr4 rr5 0 rhigh w=0.5u l=187u b=0
-xrr6 rr5 0 0 rhigh w=0.5u l=187u b=0
+xrr1 rr0 rr1 0 rhigh w=0.5u l=46.24u b=3
+xrr2 rr1 rr2 0 rhigh w=0.5u l=46.24u b=3
+xrr3 rr2 rr3 0 rhigh w=0.5u l=46.24u b=3
+xrr4 rr3 rr4 0 rhigh w=0.5u l=46.24u b=3
+xrr5 rr4 rr5 0 rhigh w=0.5u l=46.24u b=3
+xrr6 rr5 0 0 rhigh w=0.5u l=46.24u b=3
 
 .control
 save v(vrect) v(en) v(enb) i(vsense) i(vib) i(vinj) i(virb) v(xb.ng) v(xb.pg) v(xb.nrb) v(xb.x) v(ibn)
