@@ -71,7 +71,7 @@ vrfb vrefb0 0 1.2
 rrfb vrefb0 vrefb 10k
 bib2 ibb 0 i = v(ibr)*v(ibase)*1e-9
 venb enb 0 0
-bfbb fbb0 0 v = 1.2 + ({vtg} - v(outb))
+bfbb fbb0 0 v = 1.2 + 0.05*tanh(({vtg} - v(outb))/0.05)
 rfbb fbb0 vfbb 100k
 cfbb vfbb 0 4p
 clb outb 0 2.5p
@@ -108,7 +108,7 @@ rrfe vrefe0 vrefe 10k
 bie ibe 0 i = v(ibr)*v(ibase)*1e-9
 vene ene 0 0
 vswe swe 0 pwl(0 0 1500u 0 1502u 1)
-bfbe fbe0 0 v = (1 - v(swe))*(1.2 + ({vtge} - v(oute))) + v(swe)*1.08
+bfbe fbe0 0 v = (1 - v(swe))*(1.2 + 0.05*tanh(({vtge} - v(oute))/0.05)) + v(swe)*1.08
 rfbe fbe0 vfbe 100k
 cfbe vfbe 0 4p
 cle oute 0 2.5p
