@@ -28,10 +28,11 @@ Cfb vfb 0 4.9p
 xbias vrect 0 en enb ibn vgl_bias
 xamp vrect 0 vref vfb out ibn enb vgl_amp
 xshunt vrect out 0 vgl_shunt
-* top-level wire loads, as in netlist/vistaglimiter.spice
-Cw1 out 0 20f
-Cw2 ibn 0 10f
-Cw3 enb 0 10f
+* the top's own wiring on these nets, from its extraction less the leaves' (as in
+* bench/loop_wrap.inc)
+Cw1 out 0 19f
+Cw2 ibn 0 41f
+Cw3 enb 0 46f
 
 .control
 * servo run: balance averaged over its last 0.2 ms

@@ -51,9 +51,9 @@ XPAO OUT NAD VRECT VRECT sg13_hv_pmos w=15u l=1u ng=3 ; pull-up copy 1.5 x: Mill
 
 * ---- stage 2 and compensation
 XM2 OUT N1 VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ; 100 nA, weak inversion: gm2 ~3 uS, VGS 0.47 V
-XRZ1 OUT NZ1 VSS rhigh w=0.5u l=55u b=0 ; Rz 3 x 178 kOhm = 535 kOhm, ~1.6/gm2: LHP zero ~150 kHz; rhigh, so Rz gm2 tracks RB
-XRZ2 NZ1 NZ2 VSS rhigh w=0.5u l=55u b=0 ; Rz unit 2
-XRZ3 NZ2 NZ VSS rhigh w=0.5u l=55u b=0 ; Rz unit 3
+XRZ1 OUT NZ1 VSS rhigh w=0.5u l=27.16u b=1 ; Rz 3 x 178 kOhm = 535 kOhm, ~1.6/gm2: LHP zero ~150 kHz; rhigh, so Rz gm2 tracks RB; each unit folded once (leff 55 um)
+XRZ2 NZ1 NZ2 VSS rhigh w=0.5u l=27.16u b=1 ; Rz unit 2
+XRZ3 NZ2 NZ VSS rhigh w=0.5u l=27.16u b=1 ; Rz unit 3
 XCC NZ N1 cap_cmim w=63u l=63u ; Cc 5.96 pF: GBW 1.85 kHz at tt (11.6 pF gave 0.95 kHz); slew ~ stage-1 imbalance / Cc
 
 * ---- idle clamp: with OUT low, N1 sits at VGS2 + ~0.15 V, not 1.2 V away; off in regulation
@@ -68,16 +68,4 @@ XFN VRECT F N1 VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; follower: holds N1 up, so Cc 
 * ---- disable
 XEN1 OUT ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; OUT clamp
 
-* ---- estimated wire loads
-xcw1 N1 VSS cparasitic c=10f
-xcw2 OUT VSS cparasitic c=15f
-xcw3 CS VSS cparasitic c=10f
-xcw4 S VSS cparasitic c=2f
-xcw5 F VSS cparasitic c=2f
-xcw6 IBN VSS cparasitic c=10f
-xcw7 NAD VSS cparasitic c=5f
-xcw8 NA VSS cparasitic c=3f
-xcw9 CSA VSS cparasitic c=3f
-xcw10 CSF VSS cparasitic c=3f
-xcw11 NP2 VSS cparasitic c=5f
 .ends vgl_amp
