@@ -46,8 +46,8 @@ XMP12 t12 RBF VFB VRECT sg13_hv_pmos w=1u l=1u
 XMN10 t10 RBF VFB VSS sg13_hv_nmos w=1u l=1u ; tap 10, on at RANGE 1
 XMP10 t10 RB VFB VRECT sg13_hv_pmos w=1u l=1u
 * speed-up (review R3): Cff and a fixed cap keep |VFB/VRECT| within 0.87 to 1.16 of the DC
-* ratio in both ranges with the amplifier's gate (0.4 to 0.7 pF) and the string's own
+* ratio in both ranges with the amplifier's gate (about 0.3 pF drawn) and the string's own
 * capacitance; 2.0 pF against 2.0 pF fell to 0.845 at RANGE 0, ff, once the string was widened
 XCFF VRECT VFB cap_cmim w=40.8u l=40.8u ; Cff 2.5 pF
-XCFB VFB VSS cap_cmim w=40u l=40u ; fixed 2.4 pF, centres the two ranges
+XCFB VFB VSS cap_cmim w=42.6u l=42.6u ; fixed 2.7 pF, centres the two ranges with the real amplifier on VFB
 .ends vgl_div
