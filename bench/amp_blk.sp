@@ -13,8 +13,9 @@ amp_blk: vgl_amp alone: open-loop gain and bandwidth, adaptive current, slew, su
 *      are printed; the release must stay above 0 mV in every sample, or the adaptive current
 *      could stay on at the balance point (review R5).
 *  xb: balance in a transient: VRECT ramped from 0 to 2.7 V in 100 us, VFB = VREF + (0.9 V - OUT)
-*      (a servo of loop gain 1 at the amplifier's GBW); supply current and adaptive current
-*      averaged over the last 0.5 ms.
+*      bounded to +/-50 mV by tanh (a servo of loop gain 1 at the amplifier's GBW; unbounded, it
+*      drove the adaptive path into a relaxation oscillation once the sense tail was 20 nA);
+*      supply current and adaptive current averaged over the last 0.5 ms.
 *  xc: slew: VRECT ramped to 2.7 V; VFB 50 mV below VREF, then at 1.0 ms an edge of 1 us to
 *      40 mV above VREF. Slew is OUT's slope from 1.6 to 2.1 V (past the step of
 *      Cc's current across Rz, about 1 V), and the delay
@@ -146,11 +147,13 @@ ac dec 40 1m 10meg
 let g = db(v(outa)/v(vfba))
 let ph = 180/pi*cph(v(outa)/v(vfba))
 meas ac gain_db find g at=1m
+* a failed measure keeps the value set before it (-1: not found)
+let gbw_hz = -1
 meas ac gbw_hz when g=0
 meas ac phgbw find ph when g=0
 meas ac p2_hz when ph=-135
 meas ac ph40k find ph at=40k
-if (length(gbw_hz) = 0)
+if (gbw_hz < 0)
   let gbw_hz = 1e6
 end
 let pm_deg = 180 + phgbw
@@ -185,14 +188,16 @@ save @n.xd.xpad.nsg13_hv_pmos[ids] @n.xd.xfd.nsg13_hv_nmos[ids] @n.xa.xpad.nsg13
 tran 0.2u 2.5m 0 0.5u
 * xa: onset (adaptive above 30 nA, rising) and release (below 5 nA, falling), mV from
 * balance; the adaptive current is proportional to the excess, so onset is a level, not a trip
+let tatrip = -1
+let tarel = -1
 meas tran tatrip when @n.xa.xpad.nsg13_hv_pmos[ids]=30n rise=1 from=0.5m
 meas tran tarel when @n.xa.xpad.nsg13_hv_pmos[ids]=5n fall=1 from=1.5m
-if (length(tatrip) = 0)
+if (tatrip < 0)
   let trip_mv = 1e6
 else
   let trip_mv = -5 + (tatrip - 0.5m)*4e4
 end
-if (length(tarel) = 0)
+if (tarel < 0)
   let release_mv = -1e6
 else
   let release_mv = 35 - (tarel - 1.5m)*4e4
@@ -212,12 +217,15 @@ echo "iq_na = $&iq_na"
 echo "iadapt_bal_na = $&iadapt_bal_na"
 echo "outb_ripple_mv = $&outb_ripple_mv"
 * xc: slew
+let tc1 = -1
+let tc2 = -1
+let tc08 = -1
 meas tran tc1 when v(outc)=1.6 rise=1 from=1000u
 meas tran tc2 when v(outc)=2.1 rise=1 from=1000u
 meas tran tc08 when v(outc)=0.8 rise=1 from=1000u
 meas tran iadc max @n.xc.xpad.nsg13_hv_pmos[ids] from=1000u to=1100u
 meas tran outcpre max v(outc) from=200u to=1000u
-if (length(tc2) = 0)
+if (tc1 < 0 | tc2 < 0 | tc08 < 0)
   let slew_vpms = -1e6
   let tdel_us = 1e6
 else
@@ -237,8 +245,9 @@ echo "out_low_v = $&out_low_v"
 echo "iadapt_pu_na = $&iadapt_pu_na"
 * xe: fast pull-down
 meas tran oute_pre find v(oute) at=1499u
+let tpd = -1
 meas tran tpd when v(oute)=0.35 fall=1 from=1500u
-if (length(tpd) = 0)
+if (tpd < 0)
   let tpd_us = 1e6
 else
   let tpd_us = (tpd - 1500u)*1e6

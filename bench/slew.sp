@@ -34,20 +34,18 @@ Cw2 ibn 0 10f
 Cw3 enb 0 10f
 
 .control
-* servo run: balance averaged over its last 0.2 ms
+* servo run: balance averaged over its last 0.2 ms, found only if OUT settled near 0.9 V
+* (a failed measure keeps the value set before it)
 save v(out) v(vfb) v(vref) v(vrect)
 tran 0.5u 2m 0 1u
 let vd = v(vfb) - v(vref)
+let vbal = 0
+let outbal = -1
 meas tran vbal avg vd from=1.8m to=2m
 meas tran outbal avg v(out) from=1.8m to=2m
-* balance found only if the servo settled OUT near 0.9 V
 let vbalok = 0
-if (length(vbal) > 0 & length(outbal) > 0)
-  if (abs(outbal - 0.9) < 0.05)
-    let vbalok = 1
-  end
-else
-  let vbal = 0
+if (abs(outbal - 0.9) < 0.05)
+  let vbalok = 1
 end
 let vbal_mv = vbal*1e3
 echo "vbal_mv = $&vbal_mv"
@@ -60,10 +58,13 @@ reset
 * step run: slew of OUT from 0.2 to 0.8 V after the edge at te
 save v(out) v(vfb) v(vref) v(vrect)
 tran 0.2u 1.5m 0 0.5u
+let outidle = 1e6
+let t02 = -1
+let t08 = -1
 meas tran outidle max v(out) from=0.9m to=1.2m
 meas tran t02 when v(out)=0.2 rise=1 from=1.2m
 meas tran t08 when v(out)=0.8 rise=1 from=1.2m
-if (length(t08) = 0 | length(t02) = 0 | $vbok = 0)
+if (t02 < 0 | t08 < 0 | $vbok = 0)
   let slew_vpms = -1e6
   let tdel_us = 1e6
 else

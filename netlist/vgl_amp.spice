@@ -4,14 +4,15 @@
 * ---- bias line from vgl_bias's 20 nA sink (5 nA per um of W at l 8 um)
 XMD IBN IBN VRECT VRECT sg13_hv_pmos w=4u l=8u ng=1 ; diode, W/L 0.5: 20 nA at VSG ~0.65 V
 XMT CS IBN VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1 ; main tail 5 nA: gm1 ~70 nS, so GBW gm1/(2 pi Cc)
-XMTA CSA IBN VRECT VRECT sg13_hv_pmos w=4u l=8u ng=1 ; adaptive sense tail 20 nA: twice 10 nA doubled the excess at 40 mV and halved S's charge time (slew 88 -> 237 V/ms)
+XMTA CSA IBN VRECT VRECT sg13_hv_pmos w=4u l=8u ng=1 ; adaptive sense tail 20 nA: 10 nA gave half the excess at 40 mV and twice S's delay (slew at tt 88 V/ms, now 237)
 XMTF CSF IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ng=1 ; pull-down sense tail 2.5 nA
 XMP2 NP2 IBN VRECT VRECT sg13_hv_pmos w=20u l=8u ng=2 ; stage-2 pull-up 100 nA
 XSW OUT VREF NP2 VRECT sg13_hv_pmos w=1u l=2u ng=1 ; headroom gate: passes the pull-up only above VRECT ~2.05 V (VREF + VSG), so OUT stays low while stage 1 or the bias is starting; 0.1 nA at 1.7 V
 
 * ---- input row, left to right: DP1 MA1 MB1 MB2 MA2 SA SB | MB3 MA3 MA4 MB4 FB FA DP2
 * 14 units of one PMOS, 10/2 um, 2 fingers: weak inversion at nA, W/L 5 keeps gm at uA
-* main pair (ABBA / BAAB cross-quad), n-well at CS: 80 um2 a side, pair sigma VT 0.7 mV
+* main pair (ABBA / BAAB cross-quad), n-well at CS: 80 um2 a side, pair sigma VT 0.7 mV;
+* amplifier offset sigma 1.4 mV over 30 seeds (amp_blk)
 XMA1 NA VREF CS CS sg13_hv_pmos w=10u l=2u ng=2 ; main A, row 1
 XMB1 N1 VFB CS CS sg13_hv_pmos w=10u l=2u ng=2 ; main B, row 1
 XMB2 N1 VFB CS CS sg13_hv_pmos w=10u l=2u ng=2 ; main B, row 1
@@ -33,7 +34,7 @@ XDP2 CS CS CS CS sg13_hv_pmos w=10u l=2u ng=2 ; dummy, right end
 XM3 NA NA VSS VSS sg13_hv_nmos w=8u l=10u ng=1 ; load diode, A side (l 80 um could not sink uA: slew stalled)
 XM4 N1 NA VSS VSS sg13_hv_nmos w=8u l=10u ng=1 ; load mirror: pulls N1 down when VFB > VREF
 
-* ---- adaptive onset: S takes I(A) - I(B) - 2 nA once positive, VFB ~10 mV above VREF
+* ---- adaptive onset: S takes I(A) - I(B) - 2 nA once positive, VFB ~10 mV above balance
 XNSB NSB NSB VSS VSS sg13_hv_nmos w=1u l=30u ng=1 ; sense diode, I(B); WL 30: sigma VT 1.3 mV
 XNS S NSB VSS VSS sg13_hv_nmos w=1u l=30u ng=1 ; 1 x I(B) into S
 XPL NL IBN VRECT VRECT sg13_hv_pmos w=2u l=40u ng=1 ; 2 nA copy (10% of the sense tail): S stays low while the pair is starved; w 1 um and up (0.4 um gave 66% more)
@@ -42,7 +43,8 @@ XNL S NL VSS VSS sg13_hv_nmos w=1u l=20u ng=1 ; 2 nA sink on S
 XEN2 S ENB VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; adaptive off when disabled
 
 * ---- one-sided adaptive current, proportional to the excess (a tripped, regenerative one drove
-* the whole loop into a relaxation oscillation); zero at balance: S near VSS, XNAD leaks only
+* the whole loop into a relaxation oscillation); zero at balance: S near VSS, XNAD leaks only,
+* at most 0.005 nA over 30 seeds at tt (amp_blk); onset 5.5 to 15 mV beyond balance
 XNSD S S VSS VSS sg13_hv_nmos w=0.5u l=8u ng=1 ; excess diode at S, W/L 1/16
 XNAD NAD S VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ; W/L 40, ~640 x XNSD; w 80 l 2 and w 20 l 0.5 leaked more at ff 70 C (0.31, 0.26 nA vs 0.15)
 XPAD NAD NAD VRECT VRECT sg13_hv_pmos w=10u l=1u ng=2 ; adaptive diode; short L: the copies need little headroom
@@ -51,10 +53,10 @@ XPAO OUT NAD VRECT VRECT sg13_hv_pmos w=15u l=1u ng=3 ; pull-up copy 1.5 x: Mill
 
 * ---- stage 2 and compensation
 XM2 OUT N1 VSS VSS sg13_hv_nmos w=40u l=1u ng=4 ; 100 nA, weak inversion: gm2 ~3 uS, VGS 0.47 V
-XRZ1 OUT NZ1 VSS rhigh w=0.5u l=55u b=0 ; Rz 3 x 178 kOhm = 535 kOhm, ~1.6/gm2: LHP zero ~150 kHz; rhigh, so Rz gm2 tracks RB
+XRZ1 OUT NZ1 VSS rhigh w=0.5u l=55u b=0 ; Rz 3 x 178 kOhm = 535 kOhm, ~1.6/gm2: LHP zero ~130 kHz; rhigh, so Rz gm2 tracks RB
 XRZ2 NZ1 NZ2 VSS rhigh w=0.5u l=55u b=0 ; Rz unit 2
 XRZ3 NZ2 NZ VSS rhigh w=0.5u l=55u b=0 ; Rz unit 3
-XCC NZ N1 cap_cmim w=63u l=63u ; Cc 5.96 pF: GBW 1.85 kHz at tt (11.6 pF gave 0.95 kHz); slew ~ stage-1 imbalance / Cc
+XCC NZ N1 cap_cmim w=63u l=63u ; Cc 5.96 pF: GBW 1.85 kHz at tt, 1.30 to 2.92 over ss 0 C to ff 70 C (11.6 pF gave 0.95); slew ~ stage-1 imbalance / Cc
 
 * ---- idle clamp: with OUT low, N1 sits at VGS2 + ~0.15 V, not 1.2 V away; off in regulation
 XMCL N1 N1 OUT VSS sg13_hv_nmos w=0.5u l=18u ng=1 ; 6.7 nA at 0.62 V; to OUT, not VSS (to VSS it cut the gain from 109 to 81 dB)

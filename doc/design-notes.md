@@ -115,3 +115,66 @@ BENCH --corner C`, schematic netlists).
     budget of 2 uA at 15 mV (200 V/ms) is not reached: the proportional current reaches it
     only further from balance; over 30 seeds the slew is 29 to 47 V/ms, so the 40 V/ms floor
     is not held in every sample. Both stand open in signoff/pending (amp_slew_budget).
+
+## vgl_amp, second landing
+
+The amplifier brought to the specification's GBW (about 2 kHz) and to its 40 V/ms floor for
+the shunt gate's rising slew (issue 6, step 1), with a short deck for that slew and a planted
+fault it catches (step 2). Figures are from schematic netlists. `slew` is the new bench
+(bench/slew.sp: vgl_bias feeds vgl_amp, vgl_shunt loads it, VRECT 3.0 V through 10 Ohm, VREF
+through 10 kOhm; a servo run finds the amplifier's balance, then VFB steps in 1 us from 50 mV
+below VREF to 40 mV above that balance; slew_vpms is OUT's slope from 0.2 to 0.8 V). Runs
+marked "by hand" are the registered decks run with ngspice outside signoff at the named corner
+and temperature.
+
+26. **Cc halved: GBW right, slew still short of the aim.** Cc from 11.6 to 5.96 pF (one
+    cap_cmim of 63 x 63 um, under the 8 pF a device): GBW 0.95 -> 1.85 kHz at tt (amp_blk),
+    slew 45.6 -> 88 V/ms at tt (slew, by hand). Only about half of the adaptive tail reaches
+    Cc: the Cc current is stage 1's imbalance, about 0.45 of the tail at 40 mV in weak
+    inversion (OUT - NZ across Rz read 0.25 V, 0.5 uA, with 1.15 uA of adaptive tail), and the
+    pull-up's surplus goes through M2. Kept; the adaptive current had to grow.
+27. **A larger adaptive mirror was slow to start.** XNAD at w 80 um (1280 x): 137 V/ms at tt,
+    but 29 us from the edge to OUT = 0.8 V, since the excess current has twice the gate to
+    charge at node S (slew, by hand). Rejected.
+28. **Sense tail doubled.** XMTA 10 -> 20 nA, with the onset sink XPL doubled to 2 nA so that
+    the onset stays at 10% of the tail (VFB about 10 mV above VREF): the excess at 40 mV
+    doubles and S charges twice as fast: 237 V/ms and 11.9 us at tt (slew, by hand); over the
+    rows 115.5 (ss, 70 C) to 450.1 V/ms (ff, 0 C) (`signoff sim ... slew --corner tt,ss,ff`),
+    168.9 to 367.9 V/ms over the 30 seeds at tt (`--samples 30`). Quiescent current 395.6 ->
+    405.7 nA (iq, tt). Kept.
+29. **amp_blk's balance servo oscillated with the stronger adaptive path.** Its copies xb and
+    xe held VFB = VREF + (0.9 V - OUT) through an unbounded source: from power-up VFB sat
+    0.9 V above VREF, the adaptive current ran at full scale, and the loop of gain 1 around
+    the proportional adaptive path (no node capacitance in it, unlike the limiter's 1 nF)
+    kept relaxing between OUT = 0 and 1.6 V with a 30 us period; the run crawled at ns steps.
+    In the limiter the same crossing is smooth (peak at ss 0 C: the gate tracks the ramp with
+    the adaptive current on, no ringing, by hand with node probes). Fix in the bench: the servo
+    bounded to +/-50 mV by tanh, as in slew; xb settles at OUT = 0.900 V.
+30. **Rz kept near 1.6/gm2, as three units.** The 165 um strip became three rhigh units of
+    55 um in series (178 kOhm each, 535 kOhm in all). Four units (714 kOhm) gave 91.4 deg
+    against 84.4 at ff 0 C, 5 mA, RANGE 0 (loop, by hand), with no margin needed and a larger
+    step of OUT when the adaptive current starts: three kept. Whole loop row: 79.9 to 92.6 deg
+    (`signoff sim ... loop --corner tt,ss,ff --samples 0`), crossover up to 21 kHz at ff, 5 mA.
+31. **XNAD's leakage at ff 70 C.** With OUT balanced, amp_blk reads 0.153 nA through the
+    adaptive diode at ff 70 C (the first cut 0.115 nA), 1.8% of that corner's 8.4 nA static
+    tail; at tt it is 0.003 nA, and under 0.02 nA at ss. Other shapes of the same W/L leaked
+    more: w 80 l 2 um 0.31 nA, w 20 l 0.5 um 0.26 nA (amp_blk, ff 70 C, by hand). Left as it
+    is: it adds 1.8% to the main tail (GBW), and nothing to the balance point.
+32. **The second circuit fault.** Candidates planted in copies and run on the slew row's six
+    points (by hand): the adaptive pull-up XPAO at w 1.5 um in place of 15 um is not caught
+    (60 to 182 V/ms: the Cc current comes from stage 1, and 0.15 x of the adaptive current
+    still carries it); the sense tail at w 0.4 um (2 nA against its 2 nA sink) kills the
+    adaptive current (no crossing of 0.8 V: the sentinel); the adaptive mirror XNAD at w 4 um
+    in place of 40 um (a decimal slip, ratio 64 in place of 640) gives 15.2 to 66.4 V/ms,
+    4 of 6 points under 40 (`signoff sim ... slew --corner tt,ss,ff` on a patched copy),
+    while GBW stays 1.85 kHz. Planted as tests/faults/amp_mirror_slip.patch, fails =
+    "spec:amp_slew": it tests the row's margin, not only a dead adaptive path.
+33. **Rz's short is not the fault.** The plan's candidate, Rz shorted in a copy, kept 66.7 deg
+    on the first cut (worst of the loop row at ff and tt, 1 and 5 mA); on this landing's
+    amplifier, 63.7 deg (ff, 0 C, 5 mA, RANGE 0; loop at ff, RANGE 0, 1 and 5 mA, 0 and 70 C,
+    by hand on a copy with Cc tied to OUT): the right-half-plane zero gm2/Cc, about 80 kHz,
+    sits well above the 21 kHz crossover, so the phase_margin row cannot catch it.
+34. **The slew deck's sentinel.** A failed ngspice measure leaves no vector, and
+    `length(x) = 0` on a missing vector is false, so the first draft of the deck printed no
+    figure (an ngspice error) instead of -1e6. Fix: each measured time is set to -1 before its
+    measure (a failed measure keeps it) and tested for < 0; amp_blk's measures changed alike.
