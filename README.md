@@ -86,7 +86,8 @@ clocked or synthesised logic, so there is no logic configuration and no OpenROAD
 - `netlist/`: one block a file (`vgl_bias`, `vgl_amp`, `vgl_div`, `vgl_shunt`) and the top
   `vistaglimiter.spice` (ports VRECT VSS VREF EN RANGE).
 - `bench/`: plain ngspice decks: the locked rows (vlim, loadreg, iq, loop, peak, function,
-  startup), the project's own field-drop row (drop), one block bench each (bias_blk, amp_blk,
+  startup), the project's own rows: field drop (drop) and the shunt gate's slew,
+  vgl_bias feeding vgl_amp and vgl_shunt loading it (slew); one block bench each (bias_blk, amp_blk,
   div_blk, shunt_blk); `loopgain.py` is the loop bench's phase-margin post script.
 - `signoff/`: `vistaglimiter.toml` (kind models), the locked limits copied unchanged, `pending`.
 - `tests/`: the project's own tests (`cases/` for inputs it writes, `fixtures/` for files from
