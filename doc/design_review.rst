@@ -49,16 +49,16 @@ which name the run that made them.
      - rows function_tt and function
    * - R9 loop slower than the specification describes
      - medium
-     - GBW about 2 kHz at tt (Cc halved); see doc/design-notes.md, vgl_amp, second landing
+     - GBW about 2 kHz at tt (Cc 11.6 to 5.96 pF); doc/design-notes.md, vgl_amp, second landing
      - amp_blk (GBW); row phase_margin
    * - R10 shunt-gate slew under 40 V/ms in mismatch samples
      - high
-     - see doc/design-notes.md, vgl_amp, second landing
+     - sense tail doubled (20 nA) with a 2 nA onset sink; doc/design-notes.md, vgl_amp, second landing
      - rows amp_slew (every corner) and amp_slew_mismatch (30 seeds), slew bench
    * - R11 the Rz-short fault is not caught
      - medium
-     - Rz stays; its short keeps 66.7 deg, so the second circuit fault is another slip that the slew row catches
-     - the [[fault]] entries of signoff/vistaglimiter.toml
+     - Rz stays; its short keeps 66.7 deg on the first cut and 63.7 deg on this amplifier (doc/design-notes.md, 33), so the second circuit fault is another slip, the adaptive mirror's width, that the slew row catches
+     - [[fault]] amp_mirror_slip (fails spec:amp_slew)
    * - R12 a simulation output committed
      - low
      - build/ out of git and ignored
