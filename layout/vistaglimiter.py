@@ -405,18 +405,25 @@ def chunks(blk, names, most=110.0):
 
 
 PAIR_ROWS = [["XDP1", "XMA1", "XMB1", "XMB2", "XMA2", "XSA", "XSB"],
-             ["XMB3", "XMA3", "XMA4", "XMB4", "XFB", "XFA", "XDP2"]]
+             ["XMB3", "XMA3", "XMA4", "XMB4", "XDP2"]]
+# the fast pull-down's sense pair with its tail, mirror and pull-down in one row, so that its
+# trip node F, the mirror node NSA and the tail node CSF stay on short local tracks (on
+# Metal4 spines across the block they carried 44 fF each, and VRECT fell to 0.29 V in the
+# field-drop bench)
+PULLDOWN_ROW = ["XMTF", "XCSF", "XFB", "XFA", "XNSA", "XNF", "XFD", "XFN"]
 
 
 def vgl_amp(layout):
-    """The input row as netlisted (ABBA over BAAB with the sense pairs and a dummy at each end),
-    the other devices in rows by kind, the passives at the bottom."""
+    """The input row as netlisted (ABBA over BAAB with the adaptive sense pair and a dummy at
+    each end), the fast pull-down's own row, the other devices in rows by kind, the passives at
+    the bottom."""
     blk = Block(layout, "vgl_amp")
     pair = [[n for n in r if n in blk.inst] for r in PAIR_ROWS]
-    rest = [n for n in blk.inst if not any(n in r for r in pair)]
+    local = [n for n in PULLDOWN_ROW if n in blk.inst]
+    rest = [n for n in blk.inst if not any(n in r for r in pair) and n not in local]
     kind = lambda m: [n for n in rest if blk.inst[n][2] == m]
     rows = chunks(blk, kind("cap_cmim") + kind("rhigh")) + chunks(blk, kind("sg13_hv_nmos"))
-    rows += chunks(blk, kind("sg13_hv_pmos")) + [r for r in pair if r]
+    rows += chunks(blk, kind("sg13_hv_pmos")) + [local] + [r for r in pair if r]
     blk.build(rows)
     return blk
 

@@ -64,6 +64,7 @@ XMCL N1 N1 OUT VSS sg13_hv_nmos w=0.5u l=18u ng=1 ; 6.7 nA at 0.62 V; to OUT, no
 * ---- fast pull-down when VFB < VREF - ~65 mV (F high, I(B) > 6 I(A)); F holds its charge as VRECT collapses
 XNSA NSA NSA VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ; sense diode, I(A); small gate, so F follows in a few us
 XNF F NSA VSS VSS sg13_hv_nmos w=6u l=4u ng=1 ; 6 x I(A) into F: 65 mV (n UT ln 6) leaves room for mismatch
+XCSF CSF VSS cap_cmim w=10u l=10u ; 150 fF on the sense tail: as VFB falls, CSF follows it down and this charge flows through XFB into F, which then rises within 0.3 us against F's 15 fF of drawn wiring (without it VRECT fell to 0.4 V in the field drop)
 XFD OUT F VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; 0.1 mA class pull-down
 XFN VRECT F N1 VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; follower: holds N1 up, so Cc does not drag it below its level
 

@@ -204,3 +204,15 @@ and temperature.
     0.3 pF, and RANGE 1 rose to 1.21 of its DC ratio at ss (budget 0.87 to 1.16). Fix: the
     fixed VFB capacitor from 2.4 to 2.7 pF (42.6 um square): 0.885 to 1.137 over tt, ss and
     ff in both ranges (div_blk --at rng=0,1, extracted).
+42. **The fast pull-down failed the field drop once drawn.** On the extraction VRECT fell to
+    0.29 V after the 2 us fall (field_drop_vmin, full run of CI; 1.63 V on the schematic). Read
+    from the drop bench's waveforms at tt: the trip node F rose 0.05 V in the first 0.9 us
+    where the schematic's rose 0.64 V. F is charged through XFB by the charge of the sense
+    tail node CSF as CSF follows the falling VFB; drawn, F carried 44 fF of wiring on a spine
+    across the block (the schematic had none). Moving the pull-down's devices into one row of
+    their own cut F, CSF and NSA to 13 to 15 fF: 0.41 to 0.56 V. A four times larger sense tail
+    (10 nA) did not help (0.36 to 0.47 V: the charge comes from CSF, not the tail), nor did
+    40 fF from VFB to NSA (0.34 to 0.52 V: NSA already fell as fast as on the schematic). Fix:
+    150 fF of MIM from CSF to VSS, whose charge lifts F within about 0.3 us: 2.21 to 2.28 V,
+    recovery 7.9 to 9.4 us (drop at tt, ss, ff, extracted); peak 3.154 V (ss), function 0
+    misses at every corner (extracted); the tail stays at 2.5 nA.
