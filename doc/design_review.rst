@@ -97,7 +97,7 @@ which name the run that made them.
      - CI time of the landing
    * - Case 1: the shunt gate cannot turn off quickly when the field falls
      - high
-     - fast pull-down on OUT from a second sense pair whose trip node keeps its charge
+     - fast pull-down on OUT from a second sense pair whose trip node keeps its charge; drawn, its devices in one row and 150 fF on its tail node (doc/design-notes.md, 42)
      - bench drop; rows field_drop_vmin and field_drop_recovery
    * - Case 2: the assembled top gets no DRC, LVS or extracted simulation
      - high

@@ -9,7 +9,8 @@ XMTF CSF IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ng=1 ; pull-down sense tail 2.
 XMP2 NP2 IBN VRECT VRECT sg13_hv_pmos w=20u l=8u ng=2 ; stage-2 pull-up 100 nA
 XSW OUT VREF NP2 VRECT sg13_hv_pmos w=1u l=2u ng=1 ; headroom gate: passes the pull-up only above VRECT ~2.05 V (VREF + VSG), so OUT stays low while stage 1 or the bias is starting; 0.1 nA at 1.7 V
 
-* ---- input row, left to right: DP1 MA1 MB1 MB2 MA2 SA SB | MB3 MA3 MA4 MB4 FB FA DP2
+* ---- input rows, left to right: DP1 MA1 MB1 MB2 MA2 SA SB | MB3 MA3 MA4 MB4 DP2; the
+* pull-down pair FB FA sits in the pull-down's own row, beside its mirror (short trip node)
 * 14 units of one PMOS, 10/2 um, 2 fingers: weak inversion at nA, W/L 5 keeps gm at uA
 * main pair (ABBA / BAAB cross-quad), n-well at CS: 80 um2 a side, pair sigma VT 0.7 mV;
 * amplifier offset sigma 1.4 mV over 30 seeds (amp_blk)
