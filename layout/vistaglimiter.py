@@ -116,7 +116,7 @@ class Block:
     def mos(self, name, x, y, row):
         """One sg13_hv MOS at (x, y) (its active area's lower left), gate joined by a poly bar
         above the fingers with one contact beyond the last strip, and its bulk tap to the right.
-        Returns the right edge of what it drew."""
+        Returns the right edge of what it drew and its top."""
         iname, (d, g, s, b), model, p = self.inst[name]
         w, l, ng = um(p["w"]), um(p["l"]), int(p.get("ng", "1"))
         pmos = model == "sg13_hv_pmos"
