@@ -42,7 +42,9 @@ The phase-margin row opens the loop between the amplifier's output and the shunt
 an extracted flat top cannot do. bench/loop_wrap.inc repeats the top's wiring with the extracted
 leaves and four wire loads for the top's own wiring, each net's capacitance in the top's
 extraction less the leaves' (VFB 18 fF, GSH 19 fF split 10/10 across the probe, IBN 41 fF,
-ENB 46 fF; signoff run of vistaglimiter_top and signoff extract of the leaves, 2026-12-22). It
+ENB 46 fF; signoff run of vistaglimiter_top and signoff extract of the leaves, 2026-12-22,
+before the amplifier's last layout change; the CI run of commit 7fd3006 gives 19.5, 20.0,
+42.2 and 48.8 fF, each within 3 fF of the wrapper's). It
 leaves out the coupling between top-level tracks (for example EN to ENB, about 32 fF, and
 RANGE to VFB, about 14 fF in that extraction): they load those nets as ground capacitance in
 the wrapper, not as coupling. Every other bench on vistaglimiter simulates the whole extracted
@@ -74,4 +76,20 @@ net and the shunt sits inside the loop, and no other block shares the shunt's VS
 
 ## Area
 
-<!-- areas: filled from the last full run's report.json (CELL.area_um2) -->
+signoff's CELL.area_um2 (the bounding box) from the CI run of commit 7fd3006 (a clean clone,
+2026-12-22), against the seed paper's limiter, 90 x 85 um = 7,650 um2 (Low Power Voltage
+Limiter Design for a Full Passive UHF RFID Sensor, Section III):
+
+| cell | area (um2) | against 7,650 um2 |
+|---|---|---|
+| vgl_bias | 16,361 | 2.1 x |
+| vgl_amp | 22,870 | 3.0 x |
+| vgl_div | 19,314 | 2.5 x |
+| vgl_shunt | 687 | 0.09 x |
+| vistaglimiter (top) | 104,724 | 13.7 x |
+
+The top is a row of the four blocks under one channel (about 500 x 206 um), so most of its
+box is empty; the blocks themselves are dominated by long-gate devices drawn one to a row
+position with their own taps and wells, the 25 + 4 divider units, and 10.1 pF of MIM in all.
+The seed paper's limiter is a threshold-stack and bandgap-referred design without a 15 MOhm
+matched divider or a two-stage amplifier; no compaction was tried in this landing.
