@@ -90,6 +90,6 @@ Limiter Design for a Full Passive UHF RFID Sensor, Section III):
 
 The top is a row of the four blocks under one channel (about 500 x 206 um), so most of its
 box is empty; the blocks themselves are dominated by long-gate devices drawn one to a row
-position with their own taps and wells, the 25 + 4 divider units, and 10.1 pF of MIM in all.
+position with their own taps and wells, the 25 + 4 divider units, and about 11.5 pF of MIM in all.
 The seed paper's limiter is a threshold-stack and bandgap-referred design without a 15 MOhm
 matched divider or a two-stage amplifier; no compaction was tried in this landing.
