@@ -20,40 +20,31 @@ amp_blk: vgl_amp alone: open-loop gain and bandwidth, adaptive current, slew, su
 *      40 mV above VREF. Slew is OUT's slope from 1.6 to 2.1 V (past the step of
 *      Cc's current across Rz, about 1 V), and the delay
 *      from the edge to OUT = 0.8 V (the shunt's threshold) is printed too.
-*  xd: power-up: VRECT ramped 0 to 2.3 V over 1 ms, VFB = 0.4 x VRECT, the IBN stand-in starting
-*      late (from 0.7 ms, VRECT = 1.6 V); the highest OUT over the run.
+*  xd: power-up: VRECT ramped 0 to 2.3 V over 1 ms, VFB = 0.4 x VRECT, the bias starting as it
+*      does from VRECT; the highest OUT over the run.
 *  xe: fast pull-down: held by the servo at OUT = 1.2 V (the gate of a 5 mA shunt), then at
 *      1.5 ms VFB falls by an edge of 2 us to 120 mV below VREF (VRECT 3.0 -> 2.7 V at RANGE 1);
 *      time from the edge to OUT below 0.35 V.
-*  xf: disabled: ENB at VRECT, VFB 50 mV above VREF, IBN stand-in off (vgl_bias is off when
-*      EN is low): OUT and supply current.
-* Each VFB reaches its pin through 100 kOhm and 4 pF (stand-in for the divider's output:
-* Cff 2 pF and 2 pF to VSS), VREF through 10 kOhm. Each OUT is loaded by 2.5 pF, the stand-in
-* for the shunt's gate load in the loop (vgl_shunt budget). Ideal current sinks from IBN to VSS
-* stand in for vgl_bias: 20 nA at tt 27 C; with ibtrack=1 (default) they follow the bias law
-* IB = n UT ln(K) / RB, i.e. 20 nA x (T / 300 K) x (R(tt, 27 C) / R) with R read from a bench
-* rhigh (so Rz gm2 and the GBW move as they will with vgl_bias); ibtrack=0 holds 20 nA.
-* Ideal sources are in the bench only.
-.include ../netlist/vgl_amp.spice
+*  xf: disabled: EN low, so vgl_bias is off and drives ENB to VRECT; VFB 50 mV above VREF: OUT
+*      and supply current.
+* Each copy is fed as in the limiter: a real vgl_bias on the same supply drives its IBN and ENB
+* (EN from the tag's CMOS driver, tb_drv), and a real vgl_shunt (drain on the supply) loads
+* its OUT. Each VFB reaches its pin through 100 kOhm and 5.2 pF (stand-in for the divider's
+* output: Cff 2.5 pF and 2.7 pF to VSS; the servos and steps need a bench source there), VREF
+* through 10 kOhm. The amplifier's own supply current is read through a 0 V source in its
+* VRECT pin. Device probes (@n...) need the schematic: run with --schematic.
+.include ../netlist/vistaglimiter.spice
+.include tb_front.inc
 
-.param vr=2.7 vlo=2.3 ibias=20n ibtrack=1 vtg=0.9 vtge=1.2
-
-* bias stand-in level (volts = nA): rhigh replica read at 1 V; 324.13 kOhm at tt 27 C
-vrt rt 0 1
-xrt rt 0 0 rhigh w=0.5u l=100u b=0
-bib ibase 0 v = {ibias}*1e9*(1 + {ibtrack}*((temper + 273.15)/300.15*324130*(-i(vrt)) - 1))
-rib ibase 0 1meg
-* enables of the stand-ins (0..1)
-vone one 0 1
-vibr ibr 0 pwl(0 0 10u 1)
-vibd ibd0 0 pwl(0 0 700u 0 720u 1)
+.param vr=2.7 vlo=2.3 vtg=0.9 vtge=1.2
 
 * ---------------- xa: AC and 15 mV DC
 vra vra 0 {vr}
 vrfa vrefa0 0 1.2
 rrfa vrefa0 vrefa 10k
-bia iba 0 i = v(one)*v(ibase)*1e-9
-vena ena 0 0
+xbia vra 0 enpa ena iba vgl_bias
+bena enia 0 V=V(vra)
+xdra vra enia enpa 0 tb_drv
 eerr ea1 0 outa 0 1
 vtga ea1 ea2 {vtg}
 rlpa ea2 lpa 1e9
@@ -62,77 +53,89 @@ vofa xa1 vrefa dc 0 pwl(0 0 1 0)
 vaca xa2 xa1 dc 0 ac 1
 efba fba0 xa2 lpa 0 -0.01
 rfba fba0 vfba 100k
-cfba vfba 0 4p
-cla outa 0 2.5p
-xa vra 0 vrefa vfba outa iba ena vgl_amp
+cfba vfba 0 5.2p
+xsha vra outa 0 vgl_shunt
+vsa vra vaa 0
+xa vaa 0 vrefa vfba outa iba ena vgl_amp
 
 * ---------------- xb: balance in a transient
 vrb vrb 0 pwl(0 0 100u {vr})
 vrfb vrefb0 0 1.2
 rrfb vrefb0 vrefb 10k
-bib2 ibb 0 i = v(ibr)*v(ibase)*1e-9
-venb enb 0 0
+xbib vrb 0 enpb enb ibb vgl_bias
+benb enib 0 V=V(vrb)
+xdrb vrb enib enpb 0 tb_drv
 bfbb fbb0 0 v = 1.2 + 0.05*tanh(({vtg} - v(outb))/0.05)
 rfbb fbb0 vfbb 100k
-cfbb vfbb 0 4p
-clb outb 0 2.5p
-xb vrb 0 vrefb vfbb outb ibb enb vgl_amp
+cfbb vfbb 0 5.2p
+xshb vrb outb 0 vgl_shunt
+vsb vrb vab 0
+xb vab 0 vrefb vfbb outb ibb enb vgl_amp
 
 * ---------------- xc: slew
 vrc vrc 0 pwl(0 0 100u {vr})
 vrfc vrefc0 0 1.2
 rrfc vrefc0 vrefc 10k
-bic ibc 0 i = v(ibr)*v(ibase)*1e-9
-venc enc 0 0
+xbic vrc 0 enpc enc ibc vgl_bias
+benc enic 0 V=V(vrc)
+xdrc vrc enic enpc 0 tb_drv
 vfbc fbc0 0 pwl(0 1.15 1000u 1.15 1001u 1.24)
 rfbc fbc0 vfbc 100k
-cfbc vfbc 0 4p
-clc outc 0 2.5p
-xc vrc 0 vrefc vfbc outc ibc enc vgl_amp
+cfbc vfbc 0 5.2p
+xshc vrc outc 0 vgl_shunt
+vsc vrc vac 0
+xc vac 0 vrefc vfbc outc ibc enc vgl_amp
 
-* ---------------- xd: power-up, VFB = 0.4 VRECT, bias late
+* ---------------- xd: power-up, VFB = 0.4 VRECT
 vrd vrd 0 pwl(0 0 1000u {vlo})
 vrfd vrefd0 0 1.2
 rrfd vrefd0 vrefd 10k
-bid ibd 0 i = v(ibd0)*v(ibase)*1e-9
-vend end 0 0
+xbid vrd 0 enpd end ibd vgl_bias
+bend enid 0 V=V(vrd)
+xdrd vrd enid enpd 0 tb_drv
 bfbd fbd0 0 v = 0.4*v(vrd)
 rfbd fbd0 vfbd 100k
-cfbd vfbd 0 4p
-cld outd 0 2.5p
-xd vrd 0 vrefd vfbd outd ibd end vgl_amp
+cfbd vfbd 0 5.2p
+xshd vrd outd 0 vgl_shunt
+vsd vrd vad 0
+xd vad 0 vrefd vfbd outd ibd end vgl_amp
 
 * ---------------- xe: fast pull-down from the 5 mA gate level
 vre vre 0 pwl(0 0 100u {vr})
 vrfe vrefe0 0 1.2
 rrfe vrefe0 vrefe 10k
-bie ibe 0 i = v(ibr)*v(ibase)*1e-9
-vene ene 0 0
+xbie vre 0 enpe ene ibe vgl_bias
+bene enie 0 V=V(vre)
+xdre vre enie enpe 0 tb_drv
 vswe swe 0 pwl(0 0 1500u 0 1502u 1)
 bfbe fbe0 0 v = (1 - v(swe))*(1.2 + 0.05*tanh(({vtge} - v(oute))/0.05)) + v(swe)*1.08
 rfbe fbe0 vfbe 100k
-cfbe vfbe 0 4p
-cle oute 0 2.5p
-xe vre 0 vrefe vfbe oute ibe ene vgl_amp
+cfbe vfbe 0 5.2p
+xshe vre oute 0 vgl_shunt
+vse vre vae 0
+xe vae 0 vrefe vfbe oute ibe ene vgl_amp
 
 * ---------------- xf: disabled
 vrf vrf 0 pwl(0 0 100u {vr})
 vrff vreff0 0 1.2
 rrff vreff0 vreff 10k
-venf enf 0 pwl(0 0 100u {vr})
 vfbf fbf0 0 1.25
 rfbf fbf0 vfbf 100k
-cfbf vfbf 0 4p
-clf outf 0 2.5p
-xf vrf 0 vreff vfbf outf ibf enf vgl_amp
-* IBN stand-in off when disabled: the wire is left to the amplifier (gate line at VRECT)
-rbf ibf 0 1e12
+cfbf vfbf 0 5.2p
+xbif vrf 0 enpf enf ibf vgl_bias
+benf enif 0 V=0
+xdrf vrf enif enpf 0 tb_drv
+xshf vrf outf 0 vgl_shunt
+vsf vrf vaf 0
+xf vaf 0 vreff vfbf outf ibf enf vgl_amp
 
 .control
 * ---- xa: DC point and AC
 op
-let ib_na = v(ibase)
-echo "ibias_na = $&ib_na"
+* the bias's state at this operating point: the top of RB, about 70 mV with the core running
+* (0 if DC found its off state)
+let bias_nrb_v = v(xbia.nrb)
+echo "bias_nrb_v = $&bias_nrb_v"
 let vbal = v(vfba) - v(vrefa)
 let outa_op = v(outa)
 let vset15 = vbal + 0.015
@@ -182,7 +185,7 @@ echo "vfb15_mv = $&vfb15_mv"
 alter @vofa[pwl] = [ 0 $vs0 0.5m $vs0 1.5m $vs35 2.5m $vs0 ]
 
 * ---- transient for xb .. xf
-save v(outb) v(outc) v(outd) v(oute) v(outf) v(vfbb) v(vrefb) i(vrb) i(vrf)
+save v(outb) v(outc) v(outd) v(oute) v(outf) v(vfbb) v(vrefb) i(vsb) i(vsf)
 save @n.xb.xpad.nsg13_hv_pmos[ids] @n.xb.xnad.nsg13_hv_nmos[ids] @n.xc.xpad.nsg13_hv_pmos[ids]
 save @n.xd.xpad.nsg13_hv_pmos[ids] @n.xd.xfd.nsg13_hv_nmos[ids] @n.xa.xpad.nsg13_hv_pmos[ids]
 tran 0.2u 2.5m 0 0.5u
@@ -205,12 +208,12 @@ end
 echo "trip_mv = $&trip_mv"
 echo "release_mv = $&release_mv"
 * xb: balance
-meas tran iqb avg i(vrb) from=2.0m to=2.5m
+meas tran iqb avg i(vsb) from=2.0m to=2.5m
 meas tran iadb avg @n.xb.xpad.nsg13_hv_pmos[ids] from=2.0m to=2.5m
 meas tran iadbmax max @n.xb.xpad.nsg13_hv_pmos[ids] from=2.0m to=2.5m
 meas tran outbmin min v(outb) from=2.0m to=2.5m
 meas tran outbmax max v(outb) from=2.0m to=2.5m
-let iq_na = -iqb*1e9
+let iq_na = iqb*1e9
 let iadapt_bal_na = iadbmax*1e9
 let outb_ripple_mv = (outbmax - outbmin)*1e3
 echo "iq_na = $&iq_na"
@@ -256,8 +259,8 @@ echo "oute_pre_v = $&oute_pre"
 echo "tpd_us = $&tpd_us"
 * xf: disabled
 meas tran outf_max max v(outf) from=200u to=2.5m
-meas tran iqf avg i(vrf) from=2.0m to=2.5m
-let iq_dis_na = -iqf*1e9
+meas tran iqf avg i(vsf) from=2.0m to=2.5m
+let iq_dis_na = iqf*1e9
 echo "out_dis_v = $&outf_max"
 echo "iq_dis_na = $&iq_dis_na"
 .endc

@@ -216,3 +216,13 @@ and temperature.
     150 fF of MIM from CSF to VSS, whose charge lifts F within about 0.3 us: 2.21 to 2.28 V,
     recovery 7.9 to 9.4 us (drop at tt, ss, ff, extracted); peak 3.154 V (ss), function 0
     misses at every corner (extracted); the tail stays at 2.5 nA.
+43. **amp_blk fed its copies from ideal IBN sinks and loaded them with 2.5 pF** (issue 6 asks
+    every bench to use the real neighbours). Fix: each copy now has its own vgl_bias (EN from
+    the tag's driver) and vgl_shunt; the amplifier's supply current is read through a 0 V
+    source in its VRECT pin, and xa prints the bias's state at its AC operating point
+    (bias_nrb_v). The figures of items 26 to 34 came from the stand-in version. With the real
+    neighbours (`signoff sim ... amp_blk --corner tt --schematic`, one run): GBW 1.76 kHz,
+    phase at the GBW -90.4 deg, DC gain 109 dB, adaptive current 0.46 uA at 15 mV, 0.003 nA
+    at balance, onset 10.7 mV and release 6.6 mV from balance, slew 143.8 V/ms, supply
+    current 143 nA, the highest OUT at power-up 0.26 V, fast pull-down 14.1 us, bias at
+    68.5 mV across RB (running).
