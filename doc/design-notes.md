@@ -226,3 +226,16 @@ and temperature.
     at balance, onset 10.7 mV and release 6.6 mV from balance, slew 143.8 V/ms, supply
     current 143 nA, the highest OUT at power-up 0.26 V, fast pull-down 14.1 us, bias at
     68.5 mV across RB (running).
+44. **The model's first rising slew came from OUT held by the fast pull-down**, and its peak
+    ramp ran 36 mV above the transistors' (model bench, tt, RANGE 1, 3.181 against 3.145 V):
+    the rise steps began with VFB 150 mV under VREF, so each measured rise carried the
+    pull-down's release and read 47.5 V/ms of boost at 40 mV where the slew bench reads
+    143.8. On a source ramp VFB nears VREF from below and the pull-down has let go before the
+    error turns positive. Second attempt: 150 mV under for 20 us, then 20 mV under for 40 us,
+    then the step: 27.6 mV at tt, but 118.8 mV at ss (3.267 against 3.149 V), since 20 us at
+    150 mV under could not bring OUT down from 2.66 V at ss, and the 150 mV rise started at
+    2.17 V. Fix (third attempt): 300 mV under for 20 us, then 20 mV under for 40 us; peak
+    against transistors 47.5 mV at ss, 27.0 mV at tt, 5.2 mV at ff (model bench, RANGE 1, one
+    run each, `signoff sim ... model --corner C --at range=1`). The model stays the higher
+    one: its rise is one rate to OUT 0.9 V for each error, delay included, where the
+    transistors' adaptive current is already building while the error grows.
