@@ -6,7 +6,7 @@ PYTHON  ?= python3
 # the Python that has KLayout's module and the kit's PCells
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test unit signoff bench readme clean layout crossings
+.PHONY: sim test unit signoff bench readme clean layout crossings records
 
 # The main job: the whole limiter at the typical corner through the function sequence, both
 # ranges, printing each check's value and the number of misses.
@@ -27,6 +27,12 @@ test: unit layout signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# The model's long records, outside CI (about 20 minutes on 6 cores): model parameters at each
+# corner and RANGE, then the I-V staircase, the quiescent sweep and 100 ms reader-field bursts in
+# Icarus; writes doc/records/ (committed, failures too) and exits 1 if a record holds a failure.
+records: layout
+	$(PYTHON) model/records.py -j $(JOBS)
 
 # The four blocks and the top drawn with the kit's PCells into build/layout/ (GDS is never
 # committed); doc/layout.png is its picture.

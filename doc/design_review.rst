@@ -105,8 +105,8 @@ which name the run that made them.
      - signoff/vistaglimiter_top.toml; the locked rows
    * - Case 3: the model omits the adaptive current
      - medium
-     - not built yet: the model comes with the next issue
-     - signoff/pending (model)
+     - the model's gate moves against the VFB error at a rate wu e plus a rising boost (adaptive current) or less a falling one (fast pull-down), both measured on vgl_amp with its real bias and shunt at the same corner, and its bias is lost below its working VRECT and restarts after its measured start-up (model/fit.py; design note 44)
+     - rows model_peak and model_gap (peak ramp and one field gap, model against transistors, RANGE 1, every corner) and model_agreement
    * - Case 4: start-up met by the injector alone
      - medium
      - the start-up bench times both the core current and IBN into their bands

@@ -12,7 +12,8 @@ Run by signoff as the command of bench `model`, once for each corner and RANGE, 
    at RANGE 1 on the peak ramp and the field gap;
 4. runs the transistor limiter on the same stimuli (bench/vlim.sp, bench/peak.sp,
    model/decks/gap.sp) and prints the figures of the rows model_agreement (vlim_err_mv),
-   model_vlim (model_vlim_err_mv), model_peak (peak_diff_mv) and model_gap (gap_diff_mv).
+   model_vlim (model_vlim_err_mv), model_peak (peak_diff_mv) and model_gap (gap_diff_mv); as in
+   bench/vlim.sp, a run that doesn't settle at 1 mA gives the 1e6 sentinel, which fails the row.
 Any simulation that fails, and any waveform that gives no figure, stops it with exit status 1.
 """
 
@@ -319,7 +320,7 @@ def main():
     spice("shunt", deck("shunt"), {}, where)
     s = read_table(os.path.join(where, "shunt.dat"), ["vgs", "vds", "id"])
     p["shunt"] = shunt_grid(s["vgs"], s["vds"], s["id"])
-    spice("bias", deck("bias"), {"vnom": vnom, "ratio": p["ratio"][rng]}, where)
+    spice("bias", deck("bias"), {"ratio": p["ratio"][rng]}, where)
     b = read_table(os.path.join(where, "bias.dat"), ["t", "v", "enb", "ibn", "ib", "ia", "ish", "out"])
     p["tstart"], p["vwork"], p["iq"] = bias(b["t"], b["v"], b["enb"], b["ibn"], b["ib"], b["ia"], b["ish"])
     ph, tgt, vst, tstop, phases = amp_schedule(vnom)
@@ -336,17 +337,22 @@ def main():
     # 3-4. the model and the transistors on the same stimuli
     shown = {"ratio": p["ratio"][rng], "rdiv_mohm": p["rdiv"] / 1e6, "vos_mv": p["vos"] * 1e3,
              "gbw_khz": p["wu"] / 2 / math.pi / 1e3, "vwork_v": p["vwork"], "tstart_us": p["tstart"] * 1e6}
+    # as bench/vlim.sp: no figure (the 1e6 sentinel, beyond the rows' limits) unless the shunt
+    # carries 1 mA within 10% and VRECT is still (under 10 mV peak to peak)
     model = icarus("vlim", rng, par, where)
     vlim_model = need(model, "vlim_v", "the model's vlim")
-    if abs(need(model, "ishunt_ma", "the model's vlim") - 1.0) > 0.1 or need(model, "ripple_mv", "the model's vlim") > 10:
-        raise Failed(f"the model's vlim run did not settle at 1 mA: {model}")
+    model_ok = (abs(need(model, "ishunt_ma", "the model's vlim") - 1.0) <= 0.1
+                and need(model, "ripple_mv", "the model's vlim") <= 10)
     bench = spice("vlim", open(os.path.join(ROOT, "bench", "vlim.sp")).read(), {"range": rng}, where)
     err_tr = need(figures(bench), "err_mv", "bench/vlim.sp")
-    if abs(err_tr) >= 1e5:
-        raise Failed("bench/vlim.sp gave its sentinel: the limiter did not settle at 1 mA")
+    tr_ok = abs(err_tr) < 1e5
     vlim_tr = vnom + err_tr / 1e3
-    shown |= {"vlim_model_v": vlim_model, "vlim_tr_v": vlim_tr,
-              "model_vlim_err_mv": (vlim_model - vnom) * 1e3, "vlim_err_mv": abs(vlim_model - vlim_tr) * 1e3}
+    if model_ok:
+        shown["vlim_model_v"] = vlim_model
+    if tr_ok:
+        shown["vlim_tr_v"] = vlim_tr
+    shown["model_vlim_err_mv"] = (vlim_model - vnom) * 1e3 if model_ok else 1e6
+    shown["vlim_err_mv"] = abs(vlim_model - vlim_tr) * 1e3 if model_ok and tr_ok else 1e6
     if rng == 1:
         peak_m = need(icarus("peak", rng, par, where), "vmax_v", "the model's peak")
         peak_t = need(figures(spice("peak", open(os.path.join(ROOT, "bench", "peak.sp")).read(), {"range": rng}, where)),

@@ -7,7 +7,9 @@ the two marker lines is its output, and says so).
 For each configuration, the run folder build/signoff/NAME's spec/table.md is copied as signoff
 wrote it, under the configuration's name, with one column added from spec/values.csv: the
 netlist each row was simulated on (extracted: the drawn cells' extractions; schematic: the
-hand-written netlists), and each bench's time in that run."""
+hand-written netlists; model: a figure of the real-number model, whose parameters, and the
+transistor run that it is set against, come from the netlists named after it), and each
+bench's time in that run."""
 
 import csv
 import pathlib
@@ -22,12 +24,14 @@ NETLIST = {"configured": "extracted", "layout": "extracted", "schematic": "schem
 
 
 def rows_of(config):
-    """(run folder name, {about: row name}) of a configuration and the files it includes."""
+    """(run folder name, {about: row name}, {row name: figure}) of a configuration and the files
+    it includes."""
     data = tomllib.loads(config.read_text())
     specs = list(data.get("spec", []))
     for path in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
         specs += tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
-    return data.get("name", config.stem), {s.get("about", s["name"]): s["name"] for s in specs}
+    return (data.get("name", config.stem), {s.get("about", s["name"]): s["name"] for s in specs},
+            {s["name"]: s["figure"] for s in specs})
 
 
 def netlists(values):
@@ -41,7 +45,7 @@ def netlists(values):
 
 
 def section(config):
-    name, names = rows_of(config)
+    name, names, figures = rows_of(config)
     folder = pathlib.Path("build/signoff") / name
     rows = [line for line in (folder / "spec" / "table.md").read_text().strip().split("\n")
             if line.startswith("|")]
@@ -53,7 +57,10 @@ def section(config):
         about = line.split("|")[1].strip()
         if about not in names:
             raise SystemExit(f"{folder}/spec/table.md: a row that {config} does not hold: {about}")
-        out.append(line + f" {kinds.get(names[about], 'not simulated')} |")
+        kind = kinds.get(names[about], "not simulated")
+        if figures[names[about]].startswith("model.") and kind != "not simulated":
+            kind = f"model, {kind}"
+        out.append(line + f" {kind} |")
     try:
         runs = bench_times.table(bench_times.times(folder))
     except bench_times.Unreadable as error:

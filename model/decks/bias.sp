@@ -1,10 +1,11 @@
 bias: the bias's start-up, working VRECT and the quiescent currents for the model
 * VRECT, a driven supply through 10 Ohm: 0 to 1.5 V in 1 us, held 300 us (start-up: ENB's
 * release after VRECT crosses 1.5 V); down to 0.5 V in 1 ms (the bias's working VRECT: IBN
-* leaves 90% of its value at 1.5 V); up to 0.98 vnom in 1 ms (each block's supply current
-* against VRECT). VFB = ratio x VRECT, below VREF throughout, as the divider gives it below
-* the limit. model/fit.py sets vnom and ratio.
-Vsup vs 0 dc 0 pwl(0 0 1u 1.5 301u 1.5 1.301m 0.5 2.301m {0.98*vnom})
+* leaves 90% of its value at 1.5 V); up to 0.98 of the limit that the divider's ratio gives,
+* VREF / ratio, in 1 ms (each block's supply current against VRECT). VFB = ratio x VRECT,
+* below VREF throughout, as the divider gives it below the limit. model/fit.py sets ratio.
+.param vtop={0.98*1.2/ratio}
+Vsup vs 0 dc 0 pwl(0 0 1u 1.5 301u 1.5 1.301m 0.5 2.301m {vtop})
 Rsup vs vrect 10
 Ben en_in 0 V=V(vrect)
 xen vrect en_in en 0 tb_drv
