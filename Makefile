@@ -6,7 +6,7 @@ PYTHON  ?= python3
 # the Python that has KLayout's module and the kit's PCells
 PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim test unit signoff bench readme clean layout crossings
+.PHONY: sim test unit signoff bench readme clean layout crossings plots
 
 # The main job: the whole limiter at the typical corner through the function sequence, both
 # ranges, printing each check's value and the number of misses.
@@ -60,6 +60,13 @@ crossings: layout
 	mkdir -p build
 	-signoff run signoff/crossings/crossings.toml -j $(JOBS) 2>&1 | tee build/signoff-crossings.log
 	$(PYTHON) tools/results_table.py doc/crossings.md "$(CROSSRUN)" signoff/crossings/crossings.toml
+
+# The datasheet's plots, outside CI (needs matplotlib): tools/plots.py runs its benches through
+# signoff sim into build/plots/ (two at a time, one core each) and draws doc/plots/*.png, the
+# model's I-V and quiescent current from doc/records/iv.csv and iq.csv. PLOTS names some of them.
+PLOTS ?=
+plots: layout doc/layout.png
+	$(PYTHON) tools/plots.py $(PLOTS)
 
 clean:
 	rm -rf build

@@ -174,6 +174,11 @@ def figures(folder):
     vtran, vop = logged(log, "vrect_tran"), logged(ac_log, "vrect_op")
     if not abs(vtran - vop) <= 5e-3:
         raise Unreadable(f"the operating point (VRECT {vop:.4f} V) is not the settled transient's ({vtran:.4f} V)")
+    return phase_margin(*loop_gain(folder))
+
+
+def loop_gain(folder):
+    """(frequencies, complex T) from the two AC runs' wrdata files in a run's folder."""
     freq, volts = read_wrdata(os.path.join(folder, "loop_v.txt"), ["v(x)", "v(y)"])
     freq_i, amps = read_wrdata(os.path.join(folder, "loop_i.txt"), ["i(vinj)"])
     if len(freq) != len(freq_i) or np.any(np.abs(freq - freq_i) > 1e-9 * freq):
@@ -181,7 +186,7 @@ def figures(folder):
     tv = -volts["v(x)"] / volts["v(y)"]
     i = amps["i(vinj)"]
     ti = i / (1 - i)
-    return phase_margin(freq, tian(tv, ti))
+    return freq, tian(tv, ti)
 
 
 def main(argv):

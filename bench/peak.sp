@@ -28,5 +28,9 @@ meas tran vmax_v max v(vrect) from=0 to=1.5m
 meas tran tmax when v(vrect)=vmax_v
 meas tran vend avg v(vrect) from=1.4m to=1.5m
 echo "vend_v = $&vend"
+* the waveforms of the datasheet's plot (tools/plots.py), in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata peak_wave.txt v(vrect) i(vsense)
 .endc
 .end

@@ -194,5 +194,9 @@ echo "out_max1_v = $&out_max1"
 echo "out_max2_v = $&out_max2"
 echo "t_amp_on1_us = $&t_amp_on1_us"
 echo "t_amp_on2_us = $&t_amp_on2_us"
+* the waveforms of the datasheet's plot (tools/plots.py), in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata startup_wave.txt v(vr) v(en) i(vib)
 .endc
 .end
