@@ -58,6 +58,7 @@ signoff:
 RUN ?= make test (signoff run of each configuration in signoff/, -j $(JOBS)), $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)
 readme:
 	$(PYTHON) tools/results_table.py README.md "$(RUN)" $(CONFIGS)
+	$(PYTHON) tools/results_table.py doc/datasheet.md "$(RUN)" $(CONFIGS)
 
 # The crossings, outside CI: each block's shortest bench at the crossings of the ranges.
 # Misses are recorded too: doc/crossings.md is written from whatever the run measured.

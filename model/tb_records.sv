@@ -61,8 +61,9 @@ module tb_records;
       add(0, 0);
       for (k = 0; k < nl; k = k + 1) begin
         ramp_to(lv_frac[k] > 0 ? lv_frac[k] * vnom / RNODE : vnom / RNODE + lv_ma[k] * 1e-3);
-        // weak shunt currents settle slowly: the loop's crossover is hundreds of Hz at 10 uA
-        add(bt[nb-1] + ((lv_frac[k] > 0 || lv_ma[k] < 0.1) ? 6e-3 : 2e-3), bi[nb-1]);
+        // weak shunt currents settle slowly: the loop's crossover is hundreds of Hz at 10 uA,
+        // and the gate comes up from cut-off at wu e alone (at ss, 6 ms left 10 uA at 0.4 uA)
+        add(bt[nb-1] + (lv_frac[k] > 0 ? 4e-3 : lv_ma[k] < 0.1 ? 20e-3 : 2e-3), bi[nb-1]);
         lv_end[k] = bt[nb-1];
       end
       add(bt[nb-1] + 1.0, bi[nb-1]);
@@ -82,7 +83,10 @@ module tb_records;
         if (lv_frac[k] == 0) begin
           // the specification's window over source strength, settled
           if (v1 < vnom - 0.05 || v1 > vnom + 0.05) begin failures = failures + 1; $display("miss window at %.2f mA", lv_ma[k]); end
-          if ((part.hi - part.lo) > 10e-3 || d > 1e-3 || d < -1e-3) begin failures = failures + 1; $display("miss settle at %.2f mA", lv_ma[k]); end
+          // settled: still, and the shunt carrying its level within 10% (as bench/vlim.sp)
+          if ((part.hi - part.lo) > 10e-3 || d > 1e-3 || d < -1e-3 || i1 / n1 < 0.9e-3 * lv_ma[k] || i1 / n1 > 1.1e-3 * lv_ma[k]) begin
+            failures = failures + 1; $display("miss settle at %.2f mA", lv_ma[k]);
+          end
         end else if (lv_frac[k] <= 0.9 && ilim > 1e-6) begin
           // almost nothing below the limit: at most 1.0 uA up to 0.9 x nominal
           failures = failures + 1; $display("miss quiescent at %.2f of the limit", lv_frac[k]);

@@ -74,3 +74,24 @@ def test_watch_both_orders(tmp_path):
     assert "a hi=3.000 lo=-0.250 n=4" in out
     assert "b hi=3.000 lo=-0.250 n=4" in out
     assert "c hi=0.700 lo=0.700 n=1" in out
+
+
+def test_tables_round_trip_the_committed_records(tmp_path):
+    """write_tables gives back doc/records' CSV files from the values that they hold."""
+    folder = os.path.join(ROOT, "doc", "records")
+    rows = lambda name: [line.split(",") for line in open(os.path.join(folder, name)).read().split("\n")[2:] if line]
+    results = {}
+    for c, r, *v in rows("iv.csv"):
+        results.setdefault((c, int(r), "iv", 0, 0), {"points": []})["points"].append(
+            dict(zip(("isrc_ma", "ishunt_ma", "vrect_v"), map(float, v))))
+    for c, r, *v in rows("iq.csv"):
+        results.setdefault((c, int(r), "iq", 0, 0), {"points": []})["points"].append(
+            dict(zip(("vrect_v", "iq_na"), map(float, v))))
+    names = ("activity_ms", "frames", "gaps", "highest_v", "lowest_v", "qshare", "over_misses", "settle_misses",
+             "failures")
+    for c, r, tari, level, *v in rows("bursts.csv"):
+        m = dict(zip(names, map(float, v)))
+        results[(c, int(r), "burst", float(tari), float(level))] = {"summary": m, "gaps": [{"qshare": m["qshare"]}]}
+    records.write_tables(str(tmp_path), results)
+    for name in ("iv.csv", "iq.csv", "bursts.csv"):
+        assert (tmp_path / name).read_text() == open(os.path.join(folder, name)).read()

@@ -165,15 +165,17 @@ def sample_values(out, run, name):
 def read_record(record, root=None):
     """{(corner, range): {column: array}} of a model record, sorted by its first numeric column.
 
-    Needs the exact header, numbers in every row, and every corner at both ranges."""
+    Needs the exact header (after any '#' lines), numbers in every row, and every corner at both
+    ranges."""
     path = (root or ROOT) / record.path
     try:
         text = path.read_text()
     except OSError as error:
         raise Unreadable(f"{record.path}: {error.strerror}; the {record.plot} plot needs this record of the "
                          f"real-number model (name the other plots to draw them alone)") from None
-    rows = list(csv.reader(text.strip().split("\n")))
-    if tuple(word.strip() for word in rows[0]) != record.header:
+    # '#' lines: the generator's note
+    rows = list(csv.reader(line for line in text.strip().split("\n") if not line.startswith("#")))
+    if not rows or tuple(word.strip() for word in rows[0]) != record.header:
         raise Unreadable(f"{record.path}: header {','.join(rows[0])!r}, expected {','.join(record.header)!r}")
     series = {}
     for number, row in enumerate(rows[1:], 2):

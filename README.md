@@ -21,9 +21,14 @@ divider and amplifier currents (a few hundred nA); disabled (EN = 0) it draws no
 The state of this landing: the whole limiter is drawn by one KLayout script
 (`layout/vistaglimiter.py`, the kit's PCells), DRC clean and LVS matched cell by cell and as a
 whole, and every bench on the top simulates the extraction of the whole drawn limiter, top
-wiring included. The amplifier has the specified GBW (about 2 kHz) and shunt-gate slew. What
-is not met yet, and what is not built yet (the real-number model, its agreement row and the
-datasheet), stands in `signoff/pending`, which CI prints.
+wiring included. A real-number SystemVerilog model (`model/`) takes its parameters from block
+simulations of the drawn cells at each corner and is compared with the transistors in CI; it
+carries the long records (`make records`, doc/records/). The datasheet is
+[doc/datasheet.md](doc/datasheet.md), with its plots in doc/plots/.
+
+What is still open: `signoff/pending` (which CI prints) holds only fault_logic, not applicable
+since the specification asks for no logic. The long records on the model hold failures, kept
+as recorded: OPEN_RECORDS
 
 ![the top layout](doc/layout.png)
 
@@ -155,11 +160,17 @@ Section III): see doc/layout.md.
   `make doc/layout.png` redraws the committed picture.
 - `make crossings`: each block's shortest bench at the crossings of the ranges, outside CI;
   writes doc/crossings.md from the run, misses included.
-- `make readme`: the tables above, from the last `make test`.
+- `make records`: the model's long records, outside CI (about 20 minutes): the model fitted at
+  each corner and RANGE, then the I-V staircase, the quiescent sweep and 100 ms of Gen-2 style
+  reader bursts in Icarus; writes doc/records/ (committed, failures too).
+- `make plots`: the datasheet's plots (doc/plots/), outside CI; tools/plots.py runs the benches
+  it names through `signoff sim` and reads doc/records/. It needs matplotlib
+  (`python3 -m pip install matplotlib`), which CI does not install.
+- `make readme`: the tables above and the datasheet's, from the last `make test`.
 
 The project needs `signoff`, the machine's tested sign-off command (`signoff help`), with
-ngspice, KLayout (its Python module in `$PYTHON_EXE`), Magic, Netgen and the IHP SG13G2 kit
-under `$PDK_ROOT`. signoff's last line is its verdict:
+ngspice, Icarus Verilog (`iverilog`, `vvp`), KLayout (its Python module in `$PYTHON_EXE`),
+Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. signoff's last line is its verdict:
 **only SIGNOFF PASS is signed off**; SIGNOFF OPEN means that all that failed stands in
 `signoff/pending`.
 
@@ -190,10 +201,15 @@ clocked or synthesised logic, so there is no logic configuration and no OpenROAD
   the locked limits copied unchanged, one configuration of kind analog for each drawn cell
   (`vgl_*.toml`, `vistaglimiter_top.toml`: DRC, LVS, extraction, one row), `corners.inc`
   (their corners), `crossings/` (outside CI), `pending`.
-- `tools/`: `results_table.py` (the README's and doc/crossings.md's tables),
-  `bench_times.py`, `layout_png.py`.
+- `model/`: the real-number model `vistaglimiter.sv` (with the bench's rectifier node
+  `vgl_node`), `fit.py` (the model bench: block simulations from `decks/`, the parameter fit,
+  the model against the transistors), `tb_agree.sv` (the agreement stimuli), `tb_records.sv`,
+  `vgl_watch.sv` and `records.py` (the long records).
+- `tools/`: `results_table.py` (the README's, the datasheet's and doc/crossings.md's tables),
+  `bench_times.py`, `layout_png.py`, `plots.py` (the datasheet's plots).
 - `tests/`: the project's own tests (`cases/` for inputs it writes, `fixtures/` for files from
   elsewhere, `faults/` for planted faults).
-- `doc/`: `design-notes.md` (failures met, cause and fix), `design_review.rst` (the review
-  table), `layout.md` (floorplans, the shunt's metal drop, areas), `crossings.md`,
-  `layout.png`.
+- `doc/`: `datasheet.md`, `design-notes.md` (failures met, cause and fix),
+  `design_review.rst` (the review table), `layout.md` (floorplans, the shunt's metal drop,
+  areas), `crossings.md`, `records/` (the model's long records, generated), `plots/` and
+  `layout.png` (generated).

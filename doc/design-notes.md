@@ -239,3 +239,24 @@ and temperature.
     run each, `signoff sim ... model --corner C --at range=1`). The model stays the higher
     one: its rise is one rate to OUT 0.9 V for each error, delay included, where the
     transistors' adaptive current is already building while the error grows.
+45. **The model's I-V record passed a level that had not settled.** At ss, RANGE 0, the 10 uA
+    level read 2.5186 V with 0.39 uA in the shunt after its 6 ms hold, yet no miss: VRECT was
+    flat (the gate was still rising from cut-off at wu e alone, 73 V/s at 9 mV of VFB error,
+    with no adaptive boost at 10 mV at ss), so the ripple and drift checks saw a settled node.
+    Fix: a level counts as settled only if its shunt current is also within 10% of the level
+    (as bench/vlim.sp does), and the levels of 10 to 50 uA are held 20 ms; the same level then
+    reads 2.4999 V with 9.7 uA (tb_records.sv, iv, on the ss RANGE 0 parameters of
+    `make records`).
+46. **Reader bursts with 100% ASK overshoot the limit at 1 and 5 mA (the model's records).**
+    In `make records`, every gap of every burst at the 1 mA and 5 mA levels is followed by
+    VRECT at the source's open-circuit level (4.5 and 12.5 V at RANGE 0, 5.0 and 13.0 V at
+    RANGE 1), at every corner and Tari; at the 10 uA level the highest VRECT is 3.019 V. Cause:
+    the specification's node (2 kOhm parallel to 1 nF, 2 us) empties in a pulse of 3 to 12.5 us,
+    the bias is lost below 0.8 V and the fast pull-down has taken the shunt's gate to 0 V; when
+    the field returns VRECT climbs at about (6.5 mA - 1.5 mA) / 1 nF = 5 V/us, so the gate would
+    have to reach its 1.15 V within some 60 ns, about 17 V/us against a slew of 0.1 to 0.35 V/us
+    (row amp_slew). No slew-limited loop can follow; by the same reckoning (not simulated) a
+    gate held up through the gap would not help, since it falls with VRECT as the node
+    empties. Not fixed: the specification's architecture has no fast clamp, and its node has
+    no storage that rides through a pulse. The datasheet says so, and the records keep the
+    misses.
