@@ -28,7 +28,11 @@ carries the long records (`make records`, doc/records/). The datasheet is
 
 What is still open: `signoff/pending` (which CI prints) holds only fault_logic, not applicable
 since the specification asks for no logic. The long records on the model hold failures, kept
-as recorded: OPEN_RECORDS
+as recorded: at the 1 and 5 mA levels, Gen-2 style reader bursts with 100% ASK (Tari 6.25 to
+25 us) drive VRECT to the source's open-circuit level after every gap, since the
+specification's node empties in each pulse and no slew-limited loop can catch its return
+(doc/records/, design note 46, the datasheet). The model's peak ramp runs up to 47.5 mV above
+the transistors' at ss, against the 50 mV of the project's row model_peak.
 
 ![the top layout](doc/layout.png)
 

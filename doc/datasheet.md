@@ -25,16 +25,16 @@ amplifier currents, about 0.4 uA at 0.9 x the limit; disabled, it draws no shunt
 | 1 | 1 | VRECT held at 3.00 V |
 
 After EN rises, or after VRECT comes up, the amplifier is released once its bias has started
-(row startup: at most 39.1 us at ss, 0 C, after a 1 us VRECT ramp; start-up plot below). While
-the bias is starting, the shunt's gate is held low. RANGE is read as a level; change it only with
-EN low.
+(row startup, in the Figures table; the start-up plot below). While the bias is starting, the
+shunt's gate is held low. RANGE is static: every bench holds it through a run, and each range
+is a run of its own.
 
 ## Operating range
 
 | quantity | range | notes |
 |---|---|---|
-| VRECT | 1.5 V to the limit | the bias works from about 0.8 V (the model bench's vwork, 0.79 to 0.80 V at tt, ss and ff) |
-| shunt current | 10 uA to 5 mA | the specification's range; the shunt is 4 x 30 um / 0.5 um sg13_hv_nmos, gate 1.07 to 1.27 V at 5 mA (row shunt_vgs) |
+| VRECT | 1.5 V to the limit | the bias holds from about 0.8 V (the model bench's vwork: 0.786 V at ff, 0.799 V at tt, 0.804 V at ss, in the runs of doc/records/README.md) |
+| shunt current | 10 uA to 5 mA | the specification's range; the shunt is 4 x 30 um / 0.5 um sg13_hv_nmos (its gate at 5 mA: row shunt_vgs) |
 | temperature | 0 to 70 C | every corner at 0 and 70 C where the rows ask for it |
 | process | tt, ss, ff | with rhigh and MIM at their typical, worst and best cases |
 | source | current source parallel to 2 kOhm, into 1 nF | the specification's rectifier model |
@@ -78,11 +78,10 @@ header and netlist (the extracted cells), fits these parameters, runs the model 
 transistors on the same stimuli, and prints the rows model_agreement (limit at 1 mA),
 model_vlim (the model's own limit), model_peak (the peak ramp) and model_gap (one field gap).
 Its limits: the integrator has no finite DC gain, so the model's I-V is flat where the
-transistors' moves by 0.006 mV from 100 uA to 5 mA (row load_regulation); its rising rate is
-one mean rate for each error, delay included, so on the peak ramp it runs above the
-transistors (by 47.5 mV at ss, 27.0 mV at tt, 5.2 mV at ff in the runs of design note 44: it is
-the pessimistic side); and its bias is lost the moment VRECT falls below vwork, where the
-transistors' bias holds its charge for a while.
+transistors' moves by a few microvolts from 100 uA to 5 mA (row load_regulation); its rising
+rate is one mean rate for each error, delay included, so on the peak ramp it runs above the
+transistors (row model_peak: it is the pessimistic side); and its bias is lost the moment
+VRECT falls below vwork, where the transistors' bias holds its charge for a while.
 
 ## Long records on the model
 
@@ -91,7 +90,39 @@ RANGE and runs it on the I-V staircase (10 uA to 5 mA), the quiescent sweep (0 V
 and EPC Gen-2 style reader bursts; doc/records/ holds its CSV files and its summary, failures
 included, with the runs that made them.
 
-RECORDS_SUMMARY
+From the run that doc/records/README.md names (make records, 2026-12-22, commit 57ef8f9),
+on the parameters fitted at each corner (tt, ss, ff) and RANGE; the failures are counted by
+model/tb_records.sv and set out in that file:
+
+| record | what it does | highest VRECT | lowest VRECT | failures |
+|---|---|---|---|---|
+| I-V | 16 source levels from 0.8 x the limit open-circuit to the 5 mA level, each reached at 6.5 mA/ms and held | 2.4999 V (RANGE 0), 2.9999 V (RANGE 1) | the lowest level, below the limit | 0 of 96 levels |
+| quiescent | VRECT forced from 0 V to the limit at 0.5 V/ms | (forced) | (forced) | 0: at most 1.0 uA up to 0.9 x the limit |
+| bursts at the 10 uA level | Gen-2 style PIE, 100% ASK, Tari 6.25, 12.5 and 25 us, 100 ms of frames | 2.519 V (RANGE 0), 3.019 V (RANGE 1) | 0.006 V | 0 of 18 records |
+| bursts at the 1 mA level | the same | 4.50 V (RANGE 0), 5.00 V (RANGE 1) | 0.005 V | every gap of 18 records: 46,644 |
+| bursts at the 5 mA level | the same | 12.50 V (RANGE 0), 13.00 V (RANGE 1) | 0.003 V | every gap of 18 records: 46,644 |
+
+Each frame is a delimiter (12.5 us off), data-0, RTcal (2.75 Tari), TRcal (2 RTcal) and 22
+bits from a fixed-seed LFSR, then 500 us of carrier; every symbol ends in a 0.5 Tari pulse with
+0.1 Tari edges. These are typed-in values of the Gen-2 interrogator signalling as the project
+uses them, not read from the standard here. A burst fails where VRECT rises more than 0.30 V
+above the limit after a gap (the peak row's margin; 3.30 V at RANGE 1) or is not within 50 mV
+of the limit at a frame's end; every frame's end was within 50 mV.
+
+The model's quiescent current at 0.9 x the limit (doc/records/iq.csv): 411.9 nA at tt, RANGE 1
+(2.70 V), against 405.74 nA on the transistors (row iq, in the run of the Figures table);
+366.6 nA at ss (70 C) and 526.7 nA at ff (0 C).
+
+**What the bursts show.** With the specification's rectifier model (2 kOhm parallel to 1 nF,
+a 2 us time constant), VRECT falls close to 0 V in every 100% ASK pulse, the bias is lost and
+the fast pull-down takes the shunt's gate to 0 V. When the field returns at the 1 or 5 mA
+level, VRECT climbs at about 5 V/us: the shunt's gate would have to reach its 1.15 V within
+some 60 ns, about 17 V/us against its slew of 0.10 to 0.35 V/us (row amp_slew), so VRECT
+reaches the source's open-circuit level, past the
+3.30 V of the peak row and past what sg13_hv devices are rated for. This limiter holds VRECT
+only where the field rises at most at the benches' 6.5 mA/ms; under Gen-2 100% ASK at a strong
+field a tag needs more: storage that keeps VRECT up through a pulse, or a fast clamp beside
+the limiter (neither is simulated here). Design note 46 sets out the reckoning.
 
 ## Plots
 
@@ -136,4 +167,14 @@ compaction was tried.
 
 ## What is open
 
-OPEN_ITEMS
+- signoff/pending, which CI prints, holds only fault_logic: not applicable, since the
+  specification asks for no logic.
+- The burst records' misses (above, design note 46): at the 1 and 5 mA levels, reader bursts
+  with 100% ASK overshoot the limit after every gap. No row of the specification covers them;
+  they are recorded and left unmet.
+- The model's peak ramp runs up to 47.5 mV above the transistors' at ss (row model_peak, limit
+  50 mV): the margin is small.
+- The mismatch and quiescent rows, which the specification names on the schematic, ran on the
+  extraction (see Figures).
+- Production trim of the divider ratio against the tag's own bandgap is later work (the
+  specification).
