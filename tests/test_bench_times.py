@@ -52,3 +52,16 @@ def test_missing_folder_fails(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(bench_times.Unreadable):
         bench_times.times(tmp_path)
+
+
+def test_command_bench_known_answer_and_missing_log(tmp_path):
+    run = tmp_path / "spec" / "model" / "tt_range_1"
+    run.mkdir(parents=True)
+    (run / "command.log.cmd").write_text("python3 model/fit.py\n")
+    (run / "command.log").write_text("ratio = 0.4\n")
+    os.utime(run / "command.log.cmd", (1000, 1000))
+    os.utime(run / "command.log", (1033, 1033))
+    assert bench_times.times(tmp_path)["model"] == (1, 33, 33)
+    (run / "command.log").unlink()
+    with pytest.raises(bench_times.Unreadable):
+        bench_times.times(tmp_path)

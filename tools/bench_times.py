@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Each bench's simulation time in a signoff run folder: for every run of a bench (one folder
-spec/BENCH/POINT holding run.sp and run.log), the seconds from the deck's writing to the log's
-last write; per bench the number of runs, their sum and the longest.
+spec/BENCH/POINT holding run.sp and run.log, or for a command bench command.log.cmd and
+command.log), the seconds from the deck's (or command line's) writing to the log's last write;
+per bench the number of runs, their sum and the longest.
 
     python3 tools/bench_times.py build/signoff/vistaglimiter
 """
@@ -15,12 +16,15 @@ class Unreadable(Exception):
 
 
 def run_seconds(point):
+    """A deck's run (run.sp to run.log), or a command bench's (command.log.cmd to command.log)."""
     deck, log = point / "run.sp", point / "run.log"
+    if not deck.is_file() and (point / "command.log.cmd").is_file():
+        deck, log = point / "command.log.cmd", point / "command.log"
     if not deck.is_file() or not log.is_file():
-        raise Unreadable(f"{point}: no run.sp or no run.log")
+        raise Unreadable(f"{point}: no run.sp and run.log, nor command.log.cmd and command.log")
     seconds = log.stat().st_mtime - deck.stat().st_mtime
     if seconds < 0:
-        raise Unreadable(f"{point}: run.log is older than run.sp")
+        raise Unreadable(f"{point}: {log.name} is older than {deck.name}")
     return seconds
 
 
