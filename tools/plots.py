@@ -228,6 +228,14 @@ def finish(fig, title, caption, png):
     plt.close(fig)
 
 
+def finish_time_pair(fig, axes, unit, title, caption, png):
+    """A time plot of two panels: the time axis, the grids, the title and caption."""
+    axes[-1].set_xlabel(f"time ({unit})")
+    for axis in axes:
+        axis.grid(True, lw=0.3)
+    finish(fig, title, caption, png)
+
+
 def run_caption(point, netlists, figures):
     return f"signoff sim {point}, {netlists}\n{figures}"
 
@@ -276,10 +284,7 @@ def draw_peak(run, out, point, netlists, png):
     volts.set_ylabel("VRECT (V)")
     amps.plot(ms, wave["i(vsense)"] * 1e3, color="C1")
     amps.set_ylabel("limiter current (mA)")
-    amps.set_xlabel("time (ms)")
-    for axis in (volts, amps):
-        axis.grid(True, lw=0.3)
-    finish(fig, f"Peak: source ramped over 1 ms to the 5 mA level, {where(run)}",
+    finish_time_pair(fig, (volts, amps), "ms", f"Peak: source ramped over 1 ms to the 5 mA level, {where(run)}",
            run_caption(point, netlists, f"vmax_v = {vmax:g} V; current is the shunt's plus the quiescent"), png)
     return f"vmax_v = {vmax:g}"
 
@@ -300,10 +305,7 @@ def draw_startup(run, out, point, netlists, png):
     amps.set_yticks([-1000, -100, 0, 20, 100, 1000], ["-1000", "-100", "0", "20", "100", "1000"])
     amps.minorticks_off()
     amps.set_ylabel("IBN (nA, log beyond 30)")
-    amps.set_xlabel("time (us)")
-    for axis in (volts, amps):
-        axis.grid(True, lw=0.3)
-    finish(fig, f"Start-up: VRECT ramp of {float(dict(run.at)['tramp']) * 1e6:g} us to 1.5 V, then EN low and high, {where(run)}",
+    finish_time_pair(fig, (volts, amps), "us", f"Start-up: VRECT ramp of {float(dict(run.at)['tramp']) * 1e6:g} us to 1.5 V, then EN low and high, {where(run)}",
            run_caption(point, netlists, f"t_start_us = {start:g} (the later of the ramp's and EN's settling)"), png)
     return f"t_start_us = {start:g}"
 
