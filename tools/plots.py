@@ -175,7 +175,9 @@ def read_record(record, root=None):
                          f"real-number model (name the other plots to draw them alone)") from None
     # '#' lines: the generator's note
     rows = list(csv.reader(line for line in text.strip().split("\n") if not line.startswith("#")))
-    if not rows or tuple(word.strip() for word in rows[0]) != record.header:
+    if not rows:
+        raise Unreadable(f"{record.path}: no header and no rows")
+    if tuple(word.strip() for word in rows[0]) != record.header:
         raise Unreadable(f"{record.path}: header {','.join(rows[0])!r}, expected {','.join(record.header)!r}")
     series = {}
     for number, row in enumerate(rows[1:], 2):

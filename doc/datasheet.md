@@ -181,7 +181,10 @@ Its limits: the integrator has no finite DC gain, so the model's I-V is flat whe
 transistors' moves by a few microvolts from 100 uA to 5 mA (row load_regulation); its rising
 rate is one mean rate for each error, delay included, so on the peak ramp it runs above the
 transistors (row model_peak: it is the pessimistic side); and its bias is lost the moment
-VRECT falls below vwork, where the transistors' bias holds its charge for a while.
+VRECT falls below vwork, where the transistors' bias holds its charge for a while. Its tables
+end where their sweeps end: the shunt's at VDS 3.6 V and the quiescent current's at 0.98 of
+the limit; beyond, the model holds their last values (the burst records' overshoots go past
+3.6 V, with the shunt's gate held low).
 
 ## Long records on the model
 
