@@ -183,8 +183,9 @@ rate is one mean rate for each error, delay included, so on the peak ramp it run
 transistors (row model_peak: it is the pessimistic side); and its bias is lost the moment
 VRECT falls below vwork, where the transistors' bias holds its charge for a while. Its tables
 end where their sweeps end: the shunt's at VDS 3.6 V and the quiescent current's at 0.98 of
-the limit; beyond, the model holds their last values (the burst records' overshoots go past
-3.6 V, with the shunt's gate held low).
+the limit; beyond, the model holds their last values. The burst records' overshoots go past
+3.6 V, where the model's shunt current is that of 3.6 V: their figures there are an estimate,
+and the transistors were not run there.
 
 ## Long records on the model
 
