@@ -35,9 +35,11 @@ records: layout
 	$(PYTHON) model/records.py -j $(JOBS)
 
 # The four blocks and the top drawn with the kit's PCells into build/layout/ (GDS is never
-# committed); doc/layout.png is its picture.
+# committed); doc/layout.png is its picture. Each build gets a temporary folder of its own: the
+# kit's PCell library writes and deletes a file in the temporary folder as it is imported, and
+# builds that share one (the faults build in parallel) race on it.
 layout:
-	$(PYTHON_EXE) layout/vistaglimiter.py
+	@tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/vistaglimiter.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # The committed picture of the top layout (generated; its generator is tools/layout_png.py).
 doc/layout.png: layout
