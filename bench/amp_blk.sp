@@ -54,9 +54,9 @@ vaca xa2 xa1 dc 0 ac 1
 efba fba0 xa2 lpa 0 -0.01
 rfba fba0 vfba 100k
 cfba vfba 0 5.2p
-xsha vra outa 0 vgl_shunt
+xsha vra outa 0 vra 0 vgl_shunt
 vsa vra vaa 0
-xa vaa 0 vrefa vfba outa iba ena vgl_amp
+xa vaa 0 vrefa vfba outa iba ena 0 vgl_amp
 
 * ---------------- xb: balance in a transient
 vrb vrb 0 pwl(0 0 100u {vr})
@@ -68,9 +68,9 @@ xdrb vrb enib enpb 0 tb_drv
 bfbb fbb0 0 v = 1.2 + 0.05*tanh(({vtg} - v(outb))/0.05)
 rfbb fbb0 vfbb 100k
 cfbb vfbb 0 5.2p
-xshb vrb outb 0 vgl_shunt
+xshb vrb outb 0 vrb 0 vgl_shunt
 vsb vrb vab 0
-xb vab 0 vrefb vfbb outb ibb enb vgl_amp
+xb vab 0 vrefb vfbb outb ibb enb 0 vgl_amp
 
 * ---------------- xc: slew
 vrc vrc 0 pwl(0 0 100u {vr})
@@ -82,9 +82,9 @@ xdrc vrc enic enpc 0 tb_drv
 vfbc fbc0 0 pwl(0 1.15 1000u 1.15 1001u 1.24)
 rfbc fbc0 vfbc 100k
 cfbc vfbc 0 5.2p
-xshc vrc outc 0 vgl_shunt
+xshc vrc outc 0 vrc 0 vgl_shunt
 vsc vrc vac 0
-xc vac 0 vrefc vfbc outc ibc enc vgl_amp
+xc vac 0 vrefc vfbc outc ibc enc 0 vgl_amp
 
 * ---------------- xd: power-up, VFB = 0.4 VRECT
 vrd vrd 0 pwl(0 0 1000u {vlo})
@@ -96,9 +96,9 @@ xdrd vrd enid enpd 0 tb_drv
 bfbd fbd0 0 v = 0.4*v(vrd)
 rfbd fbd0 vfbd 100k
 cfbd vfbd 0 5.2p
-xshd vrd outd 0 vgl_shunt
+xshd vrd outd 0 vrd 0 vgl_shunt
 vsd vrd vad 0
-xd vad 0 vrefd vfbd outd ibd end vgl_amp
+xd vad 0 vrefd vfbd outd ibd end 0 vgl_amp
 
 * ---------------- xe: fast pull-down from the 5 mA gate level
 vre vre 0 pwl(0 0 100u {vr})
@@ -111,9 +111,9 @@ vswe swe 0 pwl(0 0 1500u 0 1502u 1)
 bfbe fbe0 0 v = (1 - v(swe))*(1.2 + 0.05*tanh(({vtge} - v(oute))/0.05)) + v(swe)*1.08
 rfbe fbe0 vfbe 100k
 cfbe vfbe 0 5.2p
-xshe vre oute 0 vgl_shunt
+xshe vre oute 0 vre 0 vgl_shunt
 vse vre vae 0
-xe vae 0 vrefe vfbe oute ibe ene vgl_amp
+xe vae 0 vrefe vfbe oute ibe ene 0 vgl_amp
 
 * ---------------- xf: disabled
 vrf vrf 0 pwl(0 0 100u {vr})
@@ -125,9 +125,9 @@ cfbf vfbf 0 5.2p
 xbif vrf 0 enpf enf ibf vgl_bias
 benf enif 0 V=0
 xdrf vrf enif enpf 0 tb_drv
-xshf vrf outf 0 vgl_shunt
+xshf vrf outf 0 vrf 0 vgl_shunt
 vsf vrf vaf 0
-xf vaf 0 vreff vfbf outf ibf enf vgl_amp
+xf vaf 0 vreff vfbf outf ibf enf 0 vgl_amp
 
 .control
 * ---- xa: DC point and AC

@@ -32,8 +32,8 @@ xen vr en_in en 0 tb_drv
 * ENB = NOT(EN AND RDY): enb_on_v (EN high, core running) should read about 0 V and
 * enb_off_v VRECT.
 Vib ibx ibn dc 0
-xa vr 0 vref vfb gsh ibx enb vgl_amp
-xsh vr gsh 0 vgl_shunt
+xa vr 0 vref vfb gsh ibx enb 0 vgl_amp
+xsh vr gsh 0 vr 0 vgl_shunt
 Vfb0 vfb0 0 dc 1.1
 Rfb vfb0 vfb 1meg
 Vref0 vref0 0 1.2

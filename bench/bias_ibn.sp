@@ -21,8 +21,8 @@ Rref vref0 vref 10k
 xbias vrect 0 en enb ibn vgl_bias
 Vib ibna ibn dc 0
 xdiv vrect 0 rng vfb vgl_div
-xamp vrect 0 vref vfb gsh ibna enb vgl_amp
-xshunt vrect gsh 0 vgl_shunt
+xamp vrect 0 vref vfb gsh ibna enb 0 vgl_amp
+xshunt vrect gsh 0 vrect 0 vgl_shunt
 
 .control
 save v(vrect) i(vib)

@@ -27,8 +27,8 @@ rrng rsr rg 10k
 xd vr 0 rg vfb vgl_div
 * the next stage: the amplifier with its bias, loaded by the shunt; EN high
 xb vr 0 vr enb ibn vgl_bias
-xa vr 0 vref vfb gsh ibn enb vgl_amp
-xsh vr gsh 0 vgl_shunt
+xa vr 0 vref vfb gsh ibn enb 0 vgl_amp
+xsh vr gsh 0 vr 0 vgl_shunt
 vref0 vref0 0 1.2
 rref vref0 vref 10k
 

@@ -6,8 +6,9 @@
 .subckt vgl_loopwrap VRECT VSS VREF EN RANGE X Y SHD
 xbias VRECT VSS EN ENB IBN vgl_bias
 xdiv VRECT VSS RANGE VFB vgl_div
-xamp VRECT VSS VREF VFB X IBN ENB vgl_amp
-xshunt SHD Y VSS vgl_shunt
+xamp VRECT VSS VREF VFB X IBN ENB FRZ vgl_amp
+xguard VRECT VSS VREF VFB EN ENB IBN GG SW FRZ vgl_guard
+xshunt SHD Y GG SW VSS vgl_shunt
 xcw1 VFB VSS cparasitic c=18f
 xcw2a X VSS cparasitic c=10f
 xcw2b Y VSS cparasitic c=10f

@@ -16,7 +16,7 @@ rsrc vr 0 2k
 csrc vr 0 1n
 * 0 V ammeter into the shunt's drain
 vma vr da 0
-xa da ga 0 vgl_shunt
+xa da ga 0 da 0 vgl_shunt
 * servo: gate rises while VRECT is above vset; 100 kOhm source impedance, filtered
 * by 1 uF so that it is AC-quiet (pole 1.6 Hz) and does not load the gate at 150 kHz
 * (bounded to 0 .. 2.5 V so that the operating point cannot run away)
@@ -29,11 +29,11 @@ vac sf ga dc 0 ac 1
 * --- xb: DC sweep of VGS at VDS = 3.0 V
 vdb db 0 {vset}
 vgb gb 0 0
-xb db gb 0 vgl_shunt
+xb db gb 0 db 0 vgl_shunt
 
 * --- xc: off leakage, VGS = 0, VDS = 3.3 V
 vdc dc 0 {vleak}
-xc dc 0 0 vgl_shunt
+xc dc 0 0 dc 0 vgl_shunt
 
 .control
 op

@@ -26,8 +26,8 @@ Rfb fb0 vfb 100k
 Cfb vfb 0 4.9p
 
 xbias vrect 0 en enb ibn vgl_bias
-xamp vrect 0 vref vfb out ibn enb vgl_amp
-xshunt vrect out 0 vgl_shunt
+xamp vrect 0 vref vfb out ibn enb 0 vgl_amp
+xshunt vrect out 0 vrect 0 vgl_shunt
 * the top's own wiring on these nets, from its extraction less the leaves' (as in
 * bench/loop_wrap.inc)
 Cw1 out 0 19f

@@ -44,11 +44,11 @@ Ven en_in 0 dc 3.3 pwl(0 3.3 {tramp+thold+tup+t3} 3.3 {tramp+thold+tup+t3+1u} 0
 xen vr en_in en 0 tb_drv
 * the next stage: the amplifier, its bias line fed through the sense source Vib
 Vib ibx ibn dc 0
-xa vr 0 vref vfb out ibx enb vgl_amp
+xa vr 0 vref vfb out ibx enb 0 vgl_amp
 Vref vref 0 dc 1.2
 Vfb0 vfb0 0 dc 1.1
 Rfb vfb0 vfb 1meg
-xsh vr out 0 vgl_shunt
+xsh vr out 0 vr 0 vgl_shunt
 * injector replica
 Bsi rsi 0 V=v(xb.si)
 Bx rx 0 V=v(xb.x)

@@ -1,9 +1,10 @@
 * vgl_amp: error amplifier; OUT (shunt gate) rises when VFB > VREF
-.subckt vgl_amp VRECT VSS VREF VFB OUT IBN ENB
+.subckt vgl_amp VRECT VSS VREF VFB OUT IBN ENB FRZ
 
 * ---- bias line from vgl_bias's 20 nA sink (5 nA per um of W at l 8 um)
 XMD IBN IBN VRECT VRECT sg13_hv_pmos w=4u l=8u ng=1 ; diode, W/L 0.5: 20 nA at VSG ~0.65 V
-XMT CS IBN VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1 ; main tail 5 nA: gm1 ~70 nS, so GBW gm1/(2 pi Cc)
+XMT CST IBN VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1 ; main tail 5 nA: gm1 ~70 nS, so GBW gm1/(2 pi Cc)
+XFZ CS FRZ CST VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; tail off while the guard holds (FRZ): the integrator keeps its charge through a pulse
 XMTA CSA IBN VRECT VRECT sg13_hv_pmos w=4u l=8u ng=1 ; adaptive sense tail 20 nA: 10 nA gave half the excess at 40 mV and twice S's delay (slew at tt 88 V/ms, now 237)
 XMTF CSF IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ng=1 ; pull-down sense tail 2.5 nA
 XMP2 NP2 IBN VRECT VRECT sg13_hv_pmos w=20u l=8u ng=2 ; stage-2 pull-up 100 nA
@@ -62,12 +63,11 @@ XCC NZ N1 cap_cmim w=63u l=63u ; Cc 5.96 pF: GBW 1.85 kHz at tt, 1.30 to 2.92 ov
 * ---- idle clamp: with OUT low, N1 sits at VGS2 + ~0.15 V, not 1.2 V away; off in regulation
 XMCL N1 N1 OUT VSS sg13_hv_nmos w=0.5u l=18u ng=1 ; 6.7 nA at 0.62 V; to OUT, not VSS (to VSS it cut the gain from 109 to 81 dB)
 
-* ---- fast pull-down when VFB < VREF - ~65 mV (F high, I(B) > 6 I(A)); F holds its charge as VRECT collapses
+* ---- fast pull-down when VFB < VREF - ~65 mV (F high, I(B) > 6 I(A)), in proportion: its gate F
+* has no pump, so it resets between events (review R22)
 XNSA NSA NSA VSS VSS sg13_hv_nmos w=1u l=4u ng=1 ; sense diode, I(A); small gate, so F follows in a few us
 XNF F NSA VSS VSS sg13_hv_nmos w=6u l=4u ng=1 ; 6 x I(A) into F: 65 mV (n UT ln 6) leaves room for mismatch
-XCSF CSF VSS cap_cmim w=10u l=10u ; 150 fF on the sense tail: as VFB falls, CSF follows it down and this charge flows through XFB into F, which then rises within 0.3 us against F's 15 fF of drawn wiring (without it VRECT fell to 0.4 V in the field drop)
 XFD OUT F VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1 ; 0.1 mA class pull-down
-XFN VRECT F N1 VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; follower: holds N1 up, so Cc does not drag it below its level
 
 * ---- disable
 XEN1 OUT ENB VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1 ; OUT clamp

@@ -20,8 +20,8 @@ Vsa vrect va dc 0
 Vss vrect vd dc 0
 Vib ibx ibn dc 0
 xbias vb 0 en enb ibn vgl_bias
-xamp va 0 vref vfb out ibx enb vgl_amp
-xshunt vd out 0 vgl_shunt
+xamp va 0 vref vfb out ibx enb 0 vgl_amp
+xshunt vd out 0 vd 0 vgl_shunt
 
 .control
 set wr_singlescale

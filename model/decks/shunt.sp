@@ -1,7 +1,7 @@
 shunt: the shunt's drain current over its gate and drain voltages, for the model's table
 Vd d 0 dc 0
 Vg g 0 dc 0
-xshunt d g 0 vgl_shunt
+xshunt d g 0 d 0 vgl_shunt
 
 .control
 set wr_singlescale

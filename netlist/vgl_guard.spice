@@ -1,0 +1,86 @@
+* vgl_guard: fast-event guard. VRECT's own slope, through CD, is its bias: the up path drives
+* the guard section of the shunt (GG) once VFB > VREF + delta; the fall path cuts the shunt's
+* source (SW) once VFB < VREF - eps and holds the amplifier's integrator (FRZ) for at most
+* about 15 us; a rise of VRECT ends the cut. Standby: about 10 nA from IBN copies.
+.subckt vgl_guard VRECT VSS VREF VFB EN ENB IBN GG SW FRZ
+* ---- slope sense: CD turns dVRECT/dt into a current, a rise into XMQ, a fall out of XMF
+XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us, 12 nA at the 10 uA level's 12 mV/us
+XMQ Q Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; rise diode; short L: a few ns at uA
+XMF DF VB Q VSS sg13_hv_nmos w=2u l=0.5u ; fall follower, class AB with XMQ (2 nA standby)
+XMPF DF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; fall diode
+* ---- follower bias VB: a replica of XMF over XMQ, fed by IBN and, until the bias is ready, by
+* the rise itself, so that the fall path works after a power-up as fast as 1 us
+XPB VB IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; 2 nA (IBN is 5 nA per um at l 8 um)
+XRB1 VB VB VB1 VSS sg13_hv_nmos w=2u l=0.5u ; replica of XMF
+XRB2 VB1 VB1 VSS VSS sg13_hv_nmos w=2u l=0.5u ; replica of XMQ
+XCVB VB VSS cap_cmim w=8u l=8u ; 96 fF holds VB between rises
+XMPV PV DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A into VB at power-up
+XNPV VB ENB PV VSS sg13_hv_nmos w=0.5u l=0.45u ; only while ENB is high: no loop through VB once biased
+XPL NL IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; 2 nA
+XNL NL NL VSS VSS sg13_hv_nmos w=1u l=8u ; diode of the leaks
+* ---- up path: the rise current steered by VFB against VREF; GG integrates 2 (I_B - I_A):
+* gain 2 CD / C_GG, about 7 V per V, so GG reaches its 5 mA level within ~0.3 V of the rise;
+* 3 x (21 per V) rang at 5 MHz with the 1 nF reservoir
+XMQT T Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; tail = rise current
+XP1A DA VREF T VSS sg13_hv_nmos w=8u l=1u ; VREF side
+XP1B DB VFB T VSS sg13_hv_nmos w=4u l=1u ; VFB side, half the width: delta ~25 mV at VFB
+XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
+XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
+XMPG GG DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
+XMPS DG DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A to the GG sink: GG stays at 0 below the limit
+XGL GG NL VSS VSS sg13_hv_nmos w=1u l=8u ; GG leak 2 nA: hands GG back to the loop in ~100 us
+XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
+XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
+* ---- fall path: the fall current steered to H once VFB < VREF - eps, else it empties GG
+XMPT TF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; tail = fall current
+XP2B H VFB TF VRECT sg13_hv_pmos w=4u l=1u ; VFB side, half the width: eps ~25 mV at VFB
+XP2A DG VREF TF VRECT sg13_hv_pmos w=8u l=1u
+XDG DG DG VSS VSS sg13_hv_nmos w=2u l=0.5u
+XGD GG DG VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 x out of GG
+XMQH H Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; a rise empties H
+XHL H NL VSS VSS sg13_hv_nmos w=2u l=8u ; 4 nA: dead zone of about 4 mV/us
+* ---- reset sense R: a rise of more than ~10 mV/us pulls R low against a 2 nA keeper;
+* before the bias exists R is low, so the cut cannot latch at power-up
+XPR R IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; keeper 2 nA
+XMQR R Q VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; rise / 4
+* ---- set S = H high, reset RS = R low, reset wins; long L where the input moves slowly
+* (1 um stages drew tens of uA from VRECT while H sat at their threshold)
+XI1P HB H VRECT VRECT sg13_hv_pmos w=0.5u l=4u
+XI1N HB H VSS VSS sg13_hv_nmos w=0.5u l=4u
+XI2P S HB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XI2N S HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XI3P RS R VRECT VRECT sg13_hv_pmos w=0.5u l=4u
+XI3N RS R VSS VSS sg13_hv_nmos w=0.5u l=4u
+* NOR latch: HOLD = NOR(RS, QB), QB = NOR(S, HOLD)
+XL1A L1 RS VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XL1B HOLD QB L1 VRECT sg13_hv_pmos w=1u l=0.45u
+XL1C HOLD RS VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XL1D HOLD QB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XL2A L2 S VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XL2B QB HOLD L2 VRECT sg13_hv_pmos w=1u l=0.45u
+XL2C QB S VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XL2D QB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XI4P HOLDN HOLD VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XI4N HOLDN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* ---- SW = EN and not HOLD, driving the shunt's 120 um source switch (about 0.3 pF) in ns
+XNAP NS EN VRECT VRECT sg13_hv_pmos w=1u l=0.45u ; NS = NAND(EN, HOLDN)
+XNBP NS HOLDN VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XNAN NS EN NSN VSS sg13_hv_nmos w=1u l=0.45u
+XNBN NSN HOLDN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
+XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
+* ---- integrator freeze FRZ = HOLD until the timer TM runs out: 2 nA up, 2 nA net down
+* while held, so a burst's holds (a third of the time) leave it full and a cut that lasts
+* (a weaker field) frees the integrator after about 15 us
+XPTM TM IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; 2 nA up
+XNTM TM NL NTM VSS sg13_hv_nmos w=2u l=8u ; 4 nA down while held
+XSTM NTM HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCTM TM VSS cap_cmim w=4u l=4u ; 24 fF with the wiring
+XI5P TMB TM VRECT VRECT sg13_hv_pmos w=0.5u l=4u
+XI5N TMB TM VSS VSS sg13_hv_nmos w=0.5u l=4u
+XF1A F1 TMB VRECT VRECT sg13_hv_pmos w=1u l=0.45u ; FRZ = NOR(TMB, HOLDN)
+XF1B FRZ HOLDN F1 VRECT sg13_hv_pmos w=1u l=0.45u
+XF1C FRZ TMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XF1D FRZ HOLDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+.ends vgl_guard
