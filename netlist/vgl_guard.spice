@@ -6,18 +6,18 @@
 * ---- slope sense: CD turns dVRECT/dt into a current, a rise into XMQ, a fall out of XMF
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us, 12 nA at the 10 uA level's 12 mV/us
 XMQ Q Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; rise diode; short L: a few ns at uA
-XMF DF VB Q VSS sg13_hv_nmos w=2u l=0.5u ; fall follower, class AB with XMQ (2 nA standby)
+XMF DF VB Q VSS sg13_hv_nmos w=1u l=0.5u ; fall follower, class AB with XMQ: half the replica, ~0.7 nA standby at tt
 XMPF DF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; fall diode
 * ---- follower bias VB: a replica of XMF over XMQ, fed by IBN and, until the bias is ready, by
 * the rise itself, so that the fall path works after a power-up as fast as 1 us
-XPB VB IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; 2 nA (IBN is 5 nA per um at l 8 um)
+XPB VB IBN VRECT VRECT sg13_hv_pmos w=0.5u l=20u ; 1 nA (IBN is 5 nA per um at l 8 um): every copy of the standby scales with it
 XRB1 VB VB VB1 VSS sg13_hv_nmos w=2u l=0.5u ; replica of XMF
 XRB2 VB1 VB1 VSS VSS sg13_hv_nmos w=2u l=0.5u ; replica of XMQ
 XCVB VB VSS cap_cmim w=8u l=8u ; 96 fF holds VB between rises
 XMPV PV DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A into VB at power-up
 XNPV VB ENB PV VSS sg13_hv_nmos w=0.5u l=0.45u ; only while ENB is high: no loop through VB once biased
-XPL NL IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; 2 nA
-XNL NL NL VSS VSS sg13_hv_nmos w=1u l=8u ; diode of the leaks
+XPL NL IBN VRECT VRECT sg13_hv_pmos w=0.5u l=20u ; 1 nA
+XNL NL NL VSS VSS sg13_hv_nmos w=0.5u l=8u ; diode of the leaks, 1 nA
 * ---- up path: the rise current steered by VFB against VREF; GG integrates 2 (I_B - I_A):
 * gain 2 CD / C_GG, about 7 V per V, so GG reaches its 5 mA level within ~0.3 V of the rise;
 * 3 x (21 per V) rang at 5 MHz with the 1 nF reservoir
@@ -28,26 +28,31 @@ XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPG GG DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
 XMPS DG DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A to the GG sink: GG stays at 0 below the limit
-XGL GG NL VSS VSS sg13_hv_nmos w=1u l=8u ; GG leak 2 nA: hands GG back to the loop in ~100 us
+XGL GG NL GLS VSS sg13_hv_nmos w=4u l=8u ; GG leak 8 nA: hands GG back to the loop in ~30 us; no standby cost (GG sits at 0)
+XGLS GLS ENBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; leak only once the amplifier runs (ENB low): alone, GG must hold
+XEBP ENBN ENB VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
+XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
 XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
 * ---- fall path: the fall current steered to H once VFB < VREF - eps, else it empties GG
-XMPT TF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; tail = fall current
+XMPT TF DF VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; tail = 2 x the fall current: H sets within ~0.1 us at 1 V/us
 XP2B H VFB TF VRECT sg13_hv_pmos w=4u l=1u ; VFB side, half the width: eps ~25 mV at VFB
 XP2A DG VREF TF VRECT sg13_hv_pmos w=8u l=1u
-XDG DG DG VSS VSS sg13_hv_nmos w=2u l=0.5u
-XGD GG DG VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 x out of GG
+XDG DG DG VSS VSS sg13_hv_nmos w=4u l=0.5u
+XGD GG DG VSS VSS sg13_hv_nmos w=2u l=0.5u ; the fall current out of GG (twice it, with H fast, rang at 1 MHz at ss 0 C)
 XMQH H Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; a rise empties H
 XHL H NL VSS VSS sg13_hv_nmos w=2u l=8u ; 4 nA: dead zone of about 4 mV/us
-* ---- reset sense R: a rise of more than ~10 mV/us pulls R low against a 2 nA keeper;
+XCH H VSS cap_cmim w=3u l=3u ; 14 fF: without it the loop bench stopped on a timestep at VRECT 0.5 V
+* ---- reset sense R: a rise of more than ~2 mV/us pulls R low against its keeper;
 * before the bias exists R is low, so the cut cannot latch at power-up
-XPR R IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; keeper 2 nA
-XMQR R Q VSS VSS sg13_hv_nmos w=0.5u l=0.5u ; rise / 4
+XPR R IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; keeper 4 nA at tt: about 5 x the class-AB standby that XMQR copies (both track IBN)
+XCR R VSS cap_cmim w=3u l=3u ; 14 fF, as XCH
+XMQR R Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; 1 x the rise: resets above ~2 mV/us (a 10 uA-level return is 10 to 70 mV/us); rise / 4 missed it
 * ---- set S = H high, reset RS = R low, reset wins; long L where the input moves slowly
 * (1 um stages drew tens of uA from VRECT while H sat at their threshold)
 XI1P HB H VRECT VRECT sg13_hv_pmos w=0.5u l=4u
-XI1N HB H VSS VSS sg13_hv_nmos w=0.5u l=4u
+XI1N HB H VSS VSS sg13_hv_nmos w=1u l=4u ; twice the PMOS: trips near 1 V, sooner
 XI2P S HB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XI2N S HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XI3P RS R VRECT VRECT sg13_hv_pmos w=0.5u l=4u
