@@ -34,7 +34,7 @@ unit:
 records: layout
 	$(PYTHON) model/records.py -j $(JOBS)
 
-# The four blocks and the top drawn with the kit's PCells into build/layout/ (GDS is never
+# The five blocks and the top drawn with the kit's PCells into build/layout/ (GDS is never
 # committed); doc/layout.png is its picture. Each build gets a temporary folder of its own: the
 # kit's PCell library writes and deletes a file in the temporary folder as it is imported, and
 # builds that share one (the faults build in parallel) race on it.

@@ -1,4 +1,5 @@
-"""Draws vgl_bias, vgl_amp, vgl_div, vgl_shunt and the top vistaglimiter with the kit's PCells."""
+"""Draws vgl_bias, vgl_amp, vgl_div, vgl_guard, vgl_shunt and the top vistaglimiter with the kit's
+PCells."""
 import math
 import os
 import re
@@ -303,53 +304,110 @@ def via_array(blk, lower, upper, x1, y1, x2, y2):
 
 
 def vgl_shunt(layout):
-    """Four devices in a row; every source and drain strip carries Metal1 and Metal2 with a via
-    per 0.41 um; drains join a Metal3-5 strap over the upper half of the fingers, sources one
-    over the lower half; VRECT leaves on TopMetal1 at the right, VSS on its own TopMetal1 strap
-    at the left; a ptap ring guards the row."""
+    """Two rows in one ptap ring: the main devices XM1-4 and the guard section XG1-2 above, the
+    source switches XS1-4 below, each under its main device with the right ends lined up. Every
+    source and drain strip carries Metal1 and Metal2 with a via per 0.41 um; drains rise to a
+    strap over the upper half of their row, sources fall to one over the lower half. The 5 mA
+    path: VRECT's strap (Metal3-5 and TopMetal1) over the upper drains, SS from the main sources
+    down on Metal4-5 to the switches' drains, VSS on the lowest strap (Metal3-5 and TopMetal1),
+    which the guard section's sources join past the switches' end. VRECT leaves on TopMetal1 at
+    the right, VSS on its own TopMetal1 strap at the left; GSH and GG on Metal3 tracks to the
+    right edge, SW on one between the rows to the left edge."""
     blk = Block(layout, "vgl_shunt")
-    x, top = 3.5, 0.0
-    for name in ["XM1", "XM2", "XM3", "XM4"]:
-        x, t = blk.mos(name, x + 0.7, 0.0, 0)
-        x, top = x + 1.0, max(top, t)
-    wf = um(blk.inst["XM1"][3]["w"]) / int(blk.inst["XM1"][3]["ng"])
-    mid, right = wf / 2, x + 1.0
-    for net, cx, cy, _ in blk.terms:
-        if net == "GSH":
-            blk.box("Metal2", cx - 0.1, cy, cx + 0.1, wf + 2.0)
-            blk.via(cx, wf + 2.0, "Metal2", "Metal3")
-        elif cy > 1.5:   # a source or drain strip: Metal1 along it, Metal2 on past its end
-            drain = net == "VRECT"
-            blk.box("Metal1", cx - 0.145, 0.0, cx + 0.145, wf)
-            blk.box("Metal2", cx - 0.145, 0.0 if drain else -1.3, cx + 0.145, wf + 1.3 if drain else wf)
-            for k in range(int((wf - 0.1) // 0.41)):
-                vy = 0.15 + k * 0.41
+    pm, ps = blk.inst["XM1"][3], blk.inst["XS1"][3]
+    ng, wf = int(pm["ng"]), um(pm["w"]) / int(pm["ng"])
+    if int(ps["ng"]) != ng or um(ps["w"]) != um(pm["w"]):
+        raise ValueError("vgl_shunt: the layout pairs each switch with a main device of its size")
+    shift = ng * (um(pm["l"]) - um(ps["l"]))   # a switch's fingers are this much narrower
+    mid, cut = wf / 2, 0.35    # straps 0.7 apart at mid-finger (Mn.f: 0.6 beside wide metal)
+    yb = wf + 4.0              # the upper row; the SW track runs between the rows
+    ysw, ygsh, ygg = wf + 2.0, yb + wf + 2.0, yb + wf + 2.8
+
+    def fingers(name, x, y, track):
+        """One device with its strips strapped and its gate up to its track; returns its right
+        edge, its gate's x and its tap's point."""
+        n0 = len(blk.terms)
+        right, _ = blk.mos(name, x, y, 0)
+        terms = blk.terms[n0:]
+        for k, (net, cx, cy, _) in enumerate(terms[:ng + 1]):
+            drain = k % 2 == 1
+            blk.box("Metal1", cx - 0.145, y, cx + 0.145, y + wf)
+            blk.box("Metal2", cx - 0.145, y if drain else y - 1.3, cx + 0.145,
+                    y + wf + 1.3 if drain else y + wf)
+            for j in range(int((wf - 0.1) // 0.41)):
+                vy = y + 0.15 + j * 0.41
                 blk.box("Via1", cx - 0.095, vy, cx + 0.095, vy + 0.19)
-            lo, hi = (mid + 0.2, wf + 1.3) if drain else (-1.3, mid - 0.2)
-            for k in range(int((hi - lo - 0.1) // 0.41)):
-                vy = lo + 0.1 + k * 0.41
+            lo, hi = (y + mid + cut, y + wf + 1.3) if drain else (y - 1.3, y + mid - cut)
+            for j in range(int((hi - lo - 0.1) // 0.41)):
+                vy = lo + 0.1 + j * 0.41
                 blk.box("Via2", cx - 0.095, vy, cx + 0.095, vy + 0.19)
-        else:            # a bulk tap: down to the source strap
-            blk.box("Metal2", cx - 0.2, 0.2, cx + 0.2, cy)
-            blk.box("Via2", cx - 0.095, 0.4, cx + 0.095, 0.59)
-    # straps on Metal3, 4 and 5 with via arrays between them, reaching past the fingers' ends
-    via_array(blk, "Metal3", "Metal5", 0.0, mid + 0.2, right + 4.0, wf + 1.5)
-    via_array(blk, "Metal3", "Metal5", -4.0, -1.5, right, mid - 0.2)
-    # GSH track over the row
-    gx = [cx for net, cx, cy, _ in blk.terms if net == "GSH"]
-    blk.box("Metal3", min(gx) - 0.2, wf + 1.84, right + 4.0, wf + 2.16)
+        _, gx, gy, _ = terms[ng + 1]
+        blk.box("Metal2", gx - 0.1, gy, gx + 0.1, track)
+        blk.via(gx, track, "Metal2", "Metal3")
+        return right, gx, terms[ng + 2][1:3]
+
+    # upper row: the main devices, then the guard section
+    x, starts, gates, taps = 3.5, {}, {}, {}
+    for name in ["XM1", "XM2", "XM3", "XM4", "XG1", "XG2"]:
+        gate = blk.inst[name][1][1]
+        starts[name] = x + 0.7
+        x, gx, taps[name] = fingers(name, x + 0.7, yb, ygg if gate == "GG" else ygsh)
+        gates.setdefault(gate, []).append(gx)
+        x += 1.0
+    right = x + 1.0
+    xss = max(gates["GSH"]) - 0.3         # SS ends past the last main source strip
+    xg = xss + 1.1                        # the guard section's VSS begins 1.1 um further
+    # lower row: each switch under its main device, taps lined up
+    for name, twin in zip(["XS1", "XS2", "XS3", "XS4"], ["XM1", "XM2", "XM3", "XM4"]):
+        _, gx, taps[name] = fingers(name, starts[twin] + shift, 0.0, ysw)
+        gates.setdefault("SW", []).append(gx)
+        if abs(taps[name][0] - taps[twin][0]) > 1e-6:
+            raise RuntimeError(f"vgl_shunt: {name}'s tap is not under {twin}'s")
+    # taps: a switch's and the guard section's down to their VSS strap; a main device's down
+    # its switch's tap (a main source is SS)
+    for name, (cx, cy) in taps.items():
+        y = {"XS": 0.0, "XG": yb}.get(name[:2])
+        if y is None:
+            blk.box("Metal2", cx - 0.2, taps["XS" + name[2:]][1], cx + 0.2, cy)
+        else:
+            blk.box("Metal2", cx - 0.2, y + 0.2, cx + 0.2, cy)
+            blk.box("Via2", cx - 0.095, y + 0.4, cx + 0.095, y + 0.59)
+    # straps: VSS (lowest) and VRECT (highest) on Metal3-5; SS on Metal3-4 over the switches'
+    # drains and the main sources, joined by Metal4-5 across the SW track; the guard section's
+    # VSS on Metal3-5 down past the switches' end to the lowest strap
+    via_array(blk, "Metal3", "Metal5", -4.0, -1.5, right, mid - cut)
+    via_array(blk, "Metal3", "Metal5", 2.0, yb + mid + cut, right + 4.0, yb + wf + 1.5)
+    via_array(blk, "Metal3", "Metal4", 2.0, mid + cut, xss, wf + 1.5)
+    via_array(blk, "Metal3", "Metal4", 2.0, yb - 1.5, xss, yb + mid - cut)
+    via_array(blk, "Metal4", "Metal5", 2.0, mid + cut, xss, yb + mid - cut)
+    via_array(blk, "Metal3", "Metal5", xg, mid - cut + 0.5, right, yb + mid - cut)
+    for m in ("Metal3", "Metal4", "Metal5"):
+        blk.box(m, xg, mid - cut - 1.0, right, mid - cut + 0.6)
+    # TopMetal1 along VRECT's and VSS's straps, end to end (18 mOhm/sq, 11 with Metal3-5 under
+    # it): the current runs along them to the pads past the guard section, not on Metal3-5 alone
+    via_array(blk, "Metal5", "TopMetal1", 2.0, yb + mid + cut, right - 0.4, yb + wf + 1.5)
+    via_array(blk, "Metal5", "TopMetal1", 1.4, -1.5, right, mid - cut)
+    blk.box("TopMetal1", 2.0, yb + mid + cut, right + 5.0, yb + wf + 1.5)
+    blk.box("TopMetal1", -4.0, -1.5, right, mid - cut)
+    # gate tracks: GSH and GG over the upper row to the right edge, SW between the rows to the left
+    blk.box("Metal3", min(gates["GSH"]) - 0.2, ygsh - 0.16, right + 4.0, ygsh + 0.16)
+    blk.box("Metal3", min(gates["GG"]) - 0.2, ygg - 0.16, right + 4.0, ygg + 0.16)
+    blk.box("Metal3", -4.0, ysw - 0.16, max(gates["SW"]) + 0.2, ysw + 0.16)
     # pins: VRECT on TopMetal1 at the right end, VSS on its own TopMetal1 strap at the left
     # (24 TopVia1 each: 2.2 Ohm / 24, under 0.5 mV at 5 mA)
-    via_array(blk, "Metal5", "TopMetal1", right + 0.5, mid + 0.2 - 2.0, right + 5.0, wf + 1.5)
-    via_array(blk, "Metal5", "TopMetal1", -4.0, -3.5, 0.5, mid - 0.2)
-    blk.box("Metal3", right, mid + 0.2, right + 5.0, wf + 1.5)
-    blk.box("Metal3", -4.0, -1.5, 0.0, mid - 0.2)
-    blk.ends = {"GSH": (right + 4.0, wf + 2.0), "VRECT": (right + 2.75, mid), "VSS": (-1.75, -1.0)}
-    blk.label("TopMetal1", "VRECT", right + 2.75, mid)
+    via_array(blk, "Metal5", "TopMetal1", right + 0.5, yb + mid + cut - 2.0, right + 5.0,
+              yb + wf + 1.5)
+    via_array(blk, "Metal5", "TopMetal1", -4.0, -3.5, 0.5, mid - cut)
+    blk.box("Metal3", right, yb + mid + cut, right + 5.0, yb + wf + 1.5)
+    blk.box("Metal3", -4.0, -1.5, 0.0, mid - cut)
+    blk.ends = {"VRECT": (right + 2.75, yb + mid), "VSS": (-1.75, -1.0)}
+    blk.gates = {"GSH": (right + 4.0, ygsh, 1), "GG": (right + 4.0, ygg, 1), "SW": (-4.0, ysw, -1)}
+    blk.label("TopMetal1", "VRECT", right + 2.75, yb + mid)
     blk.label("TopMetal1", "VSS", -1.75, -1.0)
-    blk.label("Metal3", "GSH", right + 3.0, wf + 2.0)
-    # thick-oxide marker and the ptap guard ring (its Metal1 joined to the source strap)
-    ring = (-1.2, -4.0, right + 5.5, wf + 3.2)
+    for port, (gx, gy, side) in blk.gates.items():
+        blk.label("Metal3", port, gx - 1.0 * side, gy)
+    # thick-oxide marker and the ptap guard ring (its Metal1 joined to the VSS strap)
+    ring = (-1.2, -4.0, right + 5.5, ygg + 1.2)
     x1, y1, x2, y2 = ring
     blk.box("TGO", x1 - 0.4, y1 - 0.4, x2 + 0.4, y2 + 0.4)
     for bx1, by1, bx2, by2 in [(x1, y1, x2, y1 + 1.0), (x1, y2 - 1.0, x2, y2),
@@ -359,6 +417,9 @@ def vgl_shunt(layout):
         blk.box("Metal1", bx1 + 0.08, by1 + 0.08, bx2 - 0.08, by2 - 0.08)
     via_array(blk, "Metal1", "Metal3", -1.0, y1 + 0.1, 0.0, 0.0)
     blk.box("Metal3", -3.0, -0.1, 0.0, 0.5)
+    missing = set(blk.inst) - blk.placed
+    if missing:
+        raise RuntimeError(f"vgl_shunt: {sorted(missing)} of the netlist not drawn")
     return blk
 
 
@@ -428,10 +489,38 @@ def vgl_amp(layout):
     return blk
 
 
+# vgl_guard, bottom up: the MIM capacitors together, the leak mirror's long-L NMOS beside them;
+# the slope sense's NMOS with the up path's pair XP1A/XP1B side by side; the timer's sink and the
+# enables, then the PMOS with the fall path's pair XP2A/XP2B side by side; the IBN copies
+# (l 20 um); then the logic: inverters, the NOR latch, the SW driver and the FRZ gate (of the
+# row orders tried, this one gave the smallest box: 17,600 against 18,500 to 21,700 um2)
+GUARD_ROWS = [["XCD", "XCVB", "XCTM", "XNL", "XGL", "XHL"],
+              ["XMQ", "XMQT", "XP1A", "XP1B", "XMF", "XRB1", "XRB2", "XMQH", "XMQR", "XDG", "XGD"],
+              ["XNTM", "XSTM", "XNPV", "XGC", "XMPF", "XMPT", "XP2A", "XP2B", "XMPA", "XMPD",
+               "XMPG", "XMPS", "XMPV"],
+              ["XPB", "XPL", "XPR", "XPTM"],
+              ["XEIP", "XEIN", "XI1P", "XI1N", "XI2P", "XI2N", "XI3P", "XI3N", "XI5P", "XI5N",
+               "XI4P", "XI4N"],
+              ["XL1A", "XL1B", "XL1C", "XL1D", "XL2A", "XL2B", "XL2C", "XL2D"],
+              ["XNAP", "XNBP", "XNAN", "XNBN", "XSWP", "XSWN", "XF1A", "XF1B", "XF1C", "XF1D"]]
+
+
+def vgl_guard(layout):
+    """The rows of GUARD_ROWS as netlisted; a device that no row names gets a row of its kind."""
+    blk = Block(layout, "vgl_guard")
+    rows = [[n for n in r if n in blk.inst] for r in GUARD_ROWS]
+    rest = [n for n in blk.inst if not any(n in r for r in rows)]
+    for model in ("cap_cmim", "sg13_hv_nmos", "sg13_hv_pmos"):
+        rows += chunks(blk, [n for n in rest if blk.inst[n][2] == model])
+    blk.build([r for r in rows if r])
+    return blk
+
+
 class Top(Block):
     """The top cell: the blocks side by side, a channel of M3 tracks above them for the nets
-    between blocks, and the pins: VRECT and VSS on the shunt's TopMetal1 pads (its own VSS
-    strap is the pin), VREF, EN and RANGE on their tracks."""
+    between blocks (the shunt's three gates come out at its sides), and the pins: VRECT and VSS
+    on the shunt's TopMetal1 pads (its own VSS strap is the pin), VREF, EN and RANGE on their
+    tracks."""
 
     def __init__(self, layout):
         self.layout, self.name = layout, "vistaglimiter"
@@ -453,13 +542,18 @@ class Top(Block):
         nets = list(dict.fromkeys(n for n, _, _ in ends))
         base = max(e[2] for e in ends) + 3.0
         ty = {n: base + k * 1.0 for k, n in enumerate(nets)}
-        # the shunt: GSH out on Metal3 and up on Metal4; VRECT and VSS up on TopMetal1
+        # the shunt: its gate tracks out on Metal3 past its side (GSH and GG at the right, SW at
+        # the left) and up on Metal4, 4 um apart (at the spine pitch, GG's riser beside GSH's
+        # coupled 23 fF into the loop's gate); VRECT and VSS up on TopMetal1
         dx, dy, leaf, net = shunt
-        ex, ey = leaf.ends["GSH"]
-        gx = leaf.cell.dbbox().right + dx + 2.0
-        self.box("Metal3", ex + dx - 0.5, ey + dy - 0.16, gx + 0.2, ey + dy + 0.16)
-        ends.append((net["GSH"], gx, ey + dy))
-        self.via(gx, ey + dy, "Metal3", "Metal4")
+        box, out = leaf.cell.dbbox(), {1: 2.0, -1: 2.0}
+        for port, (ex, ey, side) in leaf.gates.items():
+            gx = (box.right if side > 0 else box.left) + dx + side * out[side]
+            out[side] += 4.0
+            self.box("Metal3", min(ex + dx - 0.5 * side, gx - 0.2), ey + dy - 0.16,
+                     max(ex + dx - 0.5 * side, gx + 0.2), ey + dy + 0.16)
+            ends.append((net[port], gx, ey + dy))
+            self.via(gx, ey + dy, "Metal3", "Metal4")
         pads = {p: (leaf.ends[p][0] + dx, leaf.ends[p][1] + dy) for p in ("VRECT", "VSS")}
         for port, (px, py) in pads.items():
             self.box("TopMetal1", px - 1.0, py, px + 1.0, ty[net[port]] + 1.0)
@@ -489,7 +583,8 @@ def vistaglimiter(layout):
 def main():
     out = os.path.join(ROOT, "build", "layout")
     os.makedirs(out, exist_ok=True)
-    for name in sys.argv[1:] or ["vgl_bias", "vgl_amp", "vgl_div", "vgl_shunt", "vistaglimiter"]:
+    for name in sys.argv[1:] or ["vgl_bias", "vgl_amp", "vgl_div", "vgl_guard", "vgl_shunt",
+                                   "vistaglimiter"]:
         layout = db.Layout()
         layout.dbu = 0.001
         blk = globals()[name](layout)

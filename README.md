@@ -167,7 +167,7 @@ Section III): see doc/layout.md.
   then the open items of `signoff/pending`. It passes only where every run ends SIGNOFF PASS
   or SIGNOFF OPEN.
 - `make bench B=vlim C=tt`: one bench at one corner while designing.
-- `make layout`: the four blocks and the top drawn into build/layout/ (GDS, never committed);
+- `make layout`: the five blocks and the top drawn into build/layout/ (GDS, never committed);
   `make doc/layout.png` redraws the committed picture.
 - `make crossings`: each block's shortest bench at the crossings of the ranges, outside CI;
   writes doc/crossings.md from the run, misses included.
