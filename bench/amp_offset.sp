@@ -25,7 +25,7 @@ Rpar pg 0 1
 
 .control
 save v(vrect) i(vsense) v(xdut.vfb) v(vref) v(pg)
-tran 1u 2m 0 2u
+tran 1u 2m 0 1u
 let dvec = v(xdut.vfb) - v(vref)
 meas tran dv avg dvec from=1.5m to=2m
 meas tran vpp pp v(vrect) from=1.5m to=2m

@@ -22,7 +22,7 @@ xrg vr rg_in rng 0 tb_drv
 
 .control
 save v(vrect) i(vsense) v(xdut.gsh)
-tran 1u 2m 0 2u
+tran 1u 2m 0 1u
 meas tran vgs avg v(xdut.gsh) from=1.6m to=2m
 meas tran ilim avg i(vsense) from=1.6m to=2m
 meas tran vpp pp v(vrect) from=1.6m to=2m

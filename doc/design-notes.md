@@ -260,3 +260,40 @@ and temperature.
     empties. Not fixed: the specification's architecture has no fast clamp, and its node has
     no storage that rides through a pulse. The datasheet says so, and the records keep the
     misses.
+
+## Layout of the guard and the switched shunt (`signoff run` of vgl_guard, vgl_shunt, vgl_amp and vistaglimiter_top, -j 2)
+
+47. **The two-row shunt's first straps put 6.7 mV of metal and vias in the 5 mA path** (hand
+    calculation as in doc/layout.md, against the 5 mV budget). Cause: the current now crosses
+    two devices in series, so every strip's Via1 and Via2 are passed four times, not twice,
+    and the guard section sits between the main devices and the VRECT pad (24 um, 6.6 squares
+    of Metal3-5). Fix: TopMetal1 along the VRECT and VSS straps end to end, with TopVia1
+    arrays (18 mOhm/sq, the kit's Magic extraction rules; 11 mOhm/sq with Metal3-5 under it):
+    4.3 mV.
+48. **GG's riser beside GSH's coupled 23 fF into the loop's gate** (top extraction, GG to GSH,
+    of which 1.6 fF inside the shunt): the two Metal4 risers from the shunt's right edge to the
+    channel ran 0.5 um apart over about 170 um, and GG swings to VRECT in a guard event. Fix:
+    the risers 4 um apart: 6.7 fF.
+49. **shunt_vgs (ff) and amp_offset (ff RANGE 0 at 0 C, ss RANGE 1 at 0 C) stopped at power-up**
+    with 'Timestep too small ... trouble with node "vr"' at 47 and 62 us, on the drawn shunt and
+    the drawn amplifier; both pass on the schematics (`signoff sim ... --schematic`). Read from
+    the stopped runs (every node saved): the guard's NOR latch (HOLD, QB) comes up midway at
+    VRECT 0.47 to 0.6 V and resolves just there, HOLD falling 0.21 to 0.14 V in 0.26 us, and the
+    solver stops in that flip. Whether it stops depends only on the step sequence: the stopped
+    runs pass with a largest step of 1 us (both), or 4 us (shunt_vgs), a first step of 0.5 us
+    (both), or trapezoidal integration (amp_offset); gmin 1e-15, itl4 50, trtol 7 and xmu 0.4
+    stop at the same instant (amp_offset). Fix, for these two benches: a largest step of 1 us
+    (was 2 us); all runs of both rows then pass (shunt_vgs 1.1455 to 1.3842 V, amp_offset
+    -0.090 to -0.059 mV). Open: the latch has no
+    defined state until VRECT reaches its devices' threshold, and every bench that powers up
+    the limiter passes through that flip; the models configuration's benches (2 us and 5 us
+    largest steps) were not run here.
+50. **guard_iq misses at ff** (project row, at most 20 nA): 21.63 nA at ff 0 C, 20.70 nA at ff
+    70 C, 19.90 nA at tt, 18.47 nA at ss (guard_blk, extracted; the schematic within 0.01 nA).
+    Cause, from the pin's branches at tt (schematic): the slope sense's class-AB standby is
+    about 3 nA (XMPF 3.03 nA), not the 2 nA of the netlist's comment, and it is copied three
+    more times: XMPT 3.17 nA (the fall tail), XMQT into XMPA 3.31 nA (the up tail) and XMPS
+    4.03 nA; three of the four IBN copies conduct, XPB and XPL 2.17 nA each and XPR 1.88 nA
+    (XMQR sinks that much of the 2 nA keeper, so R sits at 2.64 V, 57 mV under VRECT; 2.55 V
+    at ff 0 C). Not fixed in the layout: the standby is set by the guard's netlist. It stands
+    in signoff/pending.
