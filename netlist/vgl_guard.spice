@@ -27,7 +27,7 @@ XP1B DB VFB T VSS sg13_hv_nmos w=4u l=1u ; VFB side, half the width: delta ~25 m
 XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPG GG DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
-XMPS DG DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A to the GG sink: GG stays at 0 below the limit
+XMPS DG DA VRECT VRECT sg13_hv_pmos w=8u l=0.5u ; 4 I_A into XDG, so XGD takes 2 I_A out of GG: GG rises only where I_B > I_A, VFB > VREF + delta
 XGL GG NL GLS VSS sg13_hv_nmos w=4u l=8u ; GG leak 8 nA: hands GG back to the loop in ~30 us; no standby cost (GG sits at 0)
 XGLS GLS ENBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; leak only once the amplifier runs (ENB low): alone, GG must hold
 XEBP ENBN ENB VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
