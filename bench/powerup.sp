@@ -2,7 +2,8 @@ powerup: the reader's field switched on, VOC from 0 to the 5 mA level in tramp, 
 * Storage front (tb_rect.inc): VOC behind 2 kOhm, forward only, into 1 nF and the tag's 1.5 MOhm.
 * EN is the POR driver following VRECT (no delay), RANGE the tag's driver, as in peak.sp.
 * vmax_v: highest VRECT; ripple_mv: VRECT peak to peak over the last 100 us; t15_us: VRECT
-* crossing 1.5 V; ten_us: EN crossing VRECT/2, rising. A failed measure prints 1e6.
+* crossing 1.5 V; ten_us: EN crossing VRECT/2, rising; tguard_us and tgg_us: below. A failed
+* measure prints 1e6.
 .include ../netlist/vistaglimiter.spice
 .include tb_front.inc
 .include tb_rect.inc
@@ -27,7 +28,7 @@ xrg vr rg_in rng 0 tb_drv
 .csparam tend = {tend}
 
 .control
-save v(vrect) v(en)
+save v(vrect) v(en) v(xdut.gg)
 tran 10n $&tend 0 20n
 let vmax_v = 1e6
 let ripple_mv = 1e6
@@ -62,11 +63,27 @@ else
     let ten_us = (time[ib] + (time[ib1] - time[ib])*en_ex[ib]/(en_ex[ib] - en_ex[ib1]))*1e6
   end
 end
-* hook for tguard_us (R25): with vgl_guard drawn, save its current into GSH, measure when it
-* first reaches 1 uA (1e6 if never) and print it beside t15_us; no guard yet, so no figure
+* the guard (R25): tguard_us, VRECT's slope first at 1 V/us, where the guard's 1 pF sense
+* capacitor carries the 1 uA that biases it (its only bias at power-up); tgg_us, GG first at
+* 0.5 V, where the guard section draws about 1 uA (0.3 to 10 uA over the corners at 27 C)
+let tguard_us = 1e6
+let tgg_us = 1e6
+let slope = deriv(v(vrect))
+let m_tg = -1
+meas tran m_tg when slope=1e6 rise=1
+if m_tg > 0
+  let tguard_us = m_tg*1e6
+end
+let m_tgg = -1
+meas tran m_tgg when v(xdut.gg)=0.5 rise=1
+if m_tgg > 0
+  let tgg_us = m_tgg*1e6
+end
 echo "vmax_v = $&vmax_v"
 echo "ripple_mv = $&ripple_mv"
 echo "t15_us = $&t15_us"
 echo "ten_us = $&ten_us"
+echo "tguard_us = $&tguard_us"
+echo "tgg_us = $&tgg_us"
 .endc
 .end

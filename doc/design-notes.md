@@ -295,5 +295,71 @@ and temperature.
     more times: XMPT 3.17 nA (the fall tail), XMQT into XMPA 3.31 nA (the up tail) and XMPS
     4.03 nA; three of the four IBN copies conduct, XPB and XPL 2.17 nA each and XPR 1.88 nA
     (XMQR sinks that much of the 2 nA keeper, so R sits at 2.64 V, 57 mV under VRECT; 2.55 V
-    at ff 0 C). Not fixed in the layout: the standby is set by the guard's netlist. It stands
-    in signoff/pending.
+    at ff 0 C). Not fixed in the layout: the standby is set by the guard's netlist. Fixed in
+    the netlist at 4b3e040 (entry 58): 14.0 nA at tt, 12.3 at ss, 15.5 at ff (`signoff run
+    signoff/vgl_guard.toml`, extracted); the pending row was removed.
+
+## vgl_guard: the fast-event guard (issue 12)
+
+Hand runs while designing: the schematic in a scratch copy of netlist/, on the storage front of
+bench/tb_rect.inc (VOC behind 2 kOhm, forward only, 1 nF, 1.5 MOhm), either a power-up (VOC
+from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 100% ASK pulse
+(0.5 us edges) after 400 us at the level. These decks were not kept; the committed benches
+(bench/powerup.sp, bench/ask.sp) give the rows.
+
+51. **R22's cycle came from the fast pull-down's pump.** Power-up in 10 us, ss 0 C, landed
+    limiter: VRECT 2.57 to 3.88 V at about 0.7 MHz to the end of the run (peak to peak 1.37 V
+    over 200 to 300 us); the fast pull-down's gate F sat at 0.64 to 0.84 V through every cycle.
+    Cause: XCSF, the 150 fF on the sense tail, pumps charge into F at each fall of VFB and F's
+    6 x I(A) sink takes nanoamperes, so F never reset and XFD pulled GSH down through the whole
+    cycle, with XFN dragging N1 up. With XFD and XFN out: 2.1 mV; with XCSF and XFN out, XFD
+    kept: 1.9 mV, 3.0013 V at the end. Fix: XCSF and XFN removed from vgl_amp; the first
+    fall of a gap is the guard's work (fb1fe3a). field_drop_vmin still met: 1.70 V at tt
+    (schematic).
+52. **Candidates weighed** (architecture, "What the events ask"): a coarse bias-free stack
+    only bounds (+/-15%); a faster vgl_bias cannot give 60 ns; a floor for the fast pull-down
+    keeps the integrator's error; pulling GSH to 0 V and restoring it needs 0.35 pF x 1.3 V
+    = 0.45 pC back through Rz and Cc on the return, which drags N1 below VSS (its junction
+    clamps it and the integrator loses its charge). Chosen: a guard section of the shunt with a
+    gate of its own (GG, so the guard never fights stage 2's Miller loop), driven by a
+    slope-biased comparator, and a source switch that cuts the main shunt in a gap while GSH
+    keeps its level, so the gate returns to its level from before the pulse (R27) with no
+    charge to restore. Hand figures: 5 V/us into a 1 pF sense cap is 5 uA, 12 mV/us (the
+    10 uA level's fall) is 12 nA; GG (about 0.2 pF with two 30 um units) rises 2 CD / C_GG,
+    about 7 to 10 V per volt of VRECT, so 1.5 V of GG costs 0.15 to 0.2 V of overshoot.
+53. **Up path: the first cut rang at 5 MHz.** GG fed 3 x the steered rise current, one 30 um
+    unit (gain about 30): at ss 0 C after a 1 us power-up VRECT swung 3.12 to 3.39 V and GG 1.3
+    to 2.45 V at about 5 MHz. Cause: loop gain A gm / C_RECT of about 70 MHz against the sense
+    node's pole (CD over the diode's gm, 7 to 70 ns). Fix: two units and 2 x (gain about 7):
+    stable, peak 3.31 V.
+54. **A bias that fed itself.** The follower's bias VB took the up path's I_A too, to be live
+    at power-up; with VFB below VREF that is a loop of gain about one through VB (class-AB
+    standby 3 x, R held low). Fix: the feed through XNPV only while ENB is high (bias not
+    ready).
+55. **The cut's first inverter drew tens of uA.** With H at the inverter's threshold during a
+    hold (H charged by the fall, discharged by its 4 nA), 1 um stages drew about 25 uA from
+    VRECT: VRECT fell 25 mV/us through the whole pulse at the 5 mA level (dip 0.48 V). Fix:
+    a NOR latch (set by H, reset by any rise), long-L stages on the slow inputs.
+56. **GG emptied at twice the fall current rang at 1 MHz** once H was made fast (power-up
+    1 us, ss 0 C: VRECT 3.2 to 3.6 V, GG 1.18 to 1.64 V): a fast H leaves more of the fall
+    current to the GG side of its pair. Fix: GG emptied by 1 x the fall current (4b3e040).
+57. **GG's leak let VRECT creep to 3.8 V before the amplifier ran.** With an 8 nA leak on from
+    the moment IBN starts, the rise current of a slowly rising VRECT could not hold GG against
+    it (ss 0 C, 18 to 27 us after a 1 us power-up). Fix: the leak only once ENB is low (the
+    amplifier released): peak 3.05 to 3.07 V (ss 0 C, 1 and 10 us).
+58. **The latch missed a slow return and held the cut** (10 uA level, tt: R fell only to 1.43 V,
+    the cut stayed and VRECT rose to the source's 3.03 V). Cause: reset at rise / 4 against a
+    2 nA keeper. A level reset (VFB back near VREF) held the reset in regulation too and broke
+    the 1 and 5 mA holds (VRECT fell to 1.34 V); removed. Fix: reset at 1 x the rise against a
+    keeper of about 5 x the class-AB standby (both IBN copies, so the ratio holds at every
+    corner), the follower at half the replica's width; the IBN copies halved for guard_iq
+    (entry 50). H and R on 14 fF each: without them one loop run (tt, 1 mA, RANGE 1, 0 C)
+    stopped on a timestep at VRECT 0.5 V (`signoff sim ... loop --schematic`, and a copy of
+    its run folder with and without the caps).
+59. **The up path's threshold had moved below VREF** when XDG was widened for the faster fall
+    tail: GG's sink was 0.5 I_A against 2 I_B, so GG rose from VFB about 25 mV under VREF. Fix:
+    XMPS 4 x (GG's sink 2 I_A again). One-pulse and power-up runs after the fix (schematic,
+    netlist of 48d423f): power-up peaks 3.11 V (ss 0 C, 1 and 10 us; ff 70 C, 1 us),
+    5 mA pulse at ss 0 C: dip 0.26 V (0.23 V with the load's droop added back), over 0.24 V,
+    GSH back within 0.2 mV; 10 uA pulse at tt: dip 0.16 V, 2.4 mV high 150 us after.
+
