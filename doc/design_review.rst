@@ -2,8 +2,9 @@ Design review: the review table
 ===============================
 
 One row for each failing case of the plan's reviews: R1 to R8 (the plan, before any circuit),
-R9 to R15 (the first cut), R16 to R20 (the changed plan), and cases 1 to 4 of the second review
-of the plan. Severity: high (a binding row or the function fails), medium (a figure or a check
+R9 to R15 (the first cut), R16 to R20 (the changed plan), cases 1 to 4 of the second review
+of the plan, and R21 to R30 (the review of the landed limiter and of the plan's fast events
+and trim). Severity: high (a binding row or the function fails), medium (a figure or a check
 is wrong or can't be trusted), low (the tree or its style). Figures are in the README's tables,
 which name the run that made them.
 
@@ -97,8 +98,48 @@ which name the run that made them.
      - CI time of the landing
    * - Case 1: the shunt gate cannot turn off quickly when the field falls
      - high
-     - fast pull-down on OUT from a second sense pair whose trip node keeps its charge; drawn, its devices in one row and 150 fF on its tail node (doc/design-notes.md, 42)
+     - fast pull-down on OUT from a second sense pair, drawn with its devices in one row (doc/design-notes.md, 42); its 150 fF pump and follower later removed as the cause of R22, the first fall of a gap now vgl_guard's (design note 51)
      - bench drop; rows field_drop_vmin and field_drop_recovery
+   * - R21 CI races in the kit's PCell library (two layout builds share one temporary folder)
+     - medium
+     - each `make layout` with a TMPDIR of its own
+     - tests/test_layout_parallel.py (two builds at once); the CI run
+   * - R22 a limit cycle after a fast power-up at ss 0 C
+     - high
+     - its cause removed: the fast pull-down's pump XCSF and follower XFN, which kept F high through every cycle (design note 51)
+     - row powerup_settle (every corner, 0 and 70 C, 1 to 300 us ramps)
+   * - R23 fast field events unguarded (11.3 to 11.8 V on a 10 us power-up, 1.0 to 1.2 V over the limit after each ASK pulse)
+     - high
+     - vgl_guard: a slope-biased up path into a guard section of the shunt, a fall path that cuts the main shunt's source and holds the integrator
+     - rows powerup_peak, ask_over_10u, ask_over_1m, ask_over_5m, ask_dip, ask_settle, ask_ripple; fault guard_mirror_slip on powerup_peak
+   * - R24 the datasheet has no electrical characteristics
+     - low
+     - a table of parameter, conditions, min, typ, max, limits, unit and source, generated from the run's values by tools/ec_table.py (make readme), ahead of the full results
+     - reading; tests/test_ec_table.py
+   * - R25 the guard goes live too late for a 1 us power-up
+     - high
+     - the guard's only bias at power-up is the current of its 1 pF sense capacitor, so it is biased by the excursion itself; EN in every bench is the POR driver following VRECT
+     - powerup prints t15_us, ten_us, tguard_us (the slope at 1 V/us, 1 uA in the sense capacitor) and tgg_us (GG at 0.5 V); row powerup_peak at 1 us
+   * - R26 release and return budgeted at 1 mA, not 5 mA
+     - high
+     - the fall path cuts the main shunt's source within tens of ns (no gate to discharge); the guard drives its own section from GG = 0 V, never against stage 2
+     - rows ask_dip and ask_over_5m at both Tari values, every corner, 0 and 70 C
+   * - R27 ask_settle at the 10 uA level (the integrator wound down by each pulse)
+     - high
+     - while the cut holds, the amplifier's tail is off (FRZ) for at most about 15 us, and GSH keeps its level through the cut
+     - row ask_settle (both ranges, every corner, 0 and 70 C)
+   * - R28 the trim search lands 20 to 40 mV low
+     - medium
+     - belongs to the production trim, the next step after the guard (issue 13 and 14); not built here
+     - the decision-time bench and the trim row, with the trim
+   * - R29 the CI budget with the new rows
+     - medium
+     - one ASK run for each range and corner carries the three levels and both Tari values; the guard's fault aimed at powerup_peak
+     - the CI run; each bench's time in the README
+   * - R30 the trim selector's leakage
+     - medium
+     - belongs to the production trim (issue 13); not built here
+     - the divider's ratio row at ff 70 C, with the trim
    * - Case 2: the assembled top gets no DRC, LVS or extracted simulation
      - high
      - the top drawn; its own configuration (DRC, LVS, one row); every bench on vistaglimiter simulates its extraction
