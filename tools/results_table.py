@@ -23,15 +23,23 @@ END = "<!-- end of results -->"
 NETLIST = {"configured": "extracted", "layout": "extracted", "schematic": "schematic"}
 
 
+def load(config):
+    """(run folder name, [[spec]] rows, [[corner]] entries) of a configuration and the files it
+    includes."""
+    data = tomllib.loads(config.read_text())
+    specs, corners = list(data.get("spec", [])), list(data.get("corner", []))
+    for path in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
+        included = tomllib.loads(pathlib.Path(path).read_text())
+        specs += included.get("spec", [])
+        corners += included.get("corner", [])
+    return data.get("name", config.stem), specs, corners
+
+
 def rows_of(config):
     """(run folder name, {about: row name}, {row name: figure}) of a configuration and the files
     it includes."""
-    data = tomllib.loads(config.read_text())
-    specs = list(data.get("spec", []))
-    for path in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        specs += tomllib.loads(pathlib.Path(path).read_text()).get("spec", [])
-    return (data.get("name", config.stem), {s.get("about", s["name"]): s["name"] for s in specs},
-            {s["name"]: s["figure"] for s in specs})
+    name, specs, _ = load(config)
+    return name, {s.get("about", s["name"]): s["name"] for s in specs}, {s["name"]: s["figure"] for s in specs}
 
 
 def netlists(values):
@@ -69,12 +77,12 @@ def section(config):
             "from its writing to its log's last write (tools/bench_times.py):\n\n" + runs)
 
 
-def splice(text, body):
-    if BEGIN not in text or END not in text:
-        raise SystemExit("the document has no results markers")
-    head, rest = text.split(BEGIN, 1)
-    _, tail = rest.split(END, 1)
-    return head + BEGIN + "\n" + body + "\n" + END + tail
+def splice(text, body, begin=BEGIN, end=END):
+    if begin not in text or end not in text:
+        raise SystemExit(f"the document has no markers {begin} ... {end}")
+    head, rest = text.split(begin, 1)
+    _, tail = rest.split(end, 1)
+    return head + begin + "\n" + body + "\n" + end + tail
 
 
 def main(argv):
