@@ -54,11 +54,13 @@ signoff:
 	done
 
 # The README's tables of results, from the last full run's spec/table.md of each
-# configuration (run `make test` first); RUN names that run.
+# configuration (run `make test` first), and the datasheet's electrical characteristics from
+# that run's spec/values.csv of the limiter; RUN names that run.
 RUN ?= make test (signoff run of each configuration in signoff/, -j $(JOBS)), $(shell date -u +%Y-%m-%d), commit $(shell git rev-parse --short HEAD)
 readme:
 	$(PYTHON) tools/results_table.py README.md "$(RUN)" $(CONFIGS)
 	$(PYTHON) tools/results_table.py doc/datasheet.md "$(RUN)" $(CONFIGS)
+	$(PYTHON) tools/ec_table.py doc/datasheet.md "$(RUN)" signoff/vistaglimiter.toml doc/electrical.toml
 
 # The crossings, outside CI: each block's shortest bench at the crossings of the ranges.
 # Misses are recorded too: doc/crossings.md is written from whatever the run measured.
