@@ -217,10 +217,12 @@ clocked or synthesised logic, so there is no logic configuration and no OpenROAD
   the model against the transistors), `tb_agree.sv` (the agreement stimuli), `tb_records.sv`,
   `vgl_watch.sv` and `records.py` (the long records).
 - `tools/`: `results_table.py` (the README's, the datasheet's and doc/crossings.md's tables),
-  `bench_times.py`, `layout_png.py`, `plots.py` (the datasheet's plots).
+  `ec_table.py` (the datasheet's electrical characteristics), `bench_times.py`,
+  `layout_png.py`, `plots.py` (the datasheet's plots).
 - `tests/`: the project's own tests (`cases/` for inputs it writes, `fixtures/` for files from
   elsewhere, `faults/` for planted faults).
-- `doc/`: `datasheet.md`, `design-notes.md` (failures met, cause and fix),
+- `doc/`: `datasheet.md`, `electrical.toml` (the parameter and conditions of each row in the
+  datasheet's electrical characteristics), `design-notes.md` (failures met, cause and fix),
   `design_review.rst` (the review table), `layout.md` (floorplans, the shunt's metal drop,
   areas), `crossings.md`, `records/` (the model's long records, generated), `plots/` and
   `layout.png` (generated).

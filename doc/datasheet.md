@@ -41,6 +41,16 @@ is a run of its own.
 | source rise | at most 6.5 mA/ms | faster returns of the field overshoot the limit: see the long records |
 | VREF | 1.200 V | through 10 kOhm in the benches |
 
+## Electrical characteristics
+
+Each row of the sign-off configuration `signoff/vistaglimiter.toml`, its parameter and
+conditions from doc/electrical.toml, with the figures of the run named in its first line. The
+Source column says what the row ran on, as the Netlist column of the full results below.
+
+<!-- electrical characteristics -->
+This table is written by `make readme` (tools/ec_table.py) from the next full run.
+<!-- end of electrical characteristics -->
+
 ## Figures
 
 Every row of the specification and every project row, from the run named in the first line
