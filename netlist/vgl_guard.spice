@@ -1,7 +1,8 @@
 * vgl_guard: fast-event guard. VRECT's own slope, through CD, is its bias: the up path drives
-* the guard section of the shunt (GG) once VFB > VREF + delta; the fall path cuts the shunt's
-* source (SW) once VFB < VREF - eps and holds the amplifier's integrator (FRZ) for at most
-* about 15 us; a rise of VRECT ends the cut. Standby: about 10 nA from IBN copies.
+* the guard section of the shunt (GG) once VFB > VREF + delta; below VREF - eps a fall of more
+* than ~15 mV/us cuts the main shunt's source (SW) until VRECT rises again, and any fall holds
+* the amplifier's integrator (FRZ) until VRECT rises or ~30 us after the fall stops. Standby:
+* about 15 nA, all of it copies of IBN.
 .subckt vgl_guard VRECT VSS VREF VFB EN ENB IBN GG SW FRZ
 * ---- slope sense: CD turns dVRECT/dt into a current, a rise into XMQ, a fall out of XMF
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us, 12 nA at the 10 uA level's 12 mV/us
@@ -27,7 +28,9 @@ XP1B DB VFB T VSS sg13_hv_nmos w=4u l=1u ; VFB side, half the width: delta ~25 m
 XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPG GG DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
-XMPS DG DA VRECT VRECT sg13_hv_pmos w=8u l=0.5u ; 4 I_A into XDG, so XGD takes 2 I_A out of GG: GG rises only where I_B > I_A, VFB > VREF + delta
+XMPS DS DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A into a sink of its own
+XDS DS DS VSS VSS sg13_hv_nmos w=2u l=0.5u
+XGS GG DS VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 I_A out of GG: GG rises only where I_B > I_A, VFB > VREF + delta (through the fall path's XDG, 4 I_A of standby were spent on it)
 XGL GG NL GLS VSS sg13_hv_nmos w=4u l=8u ; GG leak 8 nA: hands GG back to the loop in ~30 us; no standby cost (GG sits at 0)
 XGLS GLS ENBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; leak only once the amplifier runs (ENB low): alone, GG must hold
 XEBP ENBN ENB VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
@@ -42,12 +45,13 @@ XP2A DG VREF TF VRECT sg13_hv_pmos w=8u l=1u
 XDG DG DG VSS VSS sg13_hv_nmos w=4u l=0.5u
 XGD GG DG VSS VSS sg13_hv_nmos w=2u l=0.5u ; the fall current out of GG (twice it, with H fast, rang at 1 MHz at ss 0 C)
 XMQH H Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; a rise empties H
-XHL H NL VSS VSS sg13_hv_nmos w=2u l=8u ; 4 nA: dead zone of about 4 mV/us
+XHL H NL VSS VSS sg13_hv_nmos w=15u l=8u ; 30 nA (only while H is up): the cut waits for falls over ~15 mV/us, so a slow gap (the 10 uA level, 12 mV/us) is not cut and needs no slow return to end it
 XCH H VSS cap_cmim w=3u l=3u ; 14 fF: without it the loop bench stopped on a timestep at VRECT 0.5 V
-* ---- reset sense R: a rise of more than ~2 mV/us pulls R low against its keeper;
+* ---- reset sense R: a rise of more than ~4 mV/us pulls R low against its keeper;
 * before the bias exists R is low, so the cut cannot latch at power-up
-XPR R IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; keeper 4 nA at tt: about 5 x the class-AB standby that XMQR copies (both track IBN)
+XPR R IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; keeper 4 nA at tt, about 5 x the class-AB standby that XMQR copies (both track IBN); 16 nA released the 5 mA return 0.1 us late (0.24 V more overshoot)
 XCR R VSS cap_cmim w=3u l=3u ; 14 fF, as XCH
+XRG R GG VSS VSS sg13_hv_nmos w=1u l=1u ; and GG above ~0.6 V: once the up path acts, the cut ends
 XMQR R Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; 1 x the rise: resets above ~2 mV/us (a 10 uA-level return is 10 to 70 mV/us); rise / 4 missed it
 * ---- set S = H high, reset RS = R low, reset wins; long L where the input moves slowly
 * (1 um stages drew tens of uA from VRECT while H sat at their threshold)
@@ -55,8 +59,8 @@ XI1P HB H VRECT VRECT sg13_hv_pmos w=0.5u l=4u
 XI1N HB H VSS VSS sg13_hv_nmos w=1u l=4u ; twice the PMOS: trips near 1 V, sooner
 XI2P S HB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XI2N S HB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XI3P RS R VRECT VRECT sg13_hv_pmos w=0.5u l=4u
-XI3N RS R VSS VSS sg13_hv_nmos w=0.5u l=4u
+XI3P RS R VRECT VRECT sg13_hv_pmos w=0.5u l=20u ; l 20 um: R sits midway on a slow ramp (2.3 mV/us), at l 4 um this stage drew 0.45 uA there
+XI3N RS R VSS VSS sg13_hv_nmos w=0.5u l=20u
 * NOR latch: HOLD = NOR(RS, QB), QB = NOR(S, HOLD)
 XL1A L1 RS VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XL1B HOLD QB L1 VRECT sg13_hv_pmos w=1u l=0.45u
@@ -75,17 +79,17 @@ XNAN NS EN NSN VSS sg13_hv_nmos w=1u l=0.45u
 XNBN NSN HOLDN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
 XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
-* ---- integrator freeze FRZ = HOLD until the timer TM runs out: 2 nA up, 2 nA net down
-* while held, so a burst's holds (a third of the time) leave it full and a cut that lasts
-* (a weaker field) frees the integrator after about 15 us
-XPTM TM IBN VRECT VRECT sg13_hv_pmos w=1u l=20u ; 2 nA up
-XNTM TM NL NTM VSS sg13_hv_nmos w=2u l=8u ; 4 nA down while held
-XSTM NTM HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XCTM TM VSS cap_cmim w=4u l=4u ; 24 fF with the wiring
-XI5P TMB TM VRECT VRECT sg13_hv_pmos w=0.5u l=4u
-XI5N TMB TM VSS VSS sg13_hv_nmos w=0.5u l=4u
-XF1A F1 TMB VRECT VRECT sg13_hv_pmos w=1u l=0.45u ; FRZ = NOR(TMB, HOLDN)
-XF1B FRZ HOLDN F1 VRECT sg13_hv_pmos w=1u l=0.45u
-XF1C FRZ TMB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XF1D FRZ HOLDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* ---- integrator freeze FRZ = H2 high: a share of the fall current below VREF - eps, as H but
+* with a 1 nA leak, so it holds stage 1 from the first microseconds of a slow gap (the 10 uA
+* level) while the cut waits for fast falls; a rise empties it, its leak ends it ~30 us after
+* the fall stops. (A timer that also ended the cut, tried, either left the fall path dead
+* while it recharged or stopped the solver; the cut now needs no timer.)
+XP2C H2 VFB TF VRECT sg13_hv_pmos w=1u l=1u ; VFB side, a fifth of the steered fall current
+XCH2 H2 VSS cap_cmim w=3u l=3u ; 14 fF
+XH2L H2 NL VSS VSS sg13_hv_nmos w=0.5u l=8u ; 1 nA
+XMQH2 H2 Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; a rise empties H2
+XI6P F2B H2 VRECT VRECT sg13_hv_pmos w=0.5u l=20u ; long L: H2 moves slowly
+XI6N F2B H2 VSS VSS sg13_hv_nmos w=1u l=20u
+XI7P FRZ F2B VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XI7N FRZ F2B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends vgl_guard
