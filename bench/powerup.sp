@@ -29,7 +29,7 @@ xrg vr rg_in rng 0 tb_drv
 
 .control
 save v(vrect) v(en) v(xdut.gg)
-tran 10n $&tend 0 20n
+tran 10n $&tend 0 50n
 let vmax_v = 1e6
 let ripple_mv = 1e6
 let t15_us = 1e6
@@ -85,5 +85,9 @@ echo "t15_us = $&t15_us"
 echo "ten_us = $&ten_us"
 echo "tguard_us = $&tguard_us"
 echo "tgg_us = $&tgg_us"
+* the waveforms of the datasheet's plot (tools/plots.py), in the run's folder
+set wr_singlescale
+set wr_vecnames
+wrdata powerup_wave.txt v(vrect) v(en) v(xdut.gg)
 .endc
 .end

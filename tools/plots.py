@@ -49,12 +49,15 @@ class Record:
 
 
 # The runs, one a plot: the loop's point of least phase margin, the peak row at ss and 0 C, the
-# start-up row's fastest ramp (1 us) at ss and 0 C, and the mismatch row's 30 fixed seeds.
+# start-up row's fastest ramp (1 us) at ss and 0 C, the mismatch row's 30 fixed seeds, the
+# fastest power-up of the fast events (1 us) at ss and 0 C, and the ASK bursts at tt, RANGE 1.
 RUNS = [
     Run("loop", "loop", "ff", (("range", "0"), ("ishunt", "1e-3"), ("temp", "70"))),
     Run("peak", "peak", "ss", (("range", "1"), ("temp", "0"))),
     Run("startup", "startup", "ss", (("tramp", "1e-6"), ("temp", "0"))),
     Run("mismatch", "vlim", "tt", (("range", "1"), ("temp", "27")), samples=30),
+    Run("powerup", "powerup", "ss", (("range", "1"), ("tramp", "1e-6"), ("temp", "0"))),
+    Run("ask", "ask", "tt", (("range", "1"), ("temp", "27"))),
 ]
 # The real-number model's records, one a plot.
 RECORDS = [
@@ -354,8 +357,50 @@ def draw_iq(record, data, png):
     draw_record(record, data, png, "iq_na", "quiescent current (nA)", "Quiescent current against VRECT (real-number model)")
 
 
+def draw_powerup(run, out, point, netlists, png):
+    folder = one_folder(out, run)
+    wave = read_wave(folder / "powerup_wave.txt", ["v(vrect)", "v(en)", "v(xdut.gg)"])
+    vmax = logged(folder / "run.log", "vmax_v")
+    fig, (volts, gate) = figure(2, 3.4)
+    us = wave["time"] * 1e6
+    keep = us <= 40.0                       # the event and the hand-over; the hold is flat
+    volts.plot(us[keep], wave["v(vrect)"][keep], color="C0", label="VRECT")
+    volts.plot(us[keep], wave["v(en)"][keep], color="C2", lw=0.8, label="EN")
+    volts.axhline(vmax, color="C3", lw=0.6, ls="--")
+    volts.text(us[keep][-1], vmax, f"vmax_v = {vmax:.4g} V", color="C3", ha="right", va="bottom")
+    volts.set_ylabel("V")
+    volts.legend(loc="lower right", frameon=False)
+    gate.plot(us[keep], wave["v(xdut.gg)"][keep], color="C1")
+    gate.set_ylabel("guard gate GG (V)")
+    finish_time_pair(fig, (volts, gate), "us", f"Power-up in 1 us to the 5 mA level, storage front, {where(run)}",
+                     run_caption(point, netlists, f"vmax_v = {vmax:g} V; first 40 us of the 301 us run"), png)
+    return f"vmax_v = {vmax:g}"
+
+
+def draw_ask(run, out, point, netlists, png):
+    folder = one_folder(out, run)
+    wave = read_wave(folder / "ask_wave.txt", ["v(vrect)", "v(voc)"])
+    over = logged(folder / "run.log", "over_1m_mv")
+    t0 = logged(folder / "run.log", "vpre_1m_t25_v")   # a figure the burst must have printed
+    fig, (volts, source) = figure(2, 3.4)
+    ms = wave["time"] * 1e3
+    found = re.search(rf"ask_tb2 = ({NUMBER})", (folder / "run.sp").read_text())
+    if not found:
+        raise Unreadable(f"{folder}/run.sp: no ask_tb2, the start of the 1 mA burst")
+    start = float(found[1]) * 1e3
+    keep = (ms >= start - 0.05) & (ms <= start + 0.75)   # the 1 mA burst at Tari 25 us and its hold
+    volts.plot(ms[keep], wave["v(vrect)"][keep], color="C0")
+    volts.axhline(t0, color="C3", lw=0.6, ls="--")
+    volts.set_ylabel("VRECT (V)")
+    source.plot(ms[keep], wave["v(voc)"][keep], color="C1")
+    source.set_ylabel("VOC (V)")
+    finish_time_pair(fig, (volts, source), "ms", f"ASK burst at the 1 mA level, Tari 25 us, storage front, {where(run)}",
+                     run_caption(point, netlists, f"over_1m_mv = {over:g} mV; dashed: the pre-burst level"), png)
+    return f"over_1m_mv = {over:g}"
+
+
 DRAW = {"loop": draw_loop, "peak": draw_peak, "startup": draw_startup, "mismatch": draw_mismatch,
-        "iv": draw_iv, "iq": draw_iq}
+        "iv": draw_iv, "iq": draw_iq, "powerup": draw_powerup, "ask": draw_ask}
 
 
 # --- running -------------------------------------------------------------------------------
