@@ -38,6 +38,7 @@ XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
 XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
+XGH GG HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ; and while the cut holds: GG left from a return drained VRECT through the next gap (dips of 2 V in a burst)
 * ---- fall path: the fall current steered to H once VFB < VREF - eps, else it empties GG
 XMPT TF DF VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; tail = 2 x the fall current: H sets within ~0.1 us at 1 V/us
 XP2B H VFB TF VRECT sg13_hv_pmos w=4u l=1u ; VFB side, half the width: eps ~25 mV at VFB

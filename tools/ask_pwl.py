@@ -9,7 +9,6 @@ its width taken at the edges' midpoints, 0.5 us edges), then 200 us held. Before
 is held for the loop to settle; between levels it ramps at 10 V/ms (the locked peak row ramps
 at 13 V/ms). The burst instants go to .control as .csparams: ask_tbK (first symbol's start),
 ask_teK (end of the hold) and ask_pwK (pulse width), K = 0 to 5 in the order of the bursts.
-Vwin is 1 V from 20 us before each burst to the end of its hold, else 0 (the deck's step pacer).
 """
 import math
 
@@ -68,13 +67,6 @@ def main():
     print("Vvoc voc 0 dc 0 pwl(")
     for time, value in points:
         print(f"+ {time:.7e} {value}")
-    print("+ )")
-    print("Vwin win 0 dc 0 pwl(")
-    print(f"+ {0.0:.7e} 0")
-    for start, stop, _ in bursts:
-        for time, value in ((start - 21e-6, 0), (start - 20e-6, 1), (stop, 1), (stop + 1e-6, 0)):
-            if time <= end:
-                print(f"+ {time:.7e} {value}")
     print("+ )")
     for k, (start, stop, width) in enumerate(bursts):
         print(f".csparam ask_tb{k} = {start:.7e}")

@@ -51,6 +51,32 @@ Source column says what the row ran on, as the Netlist column of the full result
 This table is written by `make readme` (tools/ec_table.py) from the next full run.
 <!-- end of electrical characteristics -->
 
+## Fast field events: the guard
+
+A reader's field rises in 1 to 500 us at power-up and every command is 100% ASK (low pulses of
+half a Tari, Tari 6.25 to 25 us), far faster than the precise loop (crossover of kHz, gate slew
+of 0.1 to 0.35 V/us). vgl_guard handles them; the precise loop keeps the settled level.
+
+| event | what the guard does |
+|---|---|
+| VRECT rising above the limit (VFB over VREF by about 25 mV) | its 1 pF sense capacitor's current, steered by VFB against VREF, charges GG, the gate of a 60 um guard section of the shunt, so the guard section takes the source's current within a few hundred mV of the rise; its charge leaks back to the loop in about 30 us once the amplifier runs |
+| VRECT falling faster than about 15 mV/us below the limit (VFB under VREF by about 25 mV) | a latch opens a switch in the main shunt's source: the shunt stops within tens of ns while its gate keeps its level, and GG is cleared |
+| VRECT rising again (the field back) | the latch resets and the main shunt returns at the current it carried before the pulse |
+| any fall below the limit | the amplifier's tail is switched off (FRZ) until VRECT rises again or about 30 us after the fall stops, so its integrator keeps its charge through a gap |
+| power-up | no standby bias is needed: the sense capacitor's current is the guard's bias from the first microsecond (tguard_us in the power-up bench) |
+
+EN low clears GG and opens the switch: no shunt current, guard included. Standby 12 to 15 nA
+(row guard_iq, vgl_guard alone at 2.7 V), all copies of IBN.
+
+The rows powerup_peak, powerup_settle, ask_over_10u, ask_over_1m, ask_over_5m, ask_dip,
+ask_settle and ask_ripple are in the tables below and in the electrical characteristics; the
+benches are bench/powerup.sp and bench/ask.sp on the storage front of bench/tb_rect.inc (a
+source behind 2 kOhm that conducts forward only, 1 nF, the tag's 1.5 MOhm).
+
+![power-up in 1 us](plots/powerup.png)
+
+![ASK burst at 1 mA](plots/ask.png)
+
 ## Figures
 
 Every row of the specification and every project row, from the run named in the first line
@@ -250,6 +276,8 @@ Each plot is made by `make plots` (tools/plots.py), which names its runs in the 
 | ![peak](plots/peak.png) | the peak row's ramp at ss, RANGE 1, 0 C (extracted) |
 | ![start-up](plots/startup.png) | start-up after a 1 us VRECT ramp, ss, 0 C (extracted) |
 | ![mismatch](plots/mismatch.png) | the limit's error over 30 fixed-seed mismatch samples, tt, RANGE 1 (extracted) |
+| ![power-up](plots/powerup.png) | power-up in 1 us to the 5 mA level on the storage front, ss, RANGE 1, 0 C (extracted) |
+| ![ASK](plots/ask.png) | the 1 mA burst at Tari 25 us on the storage front, tt, RANGE 1, 27 C (extracted) |
 | ![layout](layout.png) | the top layout (make doc/layout.png) |
 
 ## Shunt path metal drop
