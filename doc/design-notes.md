@@ -260,3 +260,119 @@ and temperature.
     empties. Not fixed: the specification's architecture has no fast clamp, and its node has
     no storage that rides through a pulse. The datasheet says so, and the records keep the
     misses.
+
+## Fast field events: the starting point
+
+The limiter as landed (netlist/ unchanged since 11655ea), drawn and extracted (`make layout`),
+on the storage front of bench/tb_rect.inc, before vgl_guard. Runs at commit d15aac6, one
+ngspice thread each:
+- P-tt: `signoff sim signoff/vistaglimiter.toml powerup --corner tt --at tramp=1e-6,1e-5,1e-4,3e-4 -j 3`
+- P-ss0: `signoff sim signoff/vistaglimiter.toml powerup --corner ss --at temp=0 --at tramp=1e-6,1e-5 -j 2`
+- A-tt: `signoff sim signoff/vistaglimiter.toml ask --corner tt --at range=0,1 -j 2`
+
+Waveforms were read from the same decks run by hand (ngspice on the run folder's deck, more
+nodes saved), which printed the same figures.
+
+| powerup, RANGE 1 | run | vmax_v | ripple_mv | t15_us | ten_us | run time |
+|---|---|---|---|---|---|---|
+| tramp 1 us | P-tt | 11.658 | 24.985 | 0.7126 | 0.46705 | 176 s |
+| tramp 10 us | P-tt | 11.654 | 0.068936 | 2.6014 | 1.5202 | 60 s |
+| tramp 100 us | P-tt | 8.688 | 0.049175 | 13.549 | 5.9909 | 56 s |
+| tramp 300 us | P-tt | 3.1851 | 0.037175 | 36.635 | 13.291 | 73 s |
+| tramp 1 us, 0 C | P-ss0 | 11.791 | 2724.3 | 0.70128 | 0.4935 | 303 s |
+| tramp 10 us, 0 C | P-ss0 | 11.79 | 2724.3 | 2.5827 | 1.6526 | 315 s |
+
+| ask, A-tt (mV; vpre in V) | RANGE 0 | RANGE 1 |
+|---|---|---|
+| 10 uA, Tari 25: vpre, over, dip, settle, ripple | 2.50039, 17.245, 128.649, 11.523, 1.47992 | 3.00052, 16.601, 127.436, 11.863, 1.202 |
+| 10 uA, Tari 6.25 | 2.50039, 7.347, 51.2039, 4.304, 0.705887 | 3.00051, 6.71, 51.3289, 4.129, 0.549711 |
+| 1 mA, Tari 25 | 2.50039, 1263.68, 669.705, 0.255, 0.991659 | 3.00051, 1196.05, 668.502, 0.149, 0.228553 |
+| 1 mA, Tari 6.25 | 2.50039, 1258.64, 777.944, 0.245, 1.00637 | 3.00051, 1135.3, 826.871, 0.153, 0.3866 |
+| 5 mA, Tari 25 | 2.5004, 8884.55, 1195.13, 0.156, 2.11649 | 3.00051, 8623.56, 1283.31, 0.836, 7.64073 |
+| 5 mA, Tari 6.25 | 2.5004, 8882.5, 1214.38, 0.154, 1.85125 | 3.00051, 8622.01, 1208.74, 0.009, 0.955407 |
+| worst: over_10u_mv, over_1m_mv, over_5m_mv | 17.245, 1263.68, 8884.55 | 16.601, 1196.05, 8623.56 |
+| worst: dip_mv, settle_mv, ripple_mv | 1214.38, 11.523, 2.11649 | 1283.31, 11.863, 7.64073 |
+| drift (largest), pace_ns, run time | 0.009, 49.2194, 775 s | 0.035, 49.7734, 874 s |
+
+The run times were taken with two or three runs at once on a shared machine.
+
+47. **The bias-ready flag clamps the shunt through every fast rise.** ENB = NAND(EN, RDY), and
+    RDY hangs on 96 fF to VSS, charged by a quarter of the core current. When VRECT rises faster
+    than RDY can follow, the PMOS of the NAND on RDY turns on, ENB rises and XEN1 holds the
+    shunt's gate at 0 V. 10 us power-up (P-tt, by hand): ENB is 5.1 V at 6 us, 6.9 V at 10 us
+    and 2.7 V at 13.4 us, and VRECT climbs at the open-circuit rate to 11.65 V. Then ENB falls,
+    GSH is released, and VRECT falls to 2.48 V by 15 us. It is 3.90 V at 20 us and settled by
+    40 us. 100 us power-up: ENB sits at 0.8 to 1.1 V from 30 to 70 us (RDY 2 to 3 V behind VRECT),
+    the peak 8.688 V at 70.1 us is where RDY comes within 1.8 V of VRECT, and VRECT is at 3.04 V
+    10 us later. At the 5 mA level each ASK return does the same: VRECT rises at 4.4 V/us, RDY
+    lags by up to 4.9 V, ENB reaches 3.9 V, and VRECT reaches 11.62 V 6 us after the return
+    (A-tt, RANGE 1, by hand, and one 12.5 us pulse by hand with RDY saved). When ENB falls, GSH
+    goes to 8.8 V within 50 ns (a 3.3 V oxide), the shunt draws 0.53 A, and VRECT falls from
+    11.6 to 1.79 V. That undershoot, not the pulse itself (2.12 V), sets dip_5m. Not fixed here
+    (benches only). The guard will have to bypass ENB, or RDY must be referred to VRECT.
+48. **At 1 mA the fast pull-down holds the gate through the return.** At the pulse's start the
+    shunt keeps drawing current while VRECT falls 0.67 V. F trips, and GSH reaches 0 V about
+    1 us after the pulse's start. F stays at 0.86 to 1.06 V through the low and after the
+    return, so GSH rises only about 2.5 us after the return. Meanwhile VRECT climbs at 1 V/us,
+    to 4.03 V on the burst's first pulse and 4.196 V on its worst (RANGE 1, Tari 25), and it
+    settles within 10 us. ENB rises only to 0.04 V there. So at 1 mA the shunt takes about
+    1 us to let go (the plan asks for under 1 mA within 50 ns of a 5 V/us fall), and F holds
+    the return. At 5 mA the release takes about 0.25 us.
+49. **At 10 uA the shunt never lets go, and each pulse winds the gate down (R27, measured).**
+    A 12.5 us pulse takes VFB only about 60 mV down, under the pull-down's 65 mV. The limiter
+    keeps drawing 8.6 to 11.4 uA through the low, so VRECT sags 150 mV (dip 127 mV plus the
+    tag load's 25 mV). GSH loses about 2 mV a pulse: after the 16 symbols of Tari 25 it is
+    0.505 V against 0.540 V, and the limiter draws 4.6 uA. VRECT sits 16 mV high 20 us after
+    the burst and 11.9 mV high at the end of the 200 us hold (settle_10u_t25). It comes back
+    within 1 mV 1 to 1.5 ms after the burst (RANGE 1, by hand).
+50. **A relaxation cycle after fast events, and at tt too.** At ss 0 C, after a 1 or 10 us
+    power-up, VRECT never settles. In the last 100 us of the 10 us run it swings from 2.08
+    to 4.81 V with a period of 1.45 us (0.69 MHz). S (0.60 to 0.91 V) and F (0.70 to 1.52 V)
+    are both active in every cycle, GSH swings from 0 to 2.2 V and the shunt's current peaks
+    at 28 mA in the limiter (R22). At tt the 5 mA level after a burst is marginal: whether the
+    same cycle is still running at the hold's end depends on the solver's steps. Draft decks
+    at tt, RANGE 1, whose 5 mA holds were as in A-tt (item 54), gave these ripples in mV:
+
+    | steps | ripple_5m_t25 | ripple_5m_t6 |
+    |---|---|---|
+    | at most 50 ns everywhere | 0.94 | 1.71 |
+    | at most 200 ns | 0.96 | 14.5 |
+    | at most 1 us | 2846 | 2811 |
+    | at most 5 us | 14.9 | 16.4 |
+    | early pacer, up to 144 ns near bursts | 2856 | 0.96 |
+    | A-tt's pacer, under 50 ns near bursts | 7.64 | 0.955 |
+
+    So at 5 mA today's ripple figures say only that the cycle can start; the guard must
+    remove it. The 1 us power-up at tt also rings from 5 to 100 us before it settles:
+    its 25 mV ripple is the tail, VRECT drifting from 3.0245 to 2.9996 V.
+51. **A 300 us power-up overshoots through F, not RDY.** ENB is released near 55 us (VRECT
+    2.3 V). F, charged while VFB was below VREF on the way up, still holds GSH at 0.15 to
+    0.34 V as VRECT crosses the limit, so VRECT peaks at 3.185 V (81.5 us). After that it
+    sits about 22 mV high for 200 us while the shunt's current climbs from 0.5 to 5 mA at the
+    integrator's slew (P-tt, by hand).
+52. **The EN driver is never the late one.** ten_us is 0.47 to 13.3 us: EN reaches VRECT/2 at
+    VRECT of 0.49 to 0.69 V (P-tt, by hand), always before VRECT crosses 1.5 V. The 20 mV knee
+    also lets the front leak 5 uA at zero forward voltage, so at the operating point VRECT is
+    46 mV with VOC at 0 V.
+53. **Levels as the front gives them.** At the 10 uA level the forward voltage is 23.5 mV, where
+    the knee passes 13.6 uA and 2 kOhm alone would pass 11.8 uA. So the limiter draws 11.59 uA
+    in all at RANGE 1 and 11.68 uA at RANGE 0, against 10 uA plus its quiescent current. The
+    loop's settling at that level: from the end of a 10 V/ms ramp, VRECT is within 1 mV of its
+    final value after 1.07 ms (RANGE 0) and 1.41 ms (RANGE 1), and within 0.1 mV after 1.73 and
+    2.22 ms. The shunt's current is within 2% after 1.25 and 1.64 ms (tt, by hand on the
+    extracted top, 20 ms held). ask holds 3 ms before each 10 uA burst and 1 ms before the
+    others. Its drift figures (vpre against the mean 500 us earlier) were at most 0.035 mV at
+    tt. ss and ff were not run.
+54. **Bench slips met on the way.** (a) The first PWL generator let VOC ramp to the next level
+    during the 200 us hold after each Tari 6.25 us burst. A dry run with a resistor in place of
+    the limiter showed it. With that error the draft deck printed over_10u_t6 91 mV and settle
+    20 mV (tt, RANGE 1). The 5 mA holds were not touched: no level follows them. Fix: a point at
+    each hold's end, and tests/test_ask_pwl.py. (b) ten_us as `meas ... when ... rise=1 from=T`,
+    with T the last sample where EN was below VRECT/2, failed at tramp 1 us: the crossing lies
+    between that sample and the next. Fix: interpolate between the two samples in .control.
+    (c) A tran's maximum step holds for the whole run. 50 ns everywhere took 23.5 minutes for one
+    ask run (draft deck, tt, RANGE 1). 200 ns, 1 us and 5 us took 14.5, 19.5 and 12 minutes, and
+    changed the 5 mA figures (item 50). Fix: the gated quadrature step pacer in ask.sp, with
+    steps under 50 ns (pace_ns) around the bursts only. That gives 13 to 15 minutes a run, not
+    the 6 minutes aimed at: most of the time goes to the 5 mA bursts, whose 11.6 V returns the
+    guard should remove.
