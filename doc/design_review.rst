@@ -98,7 +98,7 @@ which name the run that made them.
      - CI time of the landing
    * - Case 1: the shunt gate cannot turn off quickly when the field falls
      - high
-     - fast pull-down on OUT from a second sense pair, drawn with its devices in one row (doc/design-notes.md, 42); its 150 fF pump and follower later removed as the cause of R22, the first fall of a gap now vgl_guard's (design note 51)
+     - fast pull-down on OUT from a second sense pair, drawn with its devices in one row (doc/design-notes.md, 42); its 150 fF pump and follower later removed as the cause of R22, the first fall of a gap now vgl_guard's (design note 59)
      - bench drop; rows field_drop_vmin and field_drop_recovery
    * - R21 CI races in the kit's PCell library (two layout builds share one temporary folder)
      - medium
@@ -106,7 +106,7 @@ which name the run that made them.
      - tests/test_layout_parallel.py (two builds at once); the CI run
    * - R22 a limit cycle after a fast power-up at ss 0 C
      - high
-     - its cause removed: the fast pull-down's pump XCSF and follower XFN, which kept F high through every cycle (design note 51)
+     - its cause removed: the fast pull-down's pump XCSF and follower XFN, which kept F high through every cycle (design note 59)
      - row powerup_settle (every corner, 0 and 70 C, 1 to 300 us ramps)
    * - R23 fast field events unguarded (11.3 to 11.8 V on a 10 us power-up, 1.0 to 1.2 V over the limit after each ASK pulse)
      - high
