@@ -1,11 +1,12 @@
-// Real-number model of vistaglimiter and of the bench's rectifier node, stepped by one tick.
+// Real-number model of vistaglimiter and of the benches' rectifier fronts, stepped by one tick.
 `timescale 1ns/1ps
 
-// The limiter: the current that it draws from VRECT, I = ID(VG, VRECT) + IQ(VRECT).
+// The limiter: the current that it draws from VRECT, I = ID(VG, VRECT) + IG + IQ(VRECT).
 // Its parameters come from block simulations at one corner (model/fit.py writes the file
 // named by +par=...): the divider's ratio and resistance, the bias's working VRECT and start-up
-// time, each block's supply current against VRECT, the amplifier's offset, unity-gain rate and
-// step rates, and the shunt's drain current over VGS and VDS.
+// time, each block's supply current against VRECT, the amplifier's offset, unity-gain rate,
+// adaptive boost and fast pull-down trip, the shunt's drain current over VGS and VDS with the
+// guard section's share of it, and the guard's slope sense, paths, reset and timer.
 module vistaglimiter #(parameter real DT = 20e-9) (
   input  wire tick,        // the limiter steps on its rising edge, the node on its falling edge
   input  real vrect,       // V
@@ -14,12 +15,19 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   input  wire range_sel,   // 0: 2.50 V, 1: 3.00 V
   output real ilim,        // A, all that the limiter draws from VRECT
   output real gds,         // A/V, dID/dVRECT, for the node's implicit step
-  output real id,          // A, the shunt's part
+  output real id,          // A, the shunt's part, guard section included
   output real iq,          // A, the rest
-  output real vg           // V, the shunt's gate
+  output real vg,          // V, the shunt's gate
+  output real vgg,         // V, the guard section's gate
+  output reg  cut,         // the guard holds the main shunt's source open (SW low)
+  output reg  frz          // the guard holds the amplifier's integrator
 );
   localparam integer NMAX = 64, NE = 1501, NGS = 200, NDS = 64;
-  localparam real DE = 1e-3;        // V, the grid of the step-rate tables
+  localparam real DE = 1e-3;        // V, the grid of the amplifier's tables
+  localparam real SUB_DV = 10e-3;   // V, VRECT's change in one substep of the guard, at most
+  localparam real QLIN = 1e-3;      // V, the slope sense linearised this close to rest
+  localparam real ESTEP = 1e-6;     // V, the steering shares found again once VFB - VREF moves this
+  localparam integer SUB_MAX = 64;
 
   // ---- parameters, read once
   real ratio [0:1];                 // VFB / VRECT, RANGE 0 and 1
@@ -28,19 +36,42 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real wu;                          // 1/s, dVG/dt per volt of error near balance (2 pi GBW)
   real vwork;                       // V, the bias holds its current above this VRECT
   real tstart;                      // s, from VRECT reaching vwork (or EN rising) to the amplifier's release
-  integer nrise, nfall, niq, ngs, nds;
+  real trel;                        // s, the fast pull-down's trip node empties in this
+  integer nrise, nfall, niq, ngs, nds, nsh, ncb;
   real rise_e [0:NMAX-1], rise_b [0:NMAX-1];   // error (V) -> adaptive boost of dVG/dt (V/s)
-  real fall_e [0:NMAX-1], fall_b [0:NMAX-1];   // -error (V) -> fast pull-down's extra fall (V/s)
-  real rise [0:NE-1], fall [0:NE-1];           // the same on a 1 mV grid
+  real fall_e [0:NMAX-1], fall_r [0:NMAX-1], fall_c [0:NMAX-1];  // -error (V) -> 1/trip time (1/s), collapse (V/s)
+  real rise [0:NE-1], trip [0:NE-1], pull [0:NE-1];              // the same on a 1 mV grid
   real iq_v [0:NMAX-1], iq_bias [0:NMAX-1], iq_amp [0:NMAX-1];  // supply currents (A), VRECT 0, 50 mV, ...
   real gs0, dgs, ds0, dds;          // the shunt table's grid: VGS = gs0 + k dgs, VDS = ds0 + j dds
-  real logid [0:NGS*NDS-1];         // log10 of the shunt's drain current (A)
+  real logid [0:NGS*NDS-1];         // log10 of the main shunt's drain current (A), its switch on
+  real sh_v [0:NMAX-1], sh_s [0:NMAX-1];       // GG (V) -> the guard section's current over the table's
+  real cb_t [0:NMAX-1], cb_i [0:NMAX-1];       // time since the cut (s) -> the guard's extra current (A)
+  // the guard (model/fit.py's sense() and paths()), in volts of VRECT over the slope sense's CD:
+  real k0, ka, kb;                  // standby (V/s) and slopes (V) of the rise and fall currents
+  real kup, dup, sup, leak;         // up path: GG gain, VFB - VREF at half steering and its slope, GG's leak (V/s)
+  real eps, sf, qh, dz;             // fall path: VREF - VFB at half steering and its slope, H's trip charge, dead zone (V/s)
+  real sr, dr, rmax;                // reset: keeper (V/s), trip charge and floor
+  real td;                          // s, from the latch to the switch (SW)
+  real kon, ton;                    // V, s: the main gate's dip as the switch closes (its source's
+                                    // charge, back through Rz-Cc) and the dip's decay time
+  real tfrz, ktm, tlo;              // timer: freeze from full (s), recharge rate, floor (s)
+  localparam integer NH = 8;        // the latch's last changes, for SW's delay
+  real hist_t [0:NH-1];
+  reg  hist_s [0:NH-1];
+  integer hp, nhist;
+  real last_change;                 // s, the latch's last change
 
   // ---- state
   real g;                           // the gate
   real t_ready;                     // s: the restarting bias releases the amplifier then
   reg  bias_ok;
-  real now;
+  real now, vlast;
+  real ptrip;                       // the fast pull-down's trip node, 1 at its threshold
+  real dip;                         // V, the main gate's dip below the amplifier's level
+  reg  was_cut;
+  real q, h, r, gq, tau;            // the guard: slope sense, fall path, reset, GG, timer
+  real e_at, up, down;              // the steering shares, found at VFB - VREF = e_at
+  reg  hold;                        // the guard's latch
 
   // a table that starts at (0, 0), interpolated onto the 1 mV grid and held beyond its end
   task regrid(input integer n, input integer which);
@@ -50,13 +81,13 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       for (k = 0; k < NE; k = k + 1) begin
         x = k * DE; x0 = 0.0; y0 = 0.0; y = -1.0;
         for (j = 0; j < n; j = j + 1) begin
-          x1 = which ? fall_e[j] : rise_e[j];
-          y1 = which ? fall_b[j] : rise_b[j];
+          x1 = which == 0 ? rise_e[j] : fall_e[j];
+          y1 = which == 0 ? rise_b[j] : which == 1 ? fall_r[j] : fall_c[j];
           if (y < 0.0 && x <= x1) y = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
           x0 = x1; y0 = y1;
         end
         if (y < 0.0) y = y0;
-        if (which) fall[k] = y; else rise[k] = y;
+        if (which == 0) rise[k] = y; else if (which == 1) trip[k] = y; else pull[k] = y;
       end
     end
   endtask
@@ -68,7 +99,9 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       f = x / DE;
       if (f > NE - 1.001) f = NE - 1.001;
       k = $rtoi(f);
-      on_grid = which ? fall[k] + (f - k) * (fall[k+1] - fall[k]) : rise[k] + (f - k) * (rise[k+1] - rise[k]);
+      on_grid = which == 0 ? rise[k] + (f - k) * (rise[k+1] - rise[k])
+              : which == 1 ? trip[k] + (f - k) * (trip[k+1] - trip[k])
+              : pull[k] + (f - k) * (pull[k+1] - pull[k]);
     end
   endfunction
 
@@ -109,21 +142,149 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     end
   endtask
 
+  // the guard section's share of the table at its gate (an evenly spaced table), held beyond its ends
+  function real share(input real vgs);
+    real f;
+    integer k;
+    begin
+      f = (vgs - sh_v[0]) / (sh_v[1] - sh_v[0]);
+      if (f < 0.0) f = 0.0;
+      if (f > nsh - 1.001) f = nsh - 1.001;
+      k = $rtoi(f);
+      share = sh_s[k] + (f - k) * (sh_s[k+1] - sh_s[k]);
+    end
+  endfunction
+
+  // the guard's extra current a time x after it cut (its long-L inverters' crowbar as H and
+  // TM pass their thresholds), from an evenly spaced table; none beyond the table
+  function real crowbar(input real x);
+    real f;
+    integer k;
+    begin
+      f = (x - cb_t[0]) / (cb_t[1] - cb_t[0]);
+      if (f < 0.0) f = 0.0;
+      k = $rtoi(f);
+      crowbar = k >= ncb - 1 ? 0.0 : cb_i[k] + (f - k) * (cb_i[k+1] - cb_i[k]);
+    end
+  endfunction
+
+  // ---- the guard over one step, VRECT from v0 to v1 (model/fit.py's sense() and paths(), line for line)
+  //   slope sense  dq/dt = dV/dt - k0 (exp(q/ka) - exp(-q/kb)), rise k0 exp(q/ka), fall k0 exp(-q/kb)
+  //   up path      dGG/dt = kup (rise (2 fB - 1) - (1 - gB) fall) - leak, 0 <= GG <= V
+  //   fall path    dh/dt = gB fall - rise - dz; the latch holds once h >= qh
+  //   reset        dr/dt = rise - sr; the latch clears while r >= dr
+  //   timer        dtau/dt = -1 while held, else ktm; FRZ = held and tau > 0
+  //   switch       the main shunt's source opens td after the latch holds (SW)
+  task guard_step(input real v0, input real v1, input reg on, input reg biased);
+    integer n, j, it;
+    reg was;
+    real hs, dv, v, e, x, ea, eb, mv, ir, jf, h_was, r_was, frac;
+    begin
+      n = $rtoi((v1 > v0 ? v1 - v0 : v0 - v1) / SUB_DV) + 1;
+      if (n > SUB_MAX) n = SUB_MAX;
+      hs = DT / n; dv = (v1 - v0) / n;
+      for (j = 1; j <= n; j = j + 1) begin
+        v = v0 + dv * j;
+        e = ratio[range_sel] * v - vref;
+        if (q < QLIN && q > -QLIN && q + dv < QLIN && q + dv > -QLIN) begin
+          q = (q + dv) / (1.0 + hs * k0 * (1.0 / ka + 1.0 / kb));
+          ir = hs * k0 * (1.0 + q / ka);
+          jf = hs * k0 * (1.0 - q / kb);
+        end else begin
+          x = q + dv;
+          for (it = 0; it < 60; it = it + 1) begin
+            ea = $exp(x / ka); eb = $exp(-x / kb);
+            mv = -(x - q - dv + hs * k0 * (ea - eb)) / (1.0 + hs * k0 * (ea / ka + eb / kb));
+            x = x + (mv > 0.02 ? 0.02 : mv < -0.02 ? -0.02 : mv);
+            if (mv < 1e-10 && mv > -1e-10) it = 60;
+          end
+          q = x;
+          ir = hs * k0 * $exp(x / ka);
+          jf = hs * k0 * $exp(-x / kb);
+        end
+        if (e - e_at > ESTEP || e_at - e > ESTEP) begin   // the shares, again once e has moved
+          e_at = e;
+          up = 1.0 / (1.0 + $exp(-(e - dup) / sup));
+          down = 1.0 / (1.0 + $exp((e + eps) / sf));
+        end
+        gq = gq + kup * (ir * (2.0 * up - 1.0) - (1.0 - down) * jf) - (biased ? leak * hs : 0.0);
+        if (gq < 0.0) gq = 0.0;
+        if (gq > v) gq = v > 0.0 ? v : 0.0;
+        if (!on) gq = 0.0;
+        h_was = h; r_was = r;
+        h = h + down * jf - ir - dz * hs;
+        if (h < 0.0) h = 0.0;
+        if (h > 2.0 * qh) h = 2.0 * qh;
+        r = biased ? r + ir - sr * hs : rmax;
+        if (r < 0.0) r = 0.0;
+        if (r > rmax) r = rmax;
+        was = hold;
+        if (r >= dr || !on) hold = 1'b0;
+        else if (h >= qh) hold = 1'b1;
+        if (hold != was) begin
+          // when within the substep: h through qh or r back under dr (a cut), r through dr (a release)
+          if (!on) frac = 1.0;
+          else if (hold) begin
+            frac = h_was < qh ? (qh - h_was) / (h - h_was) : 0.0;
+            if (r_was >= dr && (r_was - dr) / (r_was - r) > frac) frac = (r_was - dr) / (r_was - r);
+          end else frac = r_was < dr ? (dr - r_was) / (r - r_was) : 0.0;
+          // the step runs VRECT from its value a step ago (vlast, at now - 2 DT) to the node's
+          // last (at now - DT); the shunt's next current is for now - DT to now
+          hist_t[hp] = now - 2.0 * DT + hs * (j - 1 + frac); hist_s[hp] = hold; last_change = hist_t[hp];
+          hp = (hp + 1) % NH;
+          if (nhist < NH) nhist = nhist + 1;
+        end
+        tau = tau + (hold ? -hs : ktm * hs);
+        if (tau < -tlo) tau = -tlo;
+        if (tau > tfrz) tau = tfrz;
+        frz = hold && tau > 0.0;
+      end
+    end
+  endtask
+
+  // the share of the interval [t0, t1] during which the latch held, from its last changes
+  function real held(input real t0, input real t1);
+    integer k, m;
+    reg s;
+    real from;
+    begin
+      s = hold;                                  // back to the state at t0
+      for (k = 0; k < nhist; k = k + 1) begin
+        m = (hp - 1 - k + 2 * NH) % NH;
+        if (hist_t[m] > t0) s = !hist_s[m];
+      end
+      held = 0.0; from = t0;
+      for (k = nhist - 1; k >= 0; k = k - 1) begin
+        m = (hp - 1 - k + 2 * NH) % NH;
+        if (hist_t[m] > t0 && hist_t[m] <= t1) begin
+          if (s) held = held + hist_t[m] - from;
+          s = hist_s[m]; from = hist_t[m];
+        end
+      end
+      if (s) held = held + t1 - from;
+      held = held / (t1 - t0);
+    end
+  endfunction
+
   // ---- the parameter file: 'NAME value ...' lines, '#' comment lines
   initial begin : read_par
     integer fd, got, k;
     reg [8*512-1:0] path, line;
     reg [8*32-1:0] name;
     real a, b, c;
-    nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0;
-    rdiv = -1; wu = -1; tstart = -1; vwork = -1; dgs = 0; dds = 0;
+    nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0; nsh = 0; ncb = 0;
+    rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; dgs = 0; dds = 0;
     ratio[0] = -1; ratio[1] = -1; vos = 1e9;
+    k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1; eps = 1e9; sf = -1;
+    qh = -1; dz = -1; sr = -1; dr = -1; rmax = -1; td = -1; kon = -1; ton = -1; tfrz = -1; ktm = -1; tlo = -1;
     if (!$value$plusargs("par=%s", path)) $fatal(1, "model: no +par=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: can't open %0s", path);
     while (!$feof(fd)) begin
       got = $fscanf(fd, "%s", name);
       if (got == 1) begin
+        if (nrise >= NMAX || nfall >= NMAX || niq >= NMAX || nsh >= NMAX || ncb >= NMAX)
+          $fatal(1, "model: a table longer than %0d rows", NMAX);
         if (name == "#") got = $fgets(line, fd);
         else case (name)
           "RATIO0": got = $fscanf(fd, "%g", ratio[0]);
@@ -133,9 +294,32 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           "WU":     got = $fscanf(fd, "%g", wu);
           "VWORK":  got = $fscanf(fd, "%g", vwork);
           "TSTART": got = $fscanf(fd, "%g", tstart);
+          "TREL":   got = $fscanf(fd, "%g", trel);
           "RISE":   begin got = $fscanf(fd, "%g %g", a, b); rise_e[nrise] = a; rise_b[nrise] = b; nrise = nrise + 1; end
-          "FALL":   begin got = $fscanf(fd, "%g %g", a, b); fall_e[nfall] = a; fall_b[nfall] = b; nfall = nfall + 1; end
+          "FALL":   begin got = $fscanf(fd, "%g %g %g", a, b, c); fall_e[nfall] = a; fall_r[nfall] = b; fall_c[nfall] = c; nfall = nfall + 1; end
           "IQ":     begin got = $fscanf(fd, "%g %g %g", a, b, c); iq_v[niq] = a; iq_bias[niq] = b; iq_amp[niq] = c; niq = niq + 1; end
+          "SHARE":  begin got = $fscanf(fd, "%g %g", a, b); sh_v[nsh] = a; sh_s[nsh] = b; nsh = nsh + 1; end
+          "CROWBAR": begin got = $fscanf(fd, "%g %g", a, b); cb_t[ncb] = a * 1e-6; cb_i[ncb] = b; ncb = ncb + 1; end
+          "GK":     got = $fscanf(fd, "%g", k0);
+          "GA":     got = $fscanf(fd, "%g", ka);
+          "GB":     got = $fscanf(fd, "%g", kb);
+          "GKUP":   got = $fscanf(fd, "%g", kup);
+          "GDUP":   got = $fscanf(fd, "%g", dup);
+          "GSUP":   got = $fscanf(fd, "%g", sup);
+          "GLEAK":  got = $fscanf(fd, "%g", leak);
+          "GEPS":   got = $fscanf(fd, "%g", eps);
+          "GSF":    got = $fscanf(fd, "%g", sf);
+          "GQH":    got = $fscanf(fd, "%g", qh);
+          "GDZ":    got = $fscanf(fd, "%g", dz);
+          "GSR":    got = $fscanf(fd, "%g", sr);
+          "GDR":    got = $fscanf(fd, "%g", dr);
+          "GRMAX":  got = $fscanf(fd, "%g", rmax);
+          "GTD":    got = $fscanf(fd, "%g", td);
+          "GKON":   got = $fscanf(fd, "%g", kon);
+          "GTON":   got = $fscanf(fd, "%g", ton);
+          "GTFRZ":  got = $fscanf(fd, "%g", tfrz);
+          "GKTM":   got = $fscanf(fd, "%g", ktm);
+          "GTLO":   got = $fscanf(fd, "%g", tlo);
           "GRID":   got = $fscanf(fd, "%g %g %d %g %g %d", gs0, dgs, ngs, ds0, dds, nds);
           "LOGID":  begin
                       if (ngs < 2 || nds < 2 || ngs > NGS || nds > NDS) $fatal(1, "model: LOGID before a GRID that fits");
@@ -151,24 +335,34 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       end
     end
     $fclose(fd);
-    if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 ||
-        vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0)
+    if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 ||
+        vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2 || ncb < 2)
       $fatal(1, "model: a parameter is missing from %0s", path);
+    if (k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0 || eps > 1 || sf <= 0 ||
+        qh <= 0 || dz < 0 || sr < 0 || dr <= 0 || rmax < dr || td < 0 || kon < 0 || ton <= 0 || tfrz <= 0 || ktm <= 0 || tlo < 0)
+      $fatal(1, "model: a guard parameter is missing from %0s", path);
     if (iq_v[0] != 0.0) $fatal(1, "model: the IQ table must start at 0 V");
+    for (k = 2; k < nsh; k = k + 1)
+      if (sh_v[k] - sh_v[k-1] < 0.99 * (sh_v[1] - sh_v[0]) || sh_v[k] - sh_v[k-1] > 1.01 * (sh_v[1] - sh_v[0]))
+        $fatal(1, "model: the SHARE table is not evenly spaced");
     for (k = 2; k < niq; k = k + 1)
       if (iq_v[k] - iq_v[k-1] < 0.99 * (iq_v[1] - iq_v[0]) || iq_v[k] - iq_v[k-1] > 1.01 * (iq_v[1] - iq_v[0]))
         $fatal(1, "model: the IQ table is not evenly spaced");
     regrid(nrise, 0);
     regrid(nfall, 1);
+    regrid(nfall, 2);
+    tau = tfrz;
   end
 
   initial begin
-    g = 0.0; vg = 0.0; bias_ok = 1'b0; t_ready = -1.0; now = 0.0;
+    g = 0.0; vg = 0.0; bias_ok = 1'b0; t_ready = -1.0; now = 0.0; vlast = 0.0; ptrip = 0.0;
+    q = 0.0; h = 0.0; r = 0.0; gq = 0.0; vgg = 0.0; cut = 1'b0; frz = 1'b0; hold = 1'b0; hp = 0; nhist = 0; dip = 0.0; was_cut = 1'b0;
+    e_at = 1e9; up = 0.0; down = 0.0; last_change = -1.0;
     id = 0.0; iq = 0.0; ilim = 0.0; gds = 0.0;
   end
 
   always @(posedge tick) begin : step
-    real err, rate, i_d, g_ds;
+    real err, rate, tr, i_d, g_ds, i_g, g_g, off;
     now = now + DT;
     // the bias: lost below its working VRECT or with EN low; released tstart after it returns
     if (!en || vrect < vwork) begin
@@ -177,29 +371,51 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       if (t_ready < 0.0) t_ready = now + tstart;
       if (now >= t_ready) bias_ok = 1'b1;
     end
-    // the amplifier: an integrator of the VFB error, wu e near balance, with the adaptive
-    // current's extra rise above VREF and the fast pull-down's extra fall below it
+    // the guard, over the step from the last VRECT to this one
+    guard_step(vlast, vrect, en, bias_ok);
+    vlast = vrect;
+    // the amplifier: an integrator of the VFB error, wu e near balance (held while FRZ), with
+    // the adaptive current's extra rise above VREF; below it the fast pull-down's trip node
+    // charges at 1/T(-e) and, once tripped, takes the gate down at its collapse rate
     err = ratio[range_sel] * vrect - vref - vos;
+    tr = err < 0.0 ? on_grid(-err, 1) : 0.0;
+    ptrip = tr > 0.0 ? ptrip + tr * DT : ptrip - DT / trel;
+    if (ptrip < 0.0) ptrip = 0.0;
+    if (ptrip > 1.0) ptrip = 1.0;
     if (!bias_ok)
-      rate = -fall[NE-1];                      // held low: ENB's clamp, or no bias at all
-    else if (err >= 0.0)
-      rate = wu * err + on_grid(err, 0);
+      rate = -pull[NE-1];                      // held low: ENB's clamp, or no bias at all
     else
-      rate = wu * err - on_grid(-err, 1);
+      rate = (frz ? 0.0 : wu * err) + (err >= 0.0 ? on_grid(err, 0) : 0.0)
+             - (ptrip >= 1.0 && err < 0.0 ? on_grid(-err, 2) : 0.0);
     g = g + rate * DT;
     if (g < 0.0) g = 0.0;
     if (g > vrect) g = (vrect > 0.0) ? vrect : 0.0;
-    // the shunt and the quiescent current
-    if (vrect > 0.0) shunt(g, vrect, i_d, g_ds);
-    else begin i_d = 0.0; g_ds = 0.0; end
-    vg = g; id = i_d; gds = g_ds;
-    iq = iq_of(vrect, en);
+    // the shunt: the main devices unless the guard has cut their source, their gate dipping
+    // by kon as the switch closes again (decaying in ton); the guard section at GG (at GG = 0
+    // its leakage is in the IQ table, with the shunt's); the quiescent current
+    if (last_change <= now - DT - td) begin       // the step's share with SW low
+      off = hold ? 1.0 : 0.0; cut = hold;
+    end else begin
+      off = held(now - DT - td, now - td);
+      cut = held(now - td - 1e-15, now - td) > 0.5;
+    end
+    if (was_cut && !cut) dip = kon;
+    was_cut = cut;
+    dip = dip * $exp(-DT / ton);
+    i_d = 0.0; g_ds = 0.0; i_g = 0.0; g_g = 0.0;
+    if (vrect > 0.0) shunt(g - dip, vrect, i_d, g_ds);
+    if (vrect > 0.0 && gq > 0.0) shunt(gq, vrect, i_g, g_g);
+    i_d = i_d * (1.0 - off); g_ds = g_ds * (1.0 - off);
+    vg = g; vgg = gq;
+    if (gq > 0.0) begin i_g = share(gq) * i_g; g_g = share(gq) * g_g; end
+    id = i_d + i_g; gds = g_ds + g_g;
+    iq = iq_of(vrect, en) + (hold ? crowbar(now - DT - last_change) : 0.0);
     ilim = id + iq;
   end
 endmodule
 
-// The bench's rectifier: a current source in parallel with 2 kOhm, into 1 nF, at each falling
-// edge of tick: C dV/dt = ISRC - V / R - ILIM, with ILIM linearised in V (backward Euler).
+// The specification's rectifier: a current source in parallel with 2 kOhm, into 1 nF, at each
+// falling edge of tick: C dV/dt = ISRC - V / R - ILIM, with ILIM linearised in V (backward Euler).
 module vgl_node #(parameter real DT = 20e-9, parameter real C = 1e-9, parameter real R = 2e3) (
   input  wire tick,
   input  real isrc,
@@ -212,4 +428,26 @@ module vgl_node #(parameter real DT = 20e-9, parameter real C = 1e-9, parameter 
   always @(posedge tick) vlin = v;
   always @(negedge tick)
     v = (v + DT / C * (isrc - ilim + gds * vlin)) / (1.0 + DT / C * (1.0 / R + gds));
+endmodule
+
+// The storage front: VOC behind R that conducts forward only, I = (x + sqrt(x^2 + K)) / 2R with
+// x = VOC - V (a smooth knee of about 20 mV), into C with the tag's load RL:
+// C dV/dt = I - V / RL - ILIM, backward Euler with I and ILIM linearised in V.
+module vgl_front #(parameter real DT = 20e-9, parameter real C = 1e-9, parameter real R = 2e3,
+                   parameter real RL = 1.5e6, parameter real K = 4e-4) (
+  input  wire tick,
+  input  real voc,
+  input  real ilim,
+  input  real gds,
+  output real v
+);
+  real vlin, x, s, i0, g0;
+  initial begin v = 0.0; vlin = 0.0; end
+  always @(posedge tick) vlin = v;
+  always @(negedge tick) begin
+    x = voc - v; s = $sqrt(x * x + K);
+    i0 = (x + s) / (2.0 * R);             // the front's current now
+    g0 = (1.0 + x / s) / (2.0 * R);       // its fall per volt of V
+    v = (v + DT / C * (i0 + g0 * v - ilim + gds * vlin)) / (1.0 + DT / C * (g0 + 1.0 / RL + gds));
+  end
 endmodule

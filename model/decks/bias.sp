@@ -18,17 +18,19 @@ Cfb vfb 0 4.9p
 Vsb vrect vb dc 0
 Vsa vrect va dc 0
 Vss vrect vd dc 0
+Vsg vrect vgd dc 0
 Vib ibx ibn dc 0
 xbias vb 0 en enb ibn vgl_bias
-xamp va 0 vref vfb out ibx enb 0 vgl_amp
-xshunt vd out 0 vd 0 vgl_shunt
+xamp va 0 vref vfb out ibx enb frz vgl_amp
+xguard vgd 0 vref vfb en enb ibx gg sw frz vgl_guard
+xshunt vd out gg sw 0 vgl_shunt
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(enb) i(vib) i(vsb) i(vsa) i(vss) v(out)
+save v(vrect) v(enb) i(vib) i(vsb) i(vsa) i(vss) i(vsg) v(out)
 tran 0.2u 2.301m 0 1u
-wrdata bias.dat v(vrect) v(enb) i(vib) i(vsb) i(vsa) i(vss) v(out)
+wrdata bias.dat v(vrect) v(enb) i(vib) i(vsb) i(vsa) i(vss) i(vsg) v(out)
 echo "bias_done = 1"
 .endc
 .end
