@@ -106,12 +106,12 @@ def run(command, cwd, may_fail=False):
 def parameters(corner, rng, build):
     """Runs the model bench at one corner and RANGE; its model.par and signoff's line naming the run."""
     out = os.path.join(build, f"{corner}_r{rng}")
-    # at RANGE 0 the peak and gap rows (RANGE 1 only) are not measured, and sim exits 1 for them
+    # at RANGE 0 the peak, gap and ask rows (RANGE 1 only) are not measured, and sim exits 1 for them
     text = run(["signoff", "sim", "signoff/vistaglimiter.toml", "model", "--corner", corner,
                 "--at", f"range={rng}", "--out", out, "-j", "1"], ROOT, may_fail=(rng == 0))
     unmeasured = [line for line in text.split("\n") if line.startswith("row ") and ", met:" not in line
                   and ", missed:" not in line]
-    if any(not (rng == 0 and re.match(r"row model_(peak|gap), not measured:", line)) for line in unmeasured):
+    if any(not (rng == 0 and re.match(r"row model_(peak|gap|ask), not measured:", line)) for line in unmeasured):
         raise Failed(f"the model bench at {corner} RANGE {rng}: {unmeasured}")
     found = glob.glob(os.path.join(out, "spec", "model", f"{corner}_range_{rng}*", "model.par"))
     line = next((line for line in text.split("\n") if line.startswith(f"model {corner} ")), None)
