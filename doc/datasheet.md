@@ -165,18 +165,31 @@ its parameters from a file that the model bench writes at each corner and RANGE:
 - quiescent current: IQ(V) = V/RDIV + IBIAS(V) + I2(V) while EN is high, tables from the bias
   deck's VRECT ramp every 50 mV;
 - the amplifier as an integrator of the VFB error e = ratio x V - VREF - VOS: dVG/dt = wu e
-  near balance (wu = 2 pi GBW), plus the adaptive current's boost when e > 0 and less the fast
-  pull-down's when e < 0, each a table against e, measured on vgl_amp with its real bias and
-  shunt as the mean rate from a step to the shunt's conduction (rising, to 0.9 V) or cut-off
-  (falling, to 0.3 V);
-- the shunt's ID(VGS, VDS) from its own sweep (log ID interpolated in VGS, linear in VDS);
+  near balance (wu = 2 pi GBW), held while the guard's FRZ is high, plus the adaptive
+  current's boost when e > 0, a table against e measured on vgl_amp with its real bias and
+  shunt as the mean rate from a step to the shunt's conduction (to 0.9 V); below balance the
+  fast pull-down's trip node charges at 1/T(e) and, once tripped, takes the gate down at its
+  collapse rate, both read on the same deck's fall steps (OUT from 1.2 V);
+- the shunt's ID(VGS, VDS) from its own sweep (log ID interpolated in VGS, linear in VDS),
+  the guard section's current a share of it at GG (0.50 in weak inversion to 0.63 where
+  the main devices carry 5 mA, at tt), the main devices' gate dipping as their source switch closes again;
+- the guard (model/decks/guard.sp on vgl_guard with its real bias, amplifier and shunt), in
+  volts of VRECT over the slope sense's 1 pF: the slope sense's node dq/dt = dV/dt - k
+  (exp(q/a) - exp(-q/b)), its rise and fall currents exponential in q; GG integrating
+  kup (rise (2 fB - 1) - (1 - gB) fall) less its leak, fB and gB the VFB side's shares of the
+  two pairs; the fall path's charge h (gB fall - rise - dead zone) setting the latch, the
+  reset's r (rise - keeper) clearing it, SW td later; FRZ while the latch holds and the timer
+  has time left; while it holds, the guard's own extra current (its long-L inverters' crowbar)
+  against the time since the cut;
 - the bias lost below its working VRECT (vwork) or with EN low, and the amplifier released its
   measured start-up time (tstart) after VRECT is back; RANGE picks the ratio.
 
 The model bench (`python3 model/fit.py`, bench model) simulates the blocks through signoff's
 header and netlist (the extracted cells), fits these parameters, runs the model and the
 transistors on the same stimuli, and prints the rows model_agreement (limit at 1 mA),
-model_vlim (the model's own limit), model_peak (the peak ramp) and model_gap (one field gap).
+model_vlim (the model's own limit), model_peak (the peak ramp), model_gap (one field gap) and
+model_ask (the highest VRECT after one 100% ASK pulse of 12.5 us at the 1 mA level, on the
+storage front of model/decks/ask.sp: VOC behind 2 kOhm, forward only, into 1 nF with 1.5 MOhm).
 Its limits: the integrator has no finite DC gain, so the model's I-V is flat where the
 transistors' moves by a few microvolts from 100 uA to 5 mA (row load_regulation); its rising
 rate is one mean rate for each error, delay included, so on the peak ramp it runs above the
@@ -185,11 +198,15 @@ VRECT falls below vwork, where the transistors' bias holds its charge for a whil
 end where their sweeps end: the shunt's at VDS 3.6 V and the quiescent current's at 0.98 of
 the limit; beyond, the model holds their last values. The burst records' overshoots go past
 3.6 V, where the model's shunt current is that of 3.6 V: their figures there are an estimate,
-and the transistors were not run there.
+and the transistors were not run there. The guard's parameters are matched to the guard
+deck's events (edges of 1 and 5 V/us and of 10 to 20 mV/us, VFB from 150 mV under VREF to
+100 mV over it) with one capacitance for GG's gate: between and beyond them the model
+interpolates its equations.
 
 ## Long records on the model
 
-`make records` (outside CI, about 20 minutes on 5 cores) fits the model at each corner and
+`make records` (outside CI; about 20 minutes on 5 cores before the guard, whose slope sense
+makes the model 2.4 to 3.3 times slower in Icarus on 2 ms trials of bursts) fits the model at each corner and
 RANGE and runs it on the I-V staircase (10 uA to 5 mA), the quiescent sweep (0 V to the limit)
 and EPC Gen-2 style reader bursts; doc/records/ holds its CSV files and its summary, failures
 included, with the runs that made them.

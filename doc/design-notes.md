@@ -260,3 +260,52 @@ and temperature.
     empties. Not fixed: the specification's architecture has no fast clamp, and its node has
     no storage that rides through a pulse. The datasheet says so, and the records keep the
     misses.
+47. **The model missed model_peak once the guard landed.** At fb1fe3a the transistors' peak
+    ramp reached 3.085 V and the model's, without a guard, 3.212 V (126.8 mV against 50; model
+    bench, tt, RANGE 1, schematic). Fix: the guard in the model (model/vistaglimiter.sv, its
+    parameters from model/decks/guard.sp, notes 49 to 51): 20.3 mV.
+48. **The fast pull-down's mean rate took the gate down through an ASK pulse.** Without its
+    pump (fb1fe3a) vgl_amp's pull-down trips after a delay and then collapses: on the amp
+    deck's fall steps at tt OUT holds for 16.5 us at 100 mV under balance, 6.4 us at 300 mV
+    and 0.35 us at 1 V, then falls to 0.3 V within 1 to 3 us. The fall table read a mean rate
+    (45 kV/s at 100 mV), so through one 12.5 us pulse, some 90 mV under balance, the model's
+    gate would fall about 0.4 V where the transistors' moved 0.3 mV (ask deck, tt). Fix: the
+    fall table holds each step's 1/T and collapse rate (fit.trip), with steps added from 60 to
+    150 mV, where the trip time passes through a pulse's width; the model charges a trip node at 1/T(e), empties it in T(300 mV)/2.5 (6 I(A) - I(B)
+    at balance), and pulls only once it has tripped.
+49. **The guard's slope sense is not i = CD dVRECT/dt.** Its class-AB pair (the diode XMQ and
+    the follower XMF about node Q, 2 to 3 nA standby) takes up the start of every edge in Q's
+    swing, the log of the current over the standby: on the guard deck at tt the cut came
+    0.198 V into a 1 V/us fall and 0.289 V into a 5 V/us one, the release 0.30 V into a 1 V/us
+    rise, and GG went on rising for 6 us after a rise of 0.1 V (the 1/t tail). A model with
+    the current of the brief's equations alone cuts and releases some 0.15 V early. Fix: the
+    model's slope sense is Q's equation, dq/dt = dV/dt - k (exp(q/a) - exp(-q/b)), the rise and
+    fall currents exponential in q, and SW follows the latch 12 ns later (fit.paths).
+50. **The first ASK agreement missed: 51.9 mV at tt** (model 3.059 V, transistors 3.111 V).
+    As the source switch closes at the field's return, the main devices' source charge pulls
+    their gate down 0.19 V for about 0.3 us (GSH from 0.86 to 0.67 V at tt), and VRECT climbs
+    on until GG carries the current; the model's main shunt came back at its full current.
+    Fix: the gate's dip (depth, and the time constant of the same area) read on the guard
+    deck, where the amplifier servoes the gate to its 1 mA level, and applied to the model's
+    main shunt as the switch closes: 4.4 mV at tt (15.1 mV with the fit of note 51).
+51. **The guard's fit traded its parameters against each other.** With the standby k fitted to
+    GG's fall after u0, k came out 1.5 times IBN/10 at tt and the thresholds followed it; a
+    round trip (guard deck events made by the model's own equations, tests/test_fit.py) gave
+    back dr 1.6 times and eps 0.4 times their values. Causes: k free against qh and dr (all
+    enter as log k); the synthetic SW edges sampled on the 20 ns grid; and, once substeps grew
+    to 10 mV of VRECT (for Icarus' speed), event times quantised to the substep (qh 19% off).
+    Fix: k = IBN/10 (XPB against the amplifier's diode); HOLD's changes placed within their
+    substep where h or r crosses its threshold, in the model and the fit alike. The round
+    trip now gives every parameter back within 1.3% (GG's leak 6.5%).
+52. **The model's guard acted one step late.** The limiter steps on the node's last value,
+    VRECT a step ago, but the guard placed its latch's changes as if that value were the
+    present one, so the main shunt drew 20 ns longer: 20 mV more fall at 1 V/us before the cut
+    (ASK at ff: the model cut at 2.781 V, its own guard on the same VRECT at 2.801 V). Fix: the
+    latch's changes are placed in the node's time (a step earlier); model and fit.paths agree
+    step for step on a forced VRECT (tests/test_fit.py, Icarus).
+53. **The model's VRECT sagged less through a pulse.** While the guard holds, H and TM pass
+    the thresholds of their long-L inverters, which then draw a crowbar current: up to 9 uA
+    some 9 us into the cut at ff (ask deck), 1.4 uA at tt; the transistors' VRECT fell 45 mV
+    through the pulse at ff, the model's 28 mV. Fix: the guard's own supply current through
+    the guard deck's 80 us hold (t1), less its standby, in 1 us bins, added while the guard
+    holds, from the cut on (fit.crowbar).
