@@ -20,7 +20,7 @@ amplifier currents, about 0.4 uA at 0.9 x the limit; disabled, it draws no shunt
 
 | EN | RANGE | the limiter |
 |---|---|---|
-| 0 | either | bias, amplifier and shunt off (the shunt's gate clamped to VSS); the divider stays across VRECT (15 MOhm, 0.2 uA at 3 V) |
+| 0 | either | bias, amplifier, guard and shunt off (the shunt's gates clamped to VSS, its source switch open); the divider stays across VRECT (15 MOhm, 0.2 uA at 3 V) |
 | 1 | 0 | VRECT held at 2.50 V: the shunt takes what the source gives beyond the limit |
 | 1 | 1 | VRECT held at 3.00 V |
 
@@ -34,11 +34,11 @@ is a run of its own.
 | quantity | range | notes |
 |---|---|---|
 | VRECT | 1.5 V to the limit | the bias holds from about 0.8 V (the model bench's vwork: 0.786 V at ff, 0.799 V at tt, 0.804 V at ss, in the runs of doc/records/README.md) |
-| shunt current | 10 uA to 5 mA | the specification's range; the shunt is 4 x 30 um / 0.5 um sg13_hv_nmos (its gate at 5 mA: row shunt_vgs) |
+| shunt current | 10 uA to 5 mA | the specification's range; the shunt is 4 x 30 um / 0.5 um sg13_hv_nmos behind a 4 x 30 um / 0.45 um source switch, with a 2 x 30 um / 0.5 um guard section (the main gate at 5 mA: row shunt_vgs) |
 | temperature | 0 to 70 C | every corner at 0 and 70 C where the rows ask for it |
 | process | tt, ss, ff | with rhigh and MIM at their typical, worst and best cases |
 | source | current source parallel to 2 kOhm, into 1 nF | the specification's rectifier model |
-| source rise | at most 6.5 mA/ms | faster returns of the field overshoot the limit: see the long records |
+| source rise | at most 6.5 mA/ms for the locked rows | faster events (power-up in 1 to 300 us, 100% ASK) are the guard's: section Fast field events |
 | VREF | 1.200 V | through 10 kOhm in the benches |
 
 ## Electrical characteristics

@@ -530,3 +530,20 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     through the pulse at ff, the model's 28 mV. Fix: the guard's own supply current through
     the guard deck's 80 us hold (t1), less its standby, in 1 us bins, added while the guard
     holds, from the cut on (fit.crowbar).
+
+## vgl_guard: the last changes (issue 12)
+
+75. **A timer that ended the cut either killed the fall path or stuck.** To end a cut that no
+    rise ends (a slow return at the 10 uA level), the FRZ timer also reset the latch. Under a
+    pulse width at ff 70 C (IBN highest) it let the shunt back on mid-gap and held the reset
+    while it recharged: VRECT fell to 1.54 V (one 12.5 us pulse at the 5 mA level, RANGE 0,
+    schematic). With a snap-back and a plain inverter, the timer settled at the inverter's
+    threshold with HOLD half way (the cut stuck at the 10 uA level); with a Schmitt trigger the
+    solver stopped at the snap. Fix: no timer; the cut needs a fall over about 15 mV/us (H's
+    leak 30 nA, drawn only while H is up), so a slow gap is not cut, and FRZ comes from H2, a
+    slow twin of H with a 1 nA leak (a4e2cec's parent).
+76. **A reset from GG held the latch open through the next gap.** GG, charged by the up path on
+    a return, pulled the reset node low for tens of us; the next pulse could not set the cut, so
+    the guard section and the main shunt drained VRECT to 0.92 V in the 1 mA burst and the dip
+    reached 2.1 V (ask, tt, RANGE 1, extracted). Fix: GG no longer resets the latch, and GG is
+    cleared while the cut holds (a4e2cec).
