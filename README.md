@@ -37,13 +37,17 @@ simulations of the drawn cells at each corner and is compared with the transisto
 carries the long records (`make records`, doc/records/). The datasheet is
 [doc/datasheet.md](doc/datasheet.md), with its plots in doc/plots/.
 
-What is still open: `signoff/pending` (which CI prints) holds only fault_logic, not applicable
-since the specification asks for no logic. The long records on the model hold failures, kept
-as recorded: at the 1 and 5 mA levels, Gen-2 style reader bursts with 100% ASK (Tari 6.25 to
-25 us) drive VRECT to the source's open-circuit level after every gap, since the
-specification's node empties in each pulse and no slew-limited loop can catch its return
-(doc/records/, design note 46, the datasheet). The model's peak ramp runs up to 47.5 mV above
-the transistors' at ss, against the 50 mV of the project's row model_peak.
+What is still open (signoff/pending, which CI prints, says each with its figures and attempts):
+the guard bounds every power-up (powerup_peak and powerup_settle) and one ASK pulse at any level,
+but in a burst it cuts the shunt only once: its reset node recharges too slowly, so later gaps
+drain VRECT (ask_dip 1.8 to 2.4 V) and their returns overshoot (ask_over_1m, ask_over_5m,
+ask_ripple); after the 10 uA burst VRECT sits 11.6 to 11.9 mV from its level (ask_settle, R27),
+since the integrator's hold does not rise on the extraction. The real-number model carries a
+guard fitted to an earlier guard netlist, and its bench stops at the fit with today's, so the
+model rows and their fault stand open. The datasheet's two fast-event plots are not drawn yet
+(tools/plots.py has them: `make plots PLOTS="powerup ask"`), and `make records` was not rerun
+with the guard: doc/records/ still holds the landed limiter's bursts. fault_logic is not applicable
+(the specification asks for no logic). The production trim (issues 13 and 14) is not begun.
 
 ![the top layout](doc/layout.png)
 

@@ -73,9 +73,8 @@ ask_settle and ask_ripple are in the tables below and in the electrical characte
 benches are bench/powerup.sp and bench/ask.sp on the storage front of bench/tb_rect.inc (a
 source behind 2 kOhm that conducts forward only, 1 nF, the tag's 1.5 MOhm).
 
-![power-up in 1 us](plots/powerup.png)
-
-![ASK burst at 1 mA](plots/ask.png)
+The two plots of this section (a power-up in 1 us at ss, and the 1 mA burst at tt) are made by
+`make plots PLOTS="powerup ask"` and are not drawn yet.
 
 ## Figures
 
@@ -293,8 +292,6 @@ Each plot is made by `make plots` (tools/plots.py), which names its runs in the 
 | ![peak](plots/peak.png) | the peak row's ramp at ss, RANGE 1, 0 C (extracted) |
 | ![start-up](plots/startup.png) | start-up after a 1 us VRECT ramp, ss, 0 C (extracted) |
 | ![mismatch](plots/mismatch.png) | the limit's error over 30 fixed-seed mismatch samples, tt, RANGE 1 (extracted) |
-| ![power-up](plots/powerup.png) | power-up in 1 us to the 5 mA level on the storage front, ss, RANGE 1, 0 C (extracted) |
-| ![ASK](plots/ask.png) | the 1 mA burst at Tari 25 us on the storage front, tt, RANGE 1, 27 C (extracted) |
 | ![layout](layout.png) | the top layout (make doc/layout.png) |
 
 ## Shunt path metal drop
@@ -327,14 +324,15 @@ compaction was tried.
 
 ## What is open
 
-- signoff/pending, which CI prints, holds only fault_logic: not applicable, since the
-  specification asks for no logic.
-- The burst records' misses (above, design note 46): at the 1 and 5 mA levels, reader bursts
-  with 100% ASK overshoot the limit after every gap. No row of the specification covers them;
-  they are recorded and left unmet.
-- The model's peak ramp runs up to 47.5 mV above the transistors' at ss (row model_peak, limit
-  50 mV): the margin is small.
+- signoff/pending, which CI prints, holds each open row with its figures: the ASK rows ask_dip,
+  ask_over_1m, ask_over_5m, ask_settle and ask_ripple (in a burst the guard cuts the shunt only
+  once, and its integrator hold does not rise on the extraction), the model rows (the model's
+  guard was fitted to an earlier guard netlist; its bench stops at the fit), the model's fault,
+  and fault_logic (not applicable: the specification asks for no logic).
+- The fast-event plots are not drawn yet (`make plots PLOTS="powerup ask"`), and the model's
+  long records (`make records`) were not rerun with the guard: doc/records/ and the long-records
+  section still describe the limiter before the guard.
 - The mismatch and quiescent rows, which the specification names on the schematic, ran on the
   extraction (see Figures).
-- Production trim of the divider ratio against the tag's own bandgap is later work (the
-  specification).
+- Production trim of the divider ratio against the tag's own bandgap is the next step
+  (architecture, "Beyond the specification: production trim and the limiting flag").
