@@ -33,10 +33,10 @@ XDS DS DS VSS VSS sg13_hv_nmos w=2u l=0.5u
 XGS GG DS VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 I_A out of GG: GG rises only where I_B > I_A, VFB > VREF + delta (through the fall path's XDG, 4 I_A of standby were spent on it)
 XGL GG NL GLS VSS sg13_hv_nmos w=4u l=8u ; GG leak 8 nA: hands GG back to the loop in ~30 us; no standby cost (GG sits at 0)
 XGLS GLS ENBN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; leak only once the amplifier runs (ENB low): alone, GG must hold
-XEBP ENBN ENB VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
-XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u
-XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XEBP ENBN ENB VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: a sharp copy of the ENB edge stopped the solver as the amplifier was released (amp_offset, tt, RANGE 0, 70 C)
+XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=4u
+XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L, as XEBP
+XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=4u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
 XGH GG HOLD VSS VSS sg13_hv_nmos w=1u l=0.45u ; and while the cut holds: GG left from a return drained VRECT through the next gap (dips of 2 V in a burst)
 * ---- fall path: the fall current steered to H once VFB < VREF - eps, else it empties GG
@@ -70,6 +70,8 @@ XL2A L2 S VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XL2B QB HOLD L2 VRECT sg13_hv_pmos w=1u l=0.45u
 XL2C QB S VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XL2D QB HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XCHO HOLD VSS cap_cmim w=3u l=3u ; 14 fF on each side of the latch: as it resolved at VRECT ~0.5 to 1.5 V on power-up, bare, the solver stopped (amp_offset, tt, RANGE 0, 0 C)
+XCQB QB VSS cap_cmim w=3u l=3u
 XI4P HOLDN HOLD VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XI4N HOLDN HOLD VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 * ---- SW = EN and not HOLD, driving the shunt's 120 um source switch (about 0.3 pF) in ns

@@ -547,3 +547,12 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     the guard section and the main shunt drained VRECT to 0.92 V in the 1 mA burst and the dip
     reached 2.1 V (ask, tt, RANGE 1, extracted). Fix: GG no longer resets the latch, and GG is
     cleared while the cut holds (a4e2cec).
+77. **The solver stops in some power-ups since the guard landed** ('Timestep too small ...
+    trouble with node "vr"', at VRECT 0.5 to 1.5 V or at the amplifier's release). Read from a
+    stopped amp_offset run (tt, RANGE 0, 70 C, every guard node saved): the guard was quiet and
+    the stop came at ENB's fall; a long-L copy of ENB in the guard (XEBP/XEBN, and XEIP/XEIN for
+    EN) let that run pass to 400 us, and 14 fF on each side of the latch (XCHO, XCQB) let the
+    run at tt, RANGE 0, 0 C pass. Open: 2 of 12 amp_offset runs still stop (ff RANGE 0 0 C at
+    56 us and one more; `signoff run signoff/vgl_amp.toml`), and any bench that powers up the
+    whole limiter may; the clean-clone CI at 808a92b stopped at its first configuration for
+    this reason. Not yet found: which node of the guard the step collapses on at ff.
