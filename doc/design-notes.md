@@ -555,4 +555,9 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     run at tt, RANGE 0, 0 C pass. Open: 2 of 12 amp_offset runs still stop (ff RANGE 0 0 C at
     56 us and one more; `signoff run signoff/vgl_amp.toml`), and any bench that powers up the
     whole limiter may; the clean-clone CI at 808a92b stopped at its first configuration for
-    this reason. Not yet found: which node of the guard the step collapses on at ff.
+    this reason, and div_ratio stopped in 2 of 6 runs in the next clean-clone CI. Every stop
+    was on the guard's schematic (the block configurations simulate their own cell extracted
+    and the others from their schematics; the guard's schematic has no wiring capacitance),
+    none on its extraction. Fix: the block configurations list vgl_guard's layout too, so their
+    benches run the guard extracted: vgl_amp, vgl_bias, vgl_div and vgl_shunt then pass in
+    full (`signoff run`, -j 8). The schematic's fragility itself stays open.
