@@ -52,7 +52,7 @@ XCH H VSS cap_cmim w=3u l=3u ; 14 fF: without it the loop bench stopped on a tim
 * before the bias exists R is low, so the cut cannot latch at power-up
 XPR R IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; keeper 4 nA at tt, about 5 x the class-AB standby that XMQR copies (both track IBN); 16 nA released the 5 mA return 0.1 us late (0.24 V more overshoot)
 XCR R VSS cap_cmim w=3u l=3u ; 14 fF, as XCH
-XMQR R Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; 1 x the rise: resets above ~2 mV/us (a 10 uA-level return is 10 to 70 mV/us); rise / 4 missed it
+XMQR R Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; 1 x the rise: with the 4 nA keeper, resets above ~4 mV/us (rise / 4 missed a 10 uA-level return)
 * ---- set S = H high, reset RS = R low, reset wins; long L where the input moves slowly
 * (1 um stages drew tens of uA from VRECT while H sat at their threshold)
 XI1P HB H VRECT VRECT sg13_hv_pmos w=0.5u l=4u

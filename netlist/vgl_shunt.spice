@@ -12,8 +12,9 @@
 *   1.9 V swing at ss 0 C. Off leakage at VGS = 0, VDS 3.3 V, ff 70 C is well under 0.3 uA.
 *   W = 100 um would give about 1.2 V and 15 mS; 150 um about 1.09 V and 19.5 mS: 120 um keeps
 *   the crossover near the architecture's 20 kHz at 5 mA while keeping the gate load small.
-* Layout: four identical 6-finger devices (5 um fingers) side by side in one guard ring;
-* drain and source on stacked wide metal (TopMetal1 over Metal5/4).
+* Layout: the four main devices and the two guard-section devices (6 fingers of 5 um) in one row,
+* the four switches in a second row under the main devices, one ptap guard ring; drain, SS and
+* VSS on stacked wide metal (TopMetal1 over Metal5/4).
 .subckt vgl_shunt VRECT GSH GG SW VSS
 * four 30 um / 0.5 um devices, 6 fingers of 5 um each: 120 um in all (see above)
 XM1 VRECT GSH SS VSS sg13_hv_nmos w=30u l=0.5u ng=6

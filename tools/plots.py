@@ -381,7 +381,7 @@ def draw_ask(run, out, point, netlists, png):
     folder = one_folder(out, run)
     wave = read_wave(folder / "ask_wave.txt", ["v(vrect)", "v(voc)"])
     over = logged(folder / "run.log", "over_1m_mv")
-    t0 = logged(folder / "run.log", "vpre_1m_t25_v")   # a figure the burst must have printed
+    vpre = logged(folder / "run.log", "vpre_1m_t25_v")   # the pre-burst level, printed by the bench
     fig, (volts, source) = figure(2, 3.4)
     ms = wave["time"] * 1e3
     found = re.search(rf"ask_tb2 = ({NUMBER})", (folder / "run.sp").read_text())
@@ -390,7 +390,7 @@ def draw_ask(run, out, point, netlists, png):
     start = float(found[1]) * 1e3
     keep = (ms >= start - 0.05) & (ms <= start + 0.75)   # the 1 mA burst at Tari 25 us and its hold
     volts.plot(ms[keep], wave["v(vrect)"][keep], color="C0")
-    volts.axhline(t0, color="C3", lw=0.6, ls="--")
+    volts.axhline(vpre, color="C3", lw=0.6, ls="--")
     volts.set_ylabel("VRECT (V)")
     source.plot(ms[keep], wave["v(voc)"][keep], color="C1")
     source.set_ylabel("VOC (V)")
