@@ -126,7 +126,7 @@ which name the run that made them.
      - rows ask_dip and ask_over_5m at both Tari values, every corner, 0 and 70 C
    * - R27 ask_settle at the 10 uA level (the integrator wound down by each pulse)
      - high
-     - GSH keeps its level through a cut; the amplifier's tail is switched off (FRZ) from a slow twin of the cut's trip node while VRECT falls below the limit. On the extraction FRZ does not rise (its node's wiring), and ask_settle stands open at 11.6 to 11.9 mV (signoff/pending)
+     - GSH keeps its level through a cut: the amplifier's tail is switched off (FRZ) for the cut's first ~45 us (timer TM). A slow gap (the 10 uA level) is not cut and not frozen: a freeze on every fall held the gate at 0.8 V through a field drop (design note 78); ask_settle stands open (signoff/pending)
      - row ask_settle (both ranges, every corner, 0 and 70 C)
    * - R28 the trim search lands 20 to 40 mV low
      - medium

@@ -1,7 +1,7 @@
 * vgl_guard: fast-event guard. VRECT's own slope, through CD, is its bias: the up path drives
 * the guard section of the shunt (GG) once VFB > VREF + delta; below VREF - eps a fall of more
-* than ~15 mV/us cuts the main shunt's source (SW) until VRECT rises again, and any fall holds
-* the amplifier's integrator (FRZ) until VRECT rises or ~30 us after the fall stops. Standby:
+* than ~15 mV/us cuts the main shunt's source (SW) until VRECT rises again or ~70 us pass,
+* and the amplifier's integrator holds (FRZ) for the cut's first ~30 us. Standby:
 * about 15 nA, all of it copies of IBN.
 .subckt vgl_guard VRECT VSS VREF VFB EN ENB IBN GG SW FRZ
 * ---- slope sense: CD turns dVRECT/dt into a current, a rise into XMQ, a fall out of XMF
@@ -48,8 +48,11 @@ XGD GG DG VSS VSS sg13_hv_nmos w=2u l=0.5u ; the fall current out of GG (twice i
 XMQH H Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; a rise empties H
 XHL H NL VSS VSS sg13_hv_nmos w=15u l=8u ; 30 nA (only while H is up): the cut waits for falls over ~15 mV/us, so a slow gap (the 10 uA level, 12 mV/us) is not cut and needs no slow return to end it
 XCH H VSS cap_cmim w=3u l=3u ; 14 fF: without it the loop bench stopped on a timestep at VRECT 0.5 V
-* ---- reset sense R: a rise of more than ~4 mV/us pulls R low against its keeper;
-* before the bias exists R is low, so the cut cannot latch at power-up
+* ---- reset sense R: a rise of more than ~4 mV/us, or the timer's end (TR), pulls R low
+* against its keeper; before the bias exists R is low, so the cut cannot latch at power-up.
+* R comes back through the keeper alone, over tens of us: a copy of the fall current that
+* re-armed it within 0.1 us kept a field drop above 2.4 V, but cut and release then cycled
+* at 2 MHz, 2.3 to 3.5 V, in the power-up at ss 0 C (a quarter of it re-armed neither)
 XPR R IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; keeper 4 nA at tt, about 5 x the class-AB standby that XMQR copies (both track IBN); 16 nA released the 5 mA return 0.1 us late (0.24 V more overshoot)
 XCR R VSS cap_cmim w=3u l=3u ; 14 fF, as XCH
 XMQR R Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; 1 x the rise: with the 4 nA keeper, resets above ~4 mV/us (rise / 4 missed a 10 uA-level return)
@@ -81,17 +84,28 @@ XNAN NS EN NSN VSS sg13_hv_nmos w=1u l=0.45u
 XNBN NSN HOLDN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
 XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
-* ---- integrator freeze FRZ = H2 high: a share of the fall current below VREF - eps, as H but
-* with a 1 nA leak, so it holds stage 1 from the first microseconds of a slow gap (the 10 uA
-* level) while the cut waits for fast falls; a rise empties it, its leak ends it ~30 us after
-* the fall stops. (A timer that also ended the cut, tried, either left the fall path dead
-* while it recharged or stopped the solver; the cut now needs no timer.)
-XP2C H2 VFB TF VRECT sg13_hv_pmos w=1u l=1u ; VFB side, a fifth of the steered fall current
-XCH2 H2 VSS cap_cmim w=3u l=3u ; 14 fF
-XH2L H2 NL VSS VSS sg13_hv_nmos w=0.5u l=8u ; 1 nA
-XMQH2 H2 Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; a rise empties H2
-XI6P F2B H2 VRECT VRECT sg13_hv_pmos w=0.5u l=20u ; long L: H2 moves slowly
-XI6N F2B H2 VSS VSS sg13_hv_nmos w=1u l=20u
-XI7P FRZ F2B VRECT VRECT sg13_hv_pmos w=1u l=0.45u
-XI7N FRZ F2B VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* ---- timer TM: from the cut's set, ~30 us to the end of the freeze (TB), ~70 us to the end of
+* the cut (TR). The integrator keeps its charge through a gap and then takes the gate down,
+* so the cut ends with the gate low wherever the field stays low (frozen for 0.9 ms the gate
+* crept to VRECT, and the release after a field drop cut VRECT to 0.9 V; a cut held until a
+* rise let a field back at 1 mV/us reach 7.9 V with the main shunt cut). No other fall
+* freezes it (a share of the fall current held the gate at 0.8 V while VRECT fell to 0.95 V)
+XTC TC IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; ~4 nA, only while the cut holds
+XTS TM HOLDN TC VRECT sg13_hv_pmos w=0.5u l=0.45u ; PMOS pass: TM climbs to VRECT (an NMOS one stalled below the upper threshold)
+XTD TM HOLDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; cleared with the cut
+XCT TM VSS cap_cmim w=3u l=3u ; 14 fF and the wiring
+XI8P TB TM VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TM moves slowly; NMOS twice: trips near 1 V
+XI8N TB TM VSS VSS sg13_hv_nmos w=1u l=4u
+XI9P TX TM VRECT VRECT sg13_hv_pmos w=2u l=4u ; PMOS four times: trips near 2 V, later
+XI9N TX TM VSS VSS sg13_hv_nmos w=0.5u l=4u
+XI10P TR TX VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XI10N TR TX VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XTRN R TR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; the timer's end resets the cut
+* ---- integrator freeze FRZ = HOLD and TB: only in the cut's first ~30 us
+XFAP FRZB HOLD VRECT VRECT sg13_hv_pmos w=1u l=0.45u ; FRZB = NAND(HOLD, TB)
+XFBP FRZB TB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XFAN FRZB HOLD FZN VSS sg13_hv_nmos w=1u l=0.45u
+XFBN FZN TB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XI7P FRZ FRZB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XI7N FRZ FRZB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends vgl_guard

@@ -25,9 +25,10 @@ microsecond of a power-up with no standby bias of its own. Above the limit (VFB 
 about 25 mV) a rise of VRECT drives a guard section of the shunt (GG), which hands back to the
 precise loop once the amplifier runs. Below it (VFB under VREF by about 25 mV) a fall of more
 than about 15 mV/us opens a switch in the main shunt's source, so the shunt lets go within tens
-of ns while its gate keeps its level, and any fall holds the amplifier's integrator (FRZ); the
-next rise of VRECT closes the switch, and the shunt returns at the current it carried before
-the pulse. Its standby is 12 to 15 nA (guard_iq), all copies of IBN.
+of ns while its gate keeps its level, and the amplifier's integrator holds (FRZ) for the cut's
+first ~45 us; the next rise of VRECT closes the switch, and the shunt returns at the current
+it carried before the pulse. With no rise, a timer ends the cut after ~70 us, the gate then
+low. Its standby is 12 to 15 nA (guard_iq), all copies of IBN.
 
 The state of this landing: the whole limiter is drawn by one KLayout script
 (`layout/vistaglimiter.py`, the kit's PCells), DRC clean and LVS matched cell by cell and as a

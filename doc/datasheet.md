@@ -62,7 +62,9 @@ of 0.1 to 0.35 V/us). vgl_guard handles them; the precise loop keeps the settled
 | VRECT rising above the limit (VFB over VREF by about 25 mV) | its 1 pF sense capacitor's current, steered by VFB against VREF, charges GG, the gate of a 60 um guard section of the shunt, so the guard section takes the source's current within a few hundred mV of the rise; its charge leaks back to the loop in about 30 us once the amplifier runs |
 | VRECT falling faster than about 15 mV/us below the limit (VFB under VREF by about 25 mV) | a latch opens a switch in the main shunt's source: the shunt stops within tens of ns while its gate keeps its level, and GG is cleared |
 | VRECT rising again (the field back) | the latch resets and the main shunt returns at the current it carried before the pulse |
-| any fall below the limit | the amplifier's tail is switched off (FRZ) until VRECT rises again or about 30 us after the fall stops, so its integrator keeps its charge through a gap |
+| the cut's first ~45 us | the amplifier's tail is switched off (FRZ), so its integrator keeps its charge through a gap; then it runs again and takes the gate down while the cut holds |
+| ~70 us with no rise (the field stays low, or comes back slowly) | a timer ends the cut, with the gate already low, so a field that returns at any rate finds the main shunt on (bench regain) |
+| a fall soon after a release | not cut: the latch re-arms through its keeper over tens of us, so a field drop from the 5 mA level falls to 0.95 V (field_drop_vmin, open) and a burst is cut once (ask_dip, open) |
 | power-up | no standby bias is needed: the sense capacitor's current is the guard's bias from the first microsecond (tguard_us in the power-up bench) |
 
 EN low clears GG and opens the switch: no shunt current, guard included. Standby 12 to 15 nA

@@ -561,3 +561,36 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     none on its extraction. Fix: the block configurations list vgl_guard's layout too, so their
     benches run the guard extracted: vgl_amp, vgl_bias, vgl_div and vgl_shunt then pass in
     full (`signoff run`, -j 8). The schematic's fragility itself stays open.
+78. **The field drop fell to 0.95 V** (field_drop_vmin 0.949 to 0.988 V at every corner, CI on
+    db7b83d; the row had last been run on fb1fe3a's guard). Read from the drop bench at tt,
+    extracted, with the guard's nodes saved: the cut fired once in the first microsecond, the
+    rise that followed released it 0.4 us late (3.5 V), and R, emptied by that rise, came back
+    only through its 4 nA keeper, so the fall that the main shunt then drew (gate still at its
+    5 mA level, 1.0 V) was not cut; H2 meanwhile held FRZ and the gate at 0.8 V while VRECT
+    sank. Attempts: (1) FRZ only while the cut holds: 0.98 V (the gate stayed at 0.8 V with
+    VRECT at 1.6 V, the amplifier starved); (2) XPRF, a copy of the fall current into R, which
+    re-armed R within 0.1 us: 2.53 V, recovery 2.0 us, but in the power-up at ss 0 C (1 us
+    ramp) cut and release then cycled at 2 MHz between 2.3 and 3.5 V, each late release's
+    fall cut again (the same with FRZ never raised); (3) a quarter and a sixteenth of that
+    copy: no cycle, and no second cut in the drop (0.94 V). Kept: FRZ from the cut alone
+    (note 79), no XPRF. field_drop_vmin stands open at 0.946 V (tt, extracted; signoff/pending).
+    Next: a faster release (the slope sense's reversal takes 0.2 us and XI3's l 20 um stage
+    more), so that a re-armed cut lets go near its trip.
+79. **A cut that only a rise ended could outlast a fall.** With R re-armed (note 78, attempt 2)
+    the drop's cut held at the source's own 2.70 V for as long as the run lasted; a new bench,
+    regain (the field back at 1 mV/us after the drop, below the rise that resets the cut),
+    reached 7.9 V with the main shunt cut. And frozen for the whole cut (0.9 ms) the gate crept
+    to VRECT, so the release cut VRECT to 0.9 V. Any fall that is cut and not followed by a
+    fast rise holds the cut so. Attempt: a level reset LV from copies of the up path's I_B and
+    I_A; its tail is the rise current, 1 nA at 1 mV/us, so it tripped 130 mV over the limit,
+    after the integrator had wound the gate up: 0.88 V dips, cycling with the cut. Fix: a timer
+    TM (4 nA into 14 fF and the wiring through a PMOS pass, set with the cut, cleared with it)
+    ends the freeze about 45 us and the cut about 70 us after the set; in between the
+    integrator takes the gate down, so a long cut ends with the gate low. regain (row
+    regain_peak, the peak row's 3.30 V) 3.053 V, the lowest VRECT from 2.5 ms on 2.70 V (tt,
+    RANGE 1, extracted, with and without XPRF). Unlike note 75's timer, this one never holds
+    the fall path: its reset lasts only until the cut clears it.
+80. **load_regulation printed 0.007 against 60 mV**, and signoff 1.6c judged it "not printed in
+    mV" (CI on db7b83d). The bench prints millivolts: a few microvolts from 100 uA to 5 mA
+    are the integrator's (v100u_v and v5m_v in the same log). Fix: the bench lists dv_mv as
+    printed (as_printed).
