@@ -587,8 +587,9 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     TM (4 nA into 14 fF and the wiring through a PMOS pass, set with the cut, cleared with it)
     ends the freeze about 45 us and the cut about 70 us after the set; in between the
     integrator takes the gate down, so a long cut ends with the gate low. regain (row
-    regain_peak, the peak row's 3.30 V) 3.053 V, the lowest VRECT from 2.5 ms on 2.70 V (tt,
-    RANGE 1, extracted, with and without XPRF). Unlike note 75's timer, this one never holds
+    regain_peak, the peak row's 3.30 V) 3.046 to 3.059 V, the lowest VRECT from 2.5 ms on
+    2.70 V (tt, ss and ff, RANGE 1, extracted, full run on 2541cc7; 3.053 V at tt with XPRF
+    too). Unlike note 75's timer, this one never holds
     the fall path: its reset lasts only until the cut clears it.
 80. **load_regulation printed 0.007 against 60 mV**, and signoff 1.6c judged it "not printed in
     mV" (CI on db7b83d). The bench prints millivolts: a few microvolts from 100 uA to 5 mA
