@@ -1,6 +1,6 @@
 regain: the reader field back slowly after a fast fall, RANGE 1
 * As drop: settled at the 5 mA level, the source falls within 2 us to the 2.70 V level, where
-* the guard's cut holds the main shunt's sources open. From 2.5 ms the source climbs back over
+* a cut of the guard may still hold the main shunt's sources open. From 2.5 ms the source climbs back over
 * 10 ms to the 5 mA level (0.52 mA/ms, 1 mV/us open-circuit: below the rise that resets the
 * cut), as when a tag moves back toward the reader. vmax_v is the highest VRECT from 2.5 ms on;
 * vend_v the mean over the last 0.1 ms.

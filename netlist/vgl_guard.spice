@@ -1,7 +1,7 @@
 * vgl_guard: fast-event guard. VRECT's own slope, through CD, is its bias: the up path drives
 * the guard section of the shunt (GG) once VFB > VREF + delta; below VREF - eps a fall of more
 * than ~15 mV/us cuts the main shunt's source (SW) until VRECT rises again or ~70 us pass,
-* and the amplifier's integrator holds (FRZ) for the cut's first ~30 us. Standby:
+* and the amplifier's integrator holds (FRZ) for the cut's first ~45 us. Standby:
 * about 15 nA, all of it copies of IBN.
 .subckt vgl_guard VRECT VSS VREF VFB EN ENB IBN GG SW FRZ
 * ---- slope sense: CD turns dVRECT/dt into a current, a rise into XMQ, a fall out of XMF
@@ -84,24 +84,24 @@ XNAN NS EN NSN VSS sg13_hv_nmos w=1u l=0.45u
 XNBN NSN HOLDN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
 XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
-* ---- timer TM: from the cut's set, ~30 us to the end of the freeze (TB), ~70 us to the end of
-* the cut (TR). The integrator keeps its charge through a gap and then takes the gate down,
+* ---- timer TM: from the cut's set, ~45 us to the end of the freeze (TB), ~70 us to the end of
+* the cut (TR) (48 and 68 us in the regain bench, tt, extracted). The integrator keeps its charge through a gap and then takes the gate down,
 * so the cut ends with the gate low wherever the field stays low (frozen for 0.9 ms the gate
 * crept to VRECT, and the release after a field drop cut VRECT to 0.9 V; a cut held until a
 * rise let a field back at 1 mV/us reach 7.9 V with the main shunt cut). No other fall
 * freezes it (a share of the fall current held the gate at 0.8 V while VRECT fell to 0.95 V)
 XTC TC IBN VRECT VRECT sg13_hv_pmos w=2u l=20u ; ~4 nA, only while the cut holds
-XTS TM HOLDN TC VRECT sg13_hv_pmos w=0.5u l=0.45u ; PMOS pass: TM climbs to VRECT (an NMOS one stalled below the upper threshold)
+XTS TM HOLDN TC VRECT sg13_hv_pmos w=0.5u l=0.45u ; PMOS pass: TM can climb to VRECT, past both thresholds
 XTD TM HOLDN VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; cleared with the cut
 XCT TM VSS cap_cmim w=3u l=3u ; 14 fF and the wiring
-XI8P TB TM VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TM moves slowly; NMOS twice: trips near 1 V
+XI8P TB TM VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TM moves slowly; NMOS twice: trips first, near 1 V
 XI8N TB TM VSS VSS sg13_hv_nmos w=1u l=4u
-XI9P TX TM VRECT VRECT sg13_hv_pmos w=2u l=4u ; PMOS four times: trips near 2 V, later
+XI9P TX TM VRECT VRECT sg13_hv_pmos w=2u l=4u ; PMOS four times: trips later (TM about 1.3 V in the regain bench, tt)
 XI9N TX TM VSS VSS sg13_hv_nmos w=0.5u l=4u
 XI10P TR TX VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XI10N TR TX VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XTRN R TR VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; the timer's end resets the cut
-* ---- integrator freeze FRZ = HOLD and TB: only in the cut's first ~30 us
+* ---- integrator freeze FRZ = HOLD and TB: only in the cut's first ~45 us
 XFAP FRZB HOLD VRECT VRECT sg13_hv_pmos w=1u l=0.45u ; FRZB = NAND(HOLD, TB)
 XFBP FRZB TB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XFAN FRZB HOLD FZN VSS sg13_hv_nmos w=1u l=0.45u
