@@ -6,9 +6,10 @@ guard_blk: vgl_guard alone, standby current from VRECT at 2.70 V (0.9 x 3.00 V)
 * VRECT crosses 1.5 V. VREF 1.2 V through 10 kOhm; VFB = 0.4 x VRECT (RANGE 1's ratio, so 120 mV
 * under VREF at 2.70 V). EN from the tag's driver following VRECT; ENB high from power-up, low
 * from 100 us (vgl_bias's ready flag). GG and SW load the real shunt's guard section and source
-* switches (about 0.3 pF), its main gate at 0 V. iq_na is the window mean of the pin current
-* over the last 0.5 ms of 2 ms; 1e6 if a measure fails, if the two halves of the window differ
-* by more than 1 nA (not settled), or if VRECT is not at 2.70 V within 10 mV.
+* switches (about 0.3 pF), its main gate (and so the guard's replica on GSH) at 0 V. iq_na is
+* the window mean of the pin current over the last 0.5 ms of 2 ms; 1e6 if a measure fails, if
+* the two halves of the window differ by more than 1 nA (not settled), or if VRECT is not at
+* 2.70 V within 10 mV.
 .include ../netlist/vistaglimiter.spice
 .include tb_front.inc
 
@@ -16,7 +17,7 @@ Vsup vs 0 dc 0 pwl(0 0 100u 2.7)
 Rsrc vs vr 2k
 Csrc vr 0 1n
 Vsense vr vg dc 0
-xdut vg 0 vref vfb en enb ibn gg sw frz vgl_guard
+xdut vg 0 vref vfb 0 en enb ibn gg sw frz vgl_guard
 * IBN line as the amplifier's diode, fed by the bias's 20 nA
 Xmd ibn ibn vr vr sg13_hv_pmos w=4u l=8u ng=1
 Iibn ibn 0 dc 0 pwl(0 0 60u 0 80u 20n)

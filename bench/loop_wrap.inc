@@ -8,7 +8,7 @@
 xbias VRECT VSS EN ENB IBN vgl_bias
 xdiv VRECT VSS RANGE VFB vgl_div
 xamp VRECT VSS VREF VFB X IBN ENB FRZ vgl_amp
-xguard VRECT VSS VREF VFB EN ENB IBN GG SW FRZ vgl_guard
+xguard VRECT VSS VREF VFB Y EN ENB IBN GG SW FRZ vgl_guard
 xshunt SHD Y GG SW VSS vgl_shunt
 xcw1 VFB VSS cparasitic c=45f
 xcw2a X VSS cparasitic c=18.5f
