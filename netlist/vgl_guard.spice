@@ -8,7 +8,11 @@
 * ---- slope sense: CD turns a rise of VRECT into a current through XMQ
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us
 XMQ Q Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; rise diode; short L: a few ns at uA
-XQC VSS VSS Q VSS sg13_hv_nmos w=0.5u l=0.5u ; fall clamp: a fall's current from VSS, Q held near -VT
+XQF DF VSS Q VSS sg13_hv_nmos w=2u l=0.5u ; fall path: past ~0.7 V of fall, Q at -VT, the fall current
+XPF DF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; fall diode
+XPFC GFD DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; 1 x the fall
+XNFD GFD GFD VSS VSS sg13_hv_nmos w=2u l=0.5u
+XGD GG GFD VSS VSS sg13_hv_nmos w=2u l=0.5u ; empties GG as VRECT falls: with no bias yet, GG set in a 1 us power-up's overshoot held VRECT at 1.45 V for 18 us
 * ---- up path: the rise current steered by VFB against VREF; GG integrates 2 (I_B - I_A):
 * gain 2 CD / C_GG, about 7 V per V, so GG reaches its 5 mA level within ~0.3 V of the rise
 XMQT T Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; tail = rise current
@@ -16,7 +20,8 @@ XP1A DA VREF T VSS sg13_hv_nmos w=8u l=1u ; VREF side
 XP1B DB VFB T VSS sg13_hv_nmos w=4u l=1u ; VFB side, half the width: delta ~25 mV at VFB
 XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
-XMPG GG DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
+XMPG GGP DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
+XGPH GG VREF GGP VRECT sg13_hv_pmos w=4u l=0.5u ; only above VRECT ~2 V (VREF + VSG), where the pair has headroom: below it the VFB side took the rise and GG held VRECT near 1.5 V after a 1 us power-up
 XMPS DS DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A into a sink of its own
 XDS DS DS VSS VSS sg13_hv_nmos w=2u l=0.5u
 XGS GG DS VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 I_A out of GG: GG rises only where I_B > I_A
