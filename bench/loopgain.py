@@ -3,7 +3,7 @@
 
 The loop bench opens the loop between the amplifier's output X (the driving side) and the
 shunt's gate Y (the loaded side) with a series voltage source Vinj (Y positive, X negative) and a
-current source Iinj from ground into Y. It settles the loop by transients from power-up and
+current source Iinj from ground into Y. It settles the loop by one transient from power-up and
 writes every node's final voltage (nodes.ic). This script then runs ngspice once more on the
 same deck (run.sp) with those voltages as nodesets, so that the AC runs linearise the settled
 state and not another DC solution, and takes two AC analyses:
@@ -167,6 +167,9 @@ def figures(folder):
     log = os.path.join(folder, "run.log")
     ac_log = os.path.join(folder, "ac.log")
     target = logged(log, "ish_target")
+    drift = logged(log, "ish_drift")
+    if not abs(drift) <= 0.01 * target:
+        raise Unreadable(f"the shunt current drifted {drift:.3g} A over the window: not settled to 1% of {target:.4g} A")
     for name, where in (("ish_tran", log), ("ish_op", ac_log)):
         got = logged(where, name)
         if not abs(got - target) <= 0.1 * target:

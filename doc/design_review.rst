@@ -38,7 +38,7 @@ which name the run that made them.
      - amp_blk over 30 seeds (iadapt_bal_na); row mismatch's ripple check
    * - R6 loop bench sets the shunt current open-loop
      - medium
-     - settled by transients, source set from measured VRECT and quiescent current, no figure unless the shunt carries ishunt within 10%
+     - settled by one transient from power-up, the AC runs' source set from its measured VRECT and quiescent current, no figure unless the shunt carries ishunt within 10% and drifts under 1% over the last window
      - loop bench; tests/test_loopgain.py
    * - R7 start-up bench without a start instant
      - medium

@@ -79,13 +79,15 @@ def test_worst_crossing_is_taken_in_either_order(first_worse):
     assert abs(pm - 30) < 1e-6
 
 
-def write_run(folder, target=1e-3, ish_tran=1e-3, ish_op=1e-3, vop=3.0, header=None, loop=None):
+def write_run(folder, target=1e-3, ish_tran=1e-3, ish_op=1e-3, vop=3.0, drift=2e-6, header=None, loop=None):
     loop = second_order(1000, 10, 1e4) if loop is None else loop
     # a driver of zero output impedance into a gate: Tv = T and Ti is huge; give v(y) = 1
     vx, vy = -loop, np.ones_like(loop)
     ii = np.full_like(loop, 1 - 1e-9)
     with open(os.path.join(folder, "run.log"), "w") as log:
         log.write(f"ish_target = {target}\nish_tran = {ish_tran}\nvrect_tran = 3.0\n")
+        if drift is not None:
+            log.write(f"ish_drift = {drift}\n")
     with open(os.path.join(folder, "ac.log"), "w") as log:
         log.write(f"ish_op = {ish_op}\nvrect_op = {vop}\n")
     with open(os.path.join(folder, "loop_v.txt"), "w") as out:
@@ -107,6 +109,36 @@ def test_figures_from_files(tmp_path):
 @pytest.mark.parametrize("field", ["ish_tran", "ish_op"])
 def test_wrong_shunt_current_gives_no_figure(tmp_path, field):
     write_run(tmp_path, **{field: 1.2e-3})
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.figures(str(tmp_path))
+
+
+@pytest.mark.parametrize("drift", [1.2e-5, -1.2e-5])
+def test_drifting_transient_gives_no_figure(tmp_path, drift):
+    # 1.2% of 1 mA over the window in either direction; 0.8% passes
+    write_run(tmp_path, drift=drift)
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.figures(str(tmp_path))
+    write_run(tmp_path, drift=drift * 2 / 3)
+    assert abs(loopgain.figures(str(tmp_path))[0] - exact_pm(1000, 10, 1e4)[0]) < 0.5
+
+
+def test_drift_is_judged_against_the_target(tmp_path):
+    # 0.5 uA is 0.05% of 1 mA but 5% of 10 uA
+    write_run(tmp_path, target=1e-5, ish_tran=1e-5, ish_op=1e-5, drift=5e-7)
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.figures(str(tmp_path))
+    write_run(tmp_path, drift=5e-7)
+    loopgain.figures(str(tmp_path))
+
+
+def test_missing_or_garbled_drift_gives_no_figure(tmp_path):
+    write_run(tmp_path, drift=None)
+    with pytest.raises(loopgain.Unreadable):
+        loopgain.figures(str(tmp_path))
+    write_run(tmp_path, drift=None)
+    with open(tmp_path / "run.log", "a") as log:
+        log.write("ish_drift = nan\n")
     with pytest.raises(loopgain.Unreadable):
         loopgain.figures(str(tmp_path))
 

@@ -595,3 +595,15 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     mV" (CI on db7b83d). The bench prints millivolts: a few microvolts from 100 uA to 5 mA
     are the integrator's (v100u_v and v5m_v in the same log). Fix: the bench lists dv_mv as
     printed (as_printed).
+
+## CI time
+
+81. **The loop bench took 65 CPU-minutes** in the last CI (R34; 2602 s of decks, longest
+    302 s, in the CI of 22640bd), against its 24 (R43). At 10 uA its first guess left VRECT 20 mV over the limit, under the adaptive onset,
+    so the gate climbed at 0.07 V/ms (ss, 70 C) and three 25 ms transients ran. Fix: one
+    transient with the quiescent current in the first guess, the source 20 uA higher until 1 ms
+    at 10 uA, 6 ms (10 uA) or 3 ms long; the AC runs' source from its VRECT and quiescent
+    current; no figure unless the shunt current drifts under 1% of ishunt over the last window.
+    All 36 runs (tt, ss, ff, -j 2): 834 s with the AC runs, longest 41 s, drift at most 0.15%,
+    79.8 to 93.3 deg; the old deck gave the same margins within 0.001 deg at the three points
+    rerun (tt 10 uA 0 C, ss 10 uA 70 C, RANGE 1; ff 1 mA 70 C, RANGE 0).
