@@ -48,14 +48,17 @@ XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps = n UT
 XCNA CA CA VSS VSS sg13_hv_nmos w=1u l=2u ; load diode
 XCNB C CA VSS VSS sg13_hv_nmos w=1u l=2u ; C = I_B - I_A: high under the threshold
 * second stage: D2 high (released) unless C is high; rail to rail, no current at rest but the floor
+XCCC C VSS cap_cmim w=3u l=3u ; 14 fF on C, D2 and NS: bare, the slow crossing at the end of a falling source stopped the solver (function, tt, extracted)
 XC2 D2 C VSS VSS sg13_hv_nmos w=1u l=0.45u
 XC2L D2 RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; pull-up, 1 x the replica
 XC2F D2 IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; and the floor
+XCC2 D2 VSS cap_cmim w=3u l=3u
 * ---- SW = D2 and ENBN, driving the shunt's 120 um source switch (about 0.3 pF) in ns; NS = cut
 XNAP NS D2 VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XNBP NS ENBN VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XNAN NS D2 NSN VSS sg13_hv_nmos w=1u l=0.45u
 XNBN NSN ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCNS NS VSS cap_cmim w=3u l=3u
 XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
 XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
 XCN SW GSH cap_cmim w=4.2u l=4.2u ; 26 fF: SW's swing of VRECT offsets the main shunt's source (GSH - VT) through its Cgs, so GSH keeps its level at a cut and a release (without it GSH fell 0.3 V at each release, with 53 fF it rose 0.25 V)
@@ -69,6 +72,7 @@ XTC1 TFS IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; 2.5 nA
 XTC2 TF SW TFS VRECT sg13_hv_pmos w=0.5u l=0.45u ; only while cut
 XTR TF RL VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCTF TF VSS cap_cmim w=5u l=5u ; 37 fF
+XTE TF ENBN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u ; TF high (no FRZ) until biased: left floating with EN low, TFB's inverter drew 1.2 to 2.8 uA (function check 1)
 XTIP TFB TF VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TF moves slowly
 XTIN TFB TF VSS VSS sg13_hv_nmos w=0.5u l=4u
 * ---- FRZ = NS and TFB
