@@ -140,6 +140,58 @@ which name the run that made them.
      - medium
      - belongs to the production trim (issue 13); not built here
      - the divider's ratio row at ff 70 C, with the trim
+   * - R31 every ASK low after a burst's first drains the reservoir (the cut's latch held in reset)
+     - high
+     - the cut as a level (vgl_guard, second step): SW = not (ENB or VFB < VREF - eps), no latch and no slope threshold, so each low is cut by what VRECT is now, whatever came before
+     - rows ask_dip and ask_over at every level, both ranges, every corner, 0 and 70 C; the ask run
+   * - R32 the field drop falls to 0.95 V
+     - high
+     - as R31: a cut holds as long as VRECT is under the threshold; FRZ expires after ~25 us of cut, and the integrator then takes the gate down
+     - rows field_drop_vmin, field_drop_recovery, regain_peak; bench field_step (a fall to a level still above the limit)
+   * - R33 a locked row (model_agreement) stands in signoff/pending
+     - high
+     - the model's guard rewritten as the same three statements (a level comparison whose delay is set by the replica's bias, FRZ per cut with its expiry and renewal, the up path) and fitted from the guard's block deck at each corner, in the same change
+     - the model bench's rows in CI; signoff/pending names no locked row
+   * - R34 CI takes 234 CPU-minutes
+     - high
+     - the loop bench in one transient from power-up (65 to about 14 CPU-minutes, design note 81); the ask bench's holds shortened; every bench's time published from the landing's run
+     - the CI run; the README's bench times
+   * - R35 the up path rings as it hands back
+     - medium
+     - GG is emptied by the fall current (class B fall diode) and cleared under the comparator's threshold once biased, so it no longer holds through a fall
+     - row powerup_ring (peak to peak 30 to 60 us after the first crossing of the limit - 50 mV, at most 50 mV)
+   * - R36 the guard's schematic stops the solver
+     - medium
+     - no latch; 14 fF on the comparator's output C, its second stage D2 and NS (a bare C stopped the solver on the slow crossing at the end of the function bench's step 5, design notes); no hysteresis (it stopped the solver the same way)
+     - the block configurations and the function bench in CI
+   * - R37 the guard's box is 2.3 times the seed paper's whole limiter
+     - low
+     - none in this step (the area step follows the trim); the redrawn guard's area is in signoff's figures
+     - the area table in doc/layout.md
+   * - R38 a duty-cycle accumulator cannot tell a burst from a cycle
+     - high
+     - none used: FRZ = cut and a freeze timer TF, charged only while cut (~25 us) and cleared only by a release that lasts ~1.5 us (RL); a cut after a shorter release continues the same timer
+     - row ask_hold (16 data-0 symbols, PW 0.525 Tari, Tari 25 us, 5 mA level)
+   * - R39 eps sits inside the loop's own tracking error
+     - high
+     - a downward adaptive current in vgl_amp (sense pair on a replica of the shunt, onset ~8 mV, at most 40 nA into stage 1's output) and eps ~40 mV at VFB (3:1 pair); step 5 of the function bench keeps VFB 11 to 18 mV low and cuts only as the source passes the limit's level
+     - the function bench's printed VFB deficit and cuts; field_step's VRECT 1 ms after the step
+   * - R40 the slope sense cannot bias a fast level comparator
+     - high
+     - the comparator's tail is a replica of the main shunt (gate on GSH, ~1/4800) plus a 2.5 nA floor from IBN; FRZ keeps GSH, so the bias holds through a cut
+     - field_step at ss 0 C and ff 70 C; ask_dip at 5 mA
+   * - R41 the fast pull-down is not frozen
+     - high
+     - FRZ opens the pull-down's sense tail and holds F low (XFZF, XFCL), and opens the downward adaptive current's replica (XFZD)
+     - ask_hold and ask_over_5m at every corner
+   * - R42 the cut-release cycle has no budget in CPU time either
+     - medium
+     - after FRZ expires the downward adaptive current takes the gate down within tens of us (75 us of cycle in the design deck's step at tt); field_step runs at tt both ranges, ss 0 C and ff 70 C at RANGE 1 only
+     - the field_step bench's published time
+   * - R43 the CI budget needs a budget per bench
+     - medium
+     - per-bench budgets (ask 36, loop 24, powerup with its fault 16, field_step with drop and regain 10, the rest 34 CPU-minutes) checked against the landing's run
+     - each bench's time published with the run
    * - Case 2: the assembled top gets no DRC, LVS or extracted simulation
      - high
      - the top drawn; its own configuration (DRC, LVS, one row); every bench on vistaglimiter simulates its extraction

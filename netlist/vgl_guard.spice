@@ -37,11 +37,11 @@ XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
 XGH GG C GHS VSS sg13_hv_nmos w=1u l=0.45u ; GG off under the comparator's threshold (a GG left from a return drained the next gap)
 XGHE GHS ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
 * ---- comparator: VFB against VREF - eps, tail = replica of the main shunt + a floor
-XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=10u ; replica, W/L 1/4800 of the shunt's: ~1 uA at 5 mA, 2 nA at 10 uA
+XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, W/L 1/960 of the shunt's, ~4 uA at 5 mA (1/4800 cut 0.3 us late on the extraction, and its late release rang with GG at 1 MHz)
 XPRD RP RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; replica diode
 XPRT CT RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; tail, 1 x the replica
 XPFL CT IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; floor 2.5 nA: decides at rest and on the way up
-XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units
+XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units (units of 4/1 um cut no sooner, and released later on a 0.5 uA replica)
 XCA2 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
 XCA3 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
 XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps = n UT ln 3 ~ 40 mV at VFB, past the loop's tracking error at 6.5 mA/ms and 3 sigma
@@ -49,8 +49,9 @@ XCNA CA CA VSS VSS sg13_hv_nmos w=1u l=2u ; load diode
 XCNB C CA VSS VSS sg13_hv_nmos w=1u l=2u ; C = I_B - I_A: high under the threshold
 * second stage: D2 high (released) unless C is high; rail to rail, no current at rest but the floor
 XCCC C VSS cap_cmim w=3u l=3u ; 14 fF on C, D2 and NS: bare, the slow crossing at the end of a falling source stopped the solver (function, tt, extracted)
-XC2 D2 C VSS VSS sg13_hv_nmos w=1u l=0.45u
-XC2L D2 RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; pull-up, 1 x the replica
+XCL VSS VSS C VRECT sg13_hv_pmos w=1u l=0.45u ; C held under ~1.1 V (body on VRECT; on its own well it held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA): from its 2 V the release lagged VFB by 0.2 us on the extraction, and the stale cut cycled with GG at 1 MHz
+XC2 D2 C VSS VSS sg13_hv_nmos w=2u l=0.45u
+XC2L D2 RP VRECT VRECT sg13_hv_pmos w=0.5u l=2u ; pull-up, 1/4 of the replica: it flows to VSS while cut (1 x drained 4 uA more in each low)
 XC2F D2 IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; and the floor
 XCC2 D2 VSS cap_cmim w=3u l=3u
 * ---- SW = D2 and ENBN, driving the shunt's 120 um source switch (about 0.3 pF) in ns; NS = cut

@@ -19,16 +19,27 @@ divider and amplifier currents (a few hundred nA); disabled (EN = 0) it draws no
  VSS ────┴─────────────────────────────────────────┴───────────────┴──────────────┘ (own VSS strap)
 ```
 The fast-event guard (vgl_guard, the step beyond the specification): the reader's field rises
-in 1 to 500 us and every command is 100% ASK, far faster than the precise loop. The guard's
-1 pF sense capacitor turns VRECT's slope into its bias, so it is live from the first
-microsecond of a power-up with no standby bias of its own. Above the limit (VFB over VREF by
-about 25 mV) a rise of VRECT drives a guard section of the shunt (GG), which hands back to the
-precise loop once the amplifier runs. Below it (VFB under VREF by about 25 mV) a fall of more
-than about 15 mV/us opens a switch in the main shunt's source, so the shunt lets go within tens
-of ns while its gate keeps its level, and the amplifier's integrator holds (FRZ) for the cut's
-first ~45 us; the next rise of VRECT closes the switch, and the shunt returns at the current
-it carried before the pulse. With no rise, a timer ends the cut after ~70 us, the gate then
-low. Its standby is 12 to 15 nA (guard_iq), all copies of IBN.
+in 1 to 500 us and every command is 100% ASK, far faster than the precise loop. It does three
+things, each on the present level, with no latch:
+- **Up path.** A 1 pF sense capacitor turns VRECT's rise into its bias, so it is live from the
+  first microsecond of a power-up with no standby of its own: above the limit (VFB over VREF by
+  about 25 mV) a rise drives a guard section of the shunt (GG); a fall empties GG, and it
+  leaks back to the precise loop once the amplifier runs.
+- **The cut.** SW, a switch in the main shunt's source, opens while EN is low or the bias is
+  not ready, or while VFB is under VREF by eps (about 40 mV at VFB, 100 mV at VRECT in RANGE
+  1), compared by a pair whose tail is a small replica of the main shunt (gate on its gate),
+  so it decides in tens of ns at the 5 mA level and on a 2.5 nA floor at rest. The shunt lets
+  go while its gate keeps its level, and takes its current back when VRECT returns over the
+  threshold, whatever came before.
+- **FRZ.** The amplifier's integrator (its tail, its fast pull-down and its downward adaptive
+  current) holds from a cut's start for about 25 us of cut time; only a release of about
+  1.5 us renews it, so a data-0 burst holds the gate through every low, while a field that
+  stays low, or a cut that keeps coming back after short releases, lets the integrator take
+  the gate down.
+The amplifier gained a downward adaptive current (a replica of the shunt as its tail, at most
+40 nA), so a source falling at the specification's 6.5 mA/ms is followed with VFB 11 to 18 mV
+low and the slow world is not cut while the shunt carries current. The guard's standby is 7.7
+to 8.8 nA (guard_iq, signoff run of vgl_guard.toml at a9318f8).
 
 The state of this landing: the whole limiter is drawn by one KLayout script
 (`layout/vistaglimiter.py`, the kit's PCells), DRC clean and LVS matched cell by cell and as a
