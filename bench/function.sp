@@ -9,6 +9,9 @@ function: the whole limiter on transistors through the function sequence of the 
 * (6) source from zero with EN high, ramped over 1 ms to the 2.3 V level: limiter current at
 *     most 1.0 uA from VRECT = 1.5 V on (all below 0.9 x nominal)
 * and VRECT above 3.30 V at any time is a miss. misses = checks failed.
+* While the limiter limits in the slow steps (from EN's edge until the source falls past the
+* limit's level in step 5) the deck also prints vfb_deficit_mv, the largest VREF - VFB, and cuts,
+* the number of SW falls (the main shunt's source switch opening). The slow world never cuts.
 .include ../netlist/vistaglimiter.spice
 .include tb_front.inc
 
@@ -36,9 +39,11 @@ Brg rg_in 0 V={range}*V(vr)
 xrg vr rg_in rng 0 tb_drv
 Vpar pvnom 0 {vnom}
 Rpar pvnom 0 1
+* step 5's ramp passes the limit's level (VRECT/2 kOhm = VNOM/2 kOhm) here
+.csparam tpass = {5.7m + 0.9m*(i4 - vnom/2000)/(i4 - i5)}
 
 .control
-save v(vrect) i(vsense) v(pvnom)
+save v(vrect) i(vsense) v(pvnom) v(vref) v(xdut.vfb) v(xdut.sw)
 tran 1u 10.5m 0 2u
 let vn = v(pvnom)[0]
 let misses = 0
@@ -85,5 +90,24 @@ if vmax > 3.3
   let misses = misses + 1
 end
 echo "misses = $&misses"
+
+* the slow steps while limiting
+let vfb_deficit_mv = 1e6
+let m_def = -1
+let deficit = v(vref) - v(xdut.vfb)
+meas tran m_def max deficit from=1.0m to=$&tpass
+if m_def > -1
+  let vfb_deficit_mv = m_def*1e3
+end
+let sw = v(xdut.sw) - 0.5*v(vrect)
+let on = sw gt 0
+let npts = length(time)
+let na = npts - 2
+let nb = npts - 1
+let inside = (time[1,nb] gt 1.0m)*(time[1,nb] lt tpass)
+let fall = on[0,na]*(1 - on[1,nb])*inside
+let cuts = floor(mean(fall)*length(fall) + 0.5)
+echo "vfb_deficit_mv = $&vfb_deficit_mv"
+echo "cuts = $&cuts"
 .endc
 .end

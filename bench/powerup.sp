@@ -1,9 +1,10 @@
 powerup: the reader's field switched on, VOC from 0 to the 5 mA level in tramp, then held 300 us, RANGE 1
 * Storage front (tb_rect.inc): VOC behind 2 kOhm, forward only, into 1 nF and the tag's 1.5 MOhm.
 * EN is the POR driver following VRECT (no delay), RANGE the tag's driver, as in peak.sp.
-* vmax_v: highest VRECT; ripple_mv: VRECT peak to peak over the last 100 us; t15_us: VRECT
-* crossing 1.5 V; ten_us: EN crossing VRECT/2, rising; tguard_us and tgg_us: below. A failed
-* measure prints 1e6.
+* vmax_v: highest VRECT; ripple_mv: VRECT peak to peak over the last 100 us; ring_mv: VRECT
+* peak to peak from 30 to 60 us after it first reaches VLIM - 50 mV; t15_us: VRECT crossing
+* 1.5 V; ten_us: EN crossing VRECT/2, rising; tguard_us and tgg_us: below. A failed measure
+* prints 1e6.
 .include ../netlist/vistaglimiter.spice
 .include tb_front.inc
 .include tb_rect.inc
@@ -26,12 +27,14 @@ xen vr en_in en 0 tb_drv
 Brg rg_in 0 V={range}*V(vr)
 xrg vr rg_in rng 0 tb_drv
 .csparam tend = {tend}
+.csparam vlim = {vlim}
 
 .control
 save v(vrect) v(en) v(xdut.gg)
 tran 10n $&tend 0 50n
 let vmax_v = 1e6
 let ripple_mv = 1e6
+let ring_mv = 1e6
 let t15_us = 1e6
 let ten_us = 1e6
 let tw0 = tend - 100u
@@ -44,6 +47,19 @@ let m_pp = -1
 meas tran m_pp pp v(vrect) from=$&tw0 to=$&tend
 if m_pp >= 0
   let ripple_mv = m_pp*1e3
+end
+* the up path's handover
+let vring = vlim - 0.05
+let m_tl = -1
+meas tran m_tl when v(vrect)=$&vring rise=1
+if m_tl > 0
+  let r0 = m_tl + 30u
+  let r1 = m_tl + 60u
+  let m_ring = -1
+  meas tran m_ring pp v(vrect) from=$&r0 to=$&r1
+  if m_ring >= 0
+    let ring_mv = m_ring*1e3
+  end
 end
 let m_t15 = -1
 meas tran m_t15 when v(vrect)=1.5 rise=1
@@ -81,6 +97,7 @@ if m_tgg > 0
 end
 echo "vmax_v = $&vmax_v"
 echo "ripple_mv = $&ripple_mv"
+echo "ring_mv = $&ring_mv"
 echo "t15_us = $&t15_us"
 echo "ten_us = $&ten_us"
 echo "tguard_us = $&tguard_us"
