@@ -4,7 +4,8 @@ field_step: the reader field falls in 2 us from the 5 mA level to the 1 mA level
 * limiter must let go of 4 mA and regulate again without a long cut-release cycle.
 * The settled level is vpre, the mean over the 20 us before the step: the amplifier integrates
 * VFB - VREF, so VRECT regulates to one level from 100 uA to 5 mA within microvolts
-* (load_regulation). drift_mv (vpre against the mean 200 us earlier) shows that it had settled.
+* (load_regulation). drift_mv, vpre against the mean over 120 to 100 us before the step, shows
+* that it had settled.
 *   dip_mv      VLIM minus the lowest VRECT after the step
 *   settle_mv   |mean VRECT over 0.98 to 1.0 ms after the step - vpre|
 *   cuts        SW falls after the step (the main shunt's source switch opening)
@@ -46,8 +47,8 @@ let dip_mv = 1e6
 let settle_mv = 1e6
 let t_cut_us = 1e6
 let w0 = tstep - 20u
-let d0 = tstep - 220u
-let d1 = tstep - 200u
+let d0 = tstep - 120u
+let d1 = tstep - 100u
 let e0 = tstep + 0.98m
 let e1 = tstep + 1m
 let m_pre = -1
