@@ -3,24 +3,33 @@
     python3 tools/ask_pwl.py > bench/ask_voc.inc
 
 The levels are the deck's own .params (voc10, voc1m, voc5m), so one file serves both ranges.
-Each level is a burst at Tari 25 us, then one at Tari 6.25 us. A burst is 16 PIE symbols
-alternating data-0 (1 Tari) and data-1 (2 Tari), each ending in a low of half a Tari (VOC = 0,
-its width taken at the edges' midpoints, 0.5 us edges), then 200 us held. Before each burst VOC
-is held for the loop to settle; between levels it ramps at 10 V/ms (the locked peak row ramps
-at 13 V/ms). The burst instants go to .control as .csparams: ask_tbK (first symbol's start),
-ask_teK (end of the hold) and ask_pwK (pulse width), K = 0 to 5 in the order of the bursts.
+Each level is a burst at Tari 25 us, then one at Tari 6.25 us, of 16 PIE symbols alternating
+data-0 (1 Tari) and data-1 (2 Tari), each ending in a low of half a Tari. The 5 mA level then
+takes a third burst, 16 data-0 symbols whose lows last 0.525 Tari at Tari 25 us, the longest
+that Gen-2 allows. A low is VOC = 0, its width taken at the edges' midpoints, with 0.5 us edges,
+and each burst is followed by 200 us held. Before each burst VOC is held for the loop to settle;
+between levels it ramps at 10 V/ms (the locked peak row ramps at 13 V/ms). The burst instants
+go to .control as .csparams: ask_tbK (first symbol's start), ask_teK (end of the hold) and
+ask_pwK (low width), K = 0 to 6 in the order of the bursts, and ask_lowendJ, J = 0 to 15, the
+end of each low of the last burst (the start of its rise, the last instant at VOC = 0).
 """
 import math
 
 EDGE = 0.5e-6
-SYMBOLS = 16
 HOLD = 200e-6
 RATE = 10.0e3               # V/s: the ramps between levels
-TARIS = (25e-6, 6.25e-6)
-# (level's .param, shunt current, settling before each of its bursts): at 10 uA the loop
-# needs about 2 ms from a ramp at tt (VRECT within 1 mV, the shunt within 2%); ask.sp's drift
-# figures check that each burst starts settled
-LEVELS = (("voc10", 10e-6, 3e-3), ("voc1m", 1e-3, 1e-3), ("voc5m", 5e-3, 1e-3))
+PIE = (1, 2) * 8            # symbol lengths in Tari: data-0 and data-1 in turn
+DATA0 = (1,) * 16
+# (level's .param, shunt current, its bursts as (settling before, Tari, symbols, low in Tari)).
+# Settling, on the extracted top at tt (ask, RANGE 1, 0 C, on 481a7e0): at 10 uA VRECT is within
+# 0.5 mV of its final level 1.5 ms after a ramp and 1.5 ms after a burst's hold; at 1 and 5 mA
+# within 0.05 mV 0.25 ms after either. ask.sp's drift figures check each burst's start.
+LEVELS = (
+    ("voc10", 10e-6, ((2.0e-3, 25e-6, PIE, 0.5), (1.5e-3, 6.25e-6, PIE, 0.5))),
+    ("voc1m", 1e-3, ((0.3e-3, 25e-6, PIE, 0.5), (0.3e-3, 6.25e-6, PIE, 0.5))),
+    ("voc5m", 5e-3, ((0.3e-3, 25e-6, PIE, 0.5), (0.3e-3, 6.25e-6, PIE, 0.5),
+                     (0.3e-3, 25e-6, DATA0, 0.525))),
+)
 
 
 def voc_range1(current):
@@ -33,29 +42,33 @@ def ramp_time(step):
     return math.ceil(abs(step) / RATE / 50e-6) * 50e-6
 
 
-def burst(start, tari, level):
-    """PWL points of one burst from its first symbol's start, and the end of its last symbol."""
-    points, width, s = [], tari / 2, start
-    for k in range(SYMBOLS):
-        length = tari if k % 2 == 0 else 2 * tari
-        fall, rise = s + length - width, s + length
+def burst(start, tari, symbols, low, level):
+    """PWL points of one burst from its first symbol's start, the ends of its lows, and the end
+    of its last symbol."""
+    if not 0 < low < min(symbols):
+        raise ValueError(f"a low of {low} Tari does not fit a symbol of {min(symbols)} Tari")
+    points, ends, width, s = [], [], low * tari, start
+    for length in symbols:
+        fall, rise = s + length * tari - width, s + length * tari
         points += [(fall - EDGE / 2, level), (fall + EDGE / 2, "0"),
                    (rise - EDGE / 2, "0"), (rise + EDGE / 2, level)]
-        s += length
-    return points, s
+        ends.append(rise - EDGE / 2)
+        s += length * tari
+    return points, ends, s
 
 
 def timeline():
+    """PWL points, the bursts as (start, end of hold, low width, ends of lows), and the end."""
     points, bursts, t, before = [(0.0, "0")], [], 0.0, 0.0
-    for name, current, settle in LEVELS:
+    for name, current, shapes in LEVELS:
         t += ramp_time(voc_range1(current) - before)
         points.append((t, f"{{{name}}}"))
         before = voc_range1(current)
-        for tari in TARIS:
+        for settle, tari, symbols, low in shapes:
             t += settle
-            shape, end = burst(t, tari, f"{{{name}}}")
+            shape, ends, end = burst(t, tari, symbols, low, f"{{{name}}}")
             points += shape + [(end + HOLD, f"{{{name}}}")]
-            bursts.append((t, end + HOLD, tari / 2))
+            bursts.append((t, end + HOLD, low * tari, ends))
             t = end + HOLD
     return points, bursts, t
 
@@ -68,10 +81,12 @@ def main():
     for time, value in points:
         print(f"+ {time:.7e} {value}")
     print("+ )")
-    for k, (start, stop, width) in enumerate(bursts):
+    for k, (start, stop, width, _) in enumerate(bursts):
         print(f".csparam ask_tb{k} = {start:.7e}")
         print(f".csparam ask_te{k} = {stop:.7e}")
         print(f".csparam ask_pw{k} = {width:.7e}")
+    for j, low_end in enumerate(bursts[-1][3]):
+        print(f".csparam ask_lowend{j} = {low_end:.7e}")
     print(f".csparam ask_tend = {end:.7e}")
 
 
