@@ -595,3 +595,38 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     mV" (CI on db7b83d). The bench prints millivolts: a few microvolts from 100 uA to 5 mA
     are the integrator's (v100u_v and v5m_v in the same log). Fix: the bench lists dv_mv as
     printed (as_printed).
+
+## Benches of the guard's second step, run on today's guard (481a7e0, extracted)
+
+`signoff sim signoff/vistaglimiter.toml BENCH`, one ngspice thread a run, at most two at once.
+The guard is the first one (a latch cut), so these runs say what the new rows see before the
+second step lands.
+
+81. **field_step misses at every point: one cut, then the main shunt drains VRECT.** dip_mv
+    1474 (tt RANGE 0), 1830 (tt RANGE 1), 1724 (ss 0 C), 1910 (ff 70 C), VRECT down to 1.03 to
+    1.28 V, with one cut of 1.2 to 1.3 us at the step; settle_mv 0.004 to 0.025. Cause: as
+    note 78, the cut released early and not re-armed while the gate sits at its 5 mA level.
+    Fix: the cut as a level (the second step). A 0.5 ms hold before the step stopped the
+    solver at ss 0 C 113 us after the step ('timestep too small', node vr); the hold stays
+    0.3 ms, and drift_mv is read 120 to 100 us before the step (0.22 mV at ss 0 C).
+82. **powerup_ring reads the slow return, not only the ringing.** ring_mv at tt: 65.1 and 62.1
+    (1 and 10 us, 0 C), 49.3 and 48.5 (70 C), 41.7 and 35.4 (100 us), 22.7 and 14.4 (300 us).
+    In the waveforms the ringing (2.44 to 3.19 V after a 1 us power-up at 0 C) ends before the
+    window opens; from 30 to 60 us VRECT climbs steadily, 2.93 to 2.995 V, as GG hands back and
+    the integrator catches up. After a 100 us ramp the window holds VRECT's own approach to the
+    limit (2.97 to 3.01 V), 35 to 42 mV of the 50 mV.
+83. **The ask run takes 8 to 14 minutes on this guard, most of it in the 1 and 5 mA bursts.**
+    RANGE 1, 0 C: 828 s and 109,790 steps, of which the 1 and 5 mA bursts take 92,800 (the new
+    data-0 burst 32,000 alone, since every low drains VRECT and every return rings); RANGE 0,
+    70 C: 480 s. The six-burst deck took 504 s (79,900 steps) at RANGE 1, 0 C. Quiet stretches
+    cost 1000 steps a ms at the 1 us step limit and about 7.5 ms of CPU a step, so the holds
+    were shortened (14.85 to 10.45 ms of run). A 2 us limit saved 3% of the steps (796 s) and
+    moved no figure by more than 0.4 mV, so it stays 1 us. ask_hold: 1190 mV (RANGE 1, 0 C)
+    and 1029 mV (RANGE 0, 70 C), the gate lost within each low.
+84. **The slow world's tracking error is 87 mV at VFB.** function at tt 27 C: vfb_deficit_mv
+    87.0 (RANGE 1) and 86.6 (RANGE 0), both at 6.37 ms, in step 5's fall of the source; cuts 0
+    (this guard cuts only on falls over about 15 mV/us). So a level cut with eps near 20 mV at
+    VFB would cut here unless the amplifier's downward adaptive current lands with it.
+85. **ngspice reads le, ge, lt, gt, eq and ne as operators in .control.** A vector named le
+    (the ends of the lows) gave 'syntax error in line segment' and a loop that never ran, with
+    hold_mv printed as 0 (a small test deck, before the ask deck). Fix: the vector is lowends.
