@@ -76,11 +76,13 @@ XCTF TF VSS cap_cmim w=5u l=5u ; 37 fF
 XTE TF ENBN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u ; TF high (no FRZ) until biased: left floating with EN low, TFB's inverter drew 1.2 to 2.8 uA (function check 1)
 XTIP TFB TF VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TF moves slowly
 XTIN TFB TF VSS VSS sg13_hv_nmos w=0.5u l=4u
+XCTB TFB VSS cap_cmim w=3u l=3u ; 14 fF on TFB and FRZB: bare, FRZ's first expiry in a power-up (VRECT 1.3 V) stopped the solver (loop, tt, 10 uA, RANGE 1, 0 C)
 * ---- FRZ = NS and TFB
 XFAP FRZB NS VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XFBP FRZB TFB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XFAN FRZB NS FZN VSS sg13_hv_nmos w=1u l=0.45u
 XFBN FZN TFB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCFB FRZB VSS cap_cmim w=3u l=3u
 XI7P FRZ FRZB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XI7N FRZ FRZB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends vgl_guard
