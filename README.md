@@ -38,7 +38,8 @@ things, each on the present level, with no latch:
   the gate down.
 The amplifier gained a downward adaptive current (a replica of the shunt as its tail, at most
 40 nA), so a source falling at the specification's 6.5 mA/ms is followed with VFB 11 to 18 mV
-low and the slow world is not cut while the shunt carries current. The guard's standby is 7.7
+low from 5 mA to 0.4 mA (tt, schematic); under about 0.1 mA the deficit grows past eps, and the
+function bench counts one cut in 5 of its 14 runs near the end of step 5 (full run on deb20c9). The guard's standby is 7.7
 to 8.8 nA (guard_iq, signoff run of vgl_guard.toml at a9318f8).
 
 The state of this landing: the whole limiter is drawn by one KLayout script

@@ -59,16 +59,21 @@ of 0.1 to 0.35 V/us). vgl_guard handles them; the precise loop keeps the settled
 
 | event | what the guard does |
 |---|---|
-| VRECT rising above the limit (VFB over VREF by about 25 mV) | its 1 pF sense capacitor's current, steered by VFB against VREF, charges GG, the gate of a 60 um guard section of the shunt, so the guard section takes the source's current within a few hundred mV of the rise; its charge leaks back to the loop in about 30 us once the amplifier runs |
-| VRECT falling faster than about 15 mV/us below the limit (VFB under VREF by about 25 mV) | a latch opens a switch in the main shunt's source: the shunt stops within tens of ns while its gate keeps its level, and GG is cleared |
-| VRECT rising again (the field back) | the latch resets and the main shunt returns at the current it carried before the pulse |
-| the cut's first ~45 us | the amplifier's tail is switched off (FRZ), so its integrator keeps its charge through a gap; then it runs again and takes the gate down while the cut holds |
-| ~70 us with no rise (the field stays low, or comes back slowly) | a timer ends the cut, with the gate already low, so a field that returns at any rate finds the main shunt on (bench regain) |
-| a fall soon after a release | not cut: the latch re-arms through its keeper over tens of us, so a field drop from the 5 mA level falls to 0.95 V (field_drop_vmin, open) and a burst is cut once (ask_dip, open) |
-| power-up | no standby bias is needed: the sense capacitor's current is the guard's bias from the first microsecond (tguard_us in the power-up bench) |
+| VRECT rising above the limit (VFB over VREF by about 25 mV), VRECT over ~2 V | its 1 pF sense capacitor's current, steered by VFB against VREF, charges GG, the gate of a 60 um guard section of the shunt, so the guard section takes the source's current within a few hundred mV of the rise; a fall of VRECT empties GG, and it leaks back to the loop in about 30 us once the amplifier runs |
+| VFB under VREF by eps (about 40 mV at VFB: 100 mV at VRECT in RANGE 1, 83 mV in RANGE 0) | the cut: a comparator biased by a 1/960 replica of the main shunt opens a switch in the main shunt's source; the shunt stops while its gate keeps its level, and GG is cleared. No latch: the cut lasts exactly as long as VRECT is under the threshold |
+| VRECT back over the threshold | the switch closes and the main shunt returns at the current it carried before the pulse |
+| the cut's first ~25 us of cut time | the amplifier's integrator holds (FRZ): its tail, its fast pull-down and its downward adaptive current are off. Only a release that lasts ~1.5 us renews the freeze, so every low of a data-0 burst is held, while a field that stays low, or cuts that keep returning after short releases (a fall to a lower level above the limit), let the integrator take the gate down |
+| EN low, or the bias not ready | the cut is forced; EN low also clears GG: no shunt current, guard included |
+| power-up | the up path needs no standby bias: the sense capacitor's current is its bias from the first microsecond (tguard_us in the power-up bench) |
 
-EN low clears GG and opens the switch: no shunt current, guard included. Standby 12 to 15 nA
-(row guard_iq, vgl_guard alone at 2.7 V), all copies of IBN.
+The amplifier follows a source falling at up to 6.5 mA/ms with VFB 11 to 18 mV low from 5 mA
+to 0.4 mA (tt, RANGE 1, schematic, design notes), by a downward adaptive current (a replica of
+the shunt as its tail, at most 40 nA). Under about 0.1 mA the replica is too small and the
+deficit grows: in the full run on commit deb20c9 the function bench printed a largest VFB
+deficit of 38 to 88 mV and one cut in 5 of its 14 runs, as the source neared the limit's level
+(R39 is not closed). Standby 7.7 to
+8.8 nA (row guard_iq, vgl_guard alone at 2.7 V, signoff run of vgl_guard.toml at a9318f8),
+all copies of IBN.
 
 The rows powerup_peak, powerup_settle, ask_over_10u, ask_over_1m, ask_over_5m, ask_dip,
 ask_settle and ask_ripple are in the tables below and in the electrical characteristics; the
