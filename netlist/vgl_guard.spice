@@ -34,7 +34,7 @@ XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=4u
 XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L, as XEBP
 XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=4u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
-XGH GG C GHS VSS sg13_hv_nmos w=1u l=0.45u ; GG off under the comparator's threshold (a GG left from a return drained the next gap)
+XGH GG C GHS VSS sg13_hv_nmos w=0.5u l=4u ; GG emptied under the comparator's threshold (a GG left from a return drained the next gap); weak (~1 uA), so that a fast rise's up path wins over a late release (at w 1 um, l 0.45 um it held GG at 0 as the bias came ready in a 1 us power-up: 3.73 V)
 XGHE GHS ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
 * ---- comparator: VFB against VREF - eps, tail = replica of the main shunt + a floor
 XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, W/L 1/960 of the shunt's, ~4 uA at 5 mA (1/4800 cut 0.3 us late on the extraction, and its late release rang with GG at 1 MHz)
