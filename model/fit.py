@@ -6,8 +6,9 @@ Run by signoff as the command of bench `model`, once for each corner and RANGE, 
    (the drawn blocks' extraction): the divider's ratio and resistance (model/decks/div.sp), the
    shunt's drain current over VGS and VDS and the guard section's share of it (shunt.sp), the
    bias's start-up time, working VRECT and each block's supply current against VRECT (bias.sp),
-   the guard's slope sense, paths, reset, timer, switch delay and the main gate's dip (guard.sp),
-   the amplifier's offset, unity-gain rate, rising boost and fast pull-down trip (amp.sp);
+   the amplifier's offset, unity-gain rate, rising and falling boosts and fast pull-down trip
+   (amp.sp), the guard's cut levels and delays against its replica's bias, its freeze, its
+   pull-down, its up path and the main gate's dip (guard.sp);
 2. fits the parameters and writes them to model.par;
 3. runs the model (model/vistaglimiter.sv, model/tb_agree.sv) in Icarus on the vlim stimulus, and
    at RANGE 1 on the peak ramp, the field gap and one ASK pulse on the storage front;
@@ -145,6 +146,18 @@ def gate_for(shunt, vds, current):
     return float(gs0 + dgs * (j - 1 + (math.log10(current) - line[j - 1]) / (line[j] - line[j - 1])))
 
 
+def current_at(shunt, vds, vgs):
+    """The main shunt's drain current at vgs and vds from its table (shunt_grid's), as the
+    model reads it: log10 ID linear in VGS on the two VDS lines around vds, ID linear between."""
+    gs0, dgs, ngs, ds0, dds, nds, logid = shunt
+    rows = np.asarray(logid, float).reshape(nds, ngs)
+    fg = min(max((vgs - gs0) / dgs, 0.0), ngs - 1.001)
+    fd = min(max((vds - ds0) / dds, 0.0), nds - 1.001)
+    kg, kd = int(fg), int(fd)
+    line = lambda r: 10 ** (rows[r, kg] + (fg - kg) * (rows[r, kg + 1] - rows[r, kg]))
+    return float(line(kd) + (fd - kd) * (line(kd + 1) - line(kd)))
+
+
 def kick(t, gsh, start, stop):
     """(depth, tau) of the main gate's dip after the source switch closes at start: the depth
     below its level just before, and the time constant of an exponential of the same area."""
@@ -158,26 +171,6 @@ def kick(t, gsh, start, stop):
         raise Failed(f"the main gate did not move as the switch closed ({1e3 * depth:.2f} mV)")
     area = float(np.sum((below[1:] + below[:-1]) * np.diff(grid)) / 2)
     return depth, area / depth
-
-
-CROWBAR_BIN, CROWBAR_SPAN = 1e-6, 60e-6
-
-
-def crowbar(t, ig, start, end):
-    """The guard's extra supply current through a hold from start (the cut) to end: its mean
-    in each CROWBAR_BIN from 0.5 us after the cut (past the fall's own current through the
-    slope sense) to CROWBAR_SPAN or the hold's end, less its mean over the 5 us before the cut,
-    and never below zero. Rows (time from the cut to the bin's middle, current)."""
-    t, ig = np.asarray(t, float), np.asarray(ig, float)
-    base = window_mean(t, ig, start - 5.5e-6, start - 0.5e-6)
-    stop = min(end, start + CROWBAR_SPAN)
-    if stop - start < 5 * CROWBAR_BIN:
-        raise Failed(f"a hold of {1e6 * (end - start):.2f} us is too short to read the guard's current")
-    rows, edge = [], start + 0.5e-6
-    while edge + CROWBAR_BIN <= stop:
-        rows.append((edge + CROWBAR_BIN / 2 - start, max(window_mean(t, ig, edge, edge + CROWBAR_BIN) - base, 0.0)))
-        edge += CROWBAR_BIN
-    return rows
 
 
 def bias(t, v, enb, ibn, ib, ia, ish, ig=None, t_rise=1e-6, t_hold=301e-6, t_down=1.301e-3):
@@ -225,31 +218,42 @@ def step_rate(t, out, start, stop, rising, level):
 
 
 RISES = ((3e-3, 100e-6), (10e-3, 150e-6), (40e-3, 60e-6), (150e-3, 30e-6))
-FALLS = ((3e-3, 100e-6), (10e-3, 100e-6), (40e-3, 100e-6), (60e-3, 100e-6), (70e-3, 100e-6), (80e-3, 100e-6),
-         (90e-3, 100e-6), (100e-3, 100e-6), (150e-3, 50e-6), (300e-3, 50e-6), (1.0, 20e-6))
+FALLS = ((3e-3, 100e-6), (10e-3, 100e-6), (20e-3, 100e-6), (40e-3, 100e-6), (60e-3, 100e-6), (70e-3, 100e-6),
+         (80e-3, 100e-6), (90e-3, 100e-6), (100e-3, 100e-6), (150e-3, 50e-6), (300e-3, 50e-6), (1.0, 20e-6))
+CAP_FALL = (100e-3, 30e-6)   # a fall step from the 1 mA gate: the falling boost against its cap
 RISE_TO, FALL_TO = 0.9, 0.3
-TRIP_DROP = 0.1          # V: the fast pull-down has tripped once OUT is this far under its wu line
+TRIP_DROP = 0.1          # V: the fast pull-down has tripped once OUT is this far under its line
+BOOST_SPAN, BOOST_DROP = 2e-6, 0.05   # the falling boost: OUT's mean rate over 2 us or its first 50 mV
 
 
-def amp_schedule(vnom):
+def amp_schedule(vnom, vg1=0.85):
     """The amp deck's schedule: PWL lists of ph, tgt and vst, the end, and the phases read.
     Balance at OUT = 0.9 V (1 ms), a 4 mV step of the target (0.6 ms), then falls from OUT at
-    1.2 V (servo 100 us, then the step for its window) and rises from OUT low (vst = -300 mV for
-    20 us, then -20 mV for 40 us: the fast pull-down, which trips near -65 mV, let go as on a
-    source ramp); every step has a 0.1 us edge and is timed from its start."""
+    1.2 V (servo 100 us, then the step for its window), one fall (CAP_FALL) from OUT at vg1, the
+    main shunt's gate at 1 mA (servo 200 us), and rises from OUT low (vst = -300 mV for 20 us,
+    then -20 mV for 40 us: the fast pull-down, which trips near -65 mV, let go as on a source
+    ramp); every step has a 0.1 us edge and is timed from its start."""
     edge = 1e-7
     ph, tgt, vst = [(0, 1)], [(0, 0.9), (1e-3, 0.9), (1e-3 + edge, 0.904)], [(0, 0)]
     phases = {"balance": (0.8e-3, 1e-3), "wu": (1e-3, 1.6e-3), "fall": [], "rise": []}
     now = 1.6e-3
     tgt += [(now, 0.904), (now + edge, 1.2)]
-    for err, width in FALLS:
-        now += 100e-6                                  # servo to 1.2 V
-        ph += [(now, 1), (now + edge, 0)]
-        vst += [(now, 0), (now + edge, -err)]
-        phases["fall"].append((err, now, now + width))
+
+    def fall(err, width, servo):
+        nonlocal now
+        now += servo
+        ph.extend([(now, 1), (now + edge, 0)])
+        vst.extend([(now, 0), (now + edge, -err)])
+        window = (err, now, now + width)
         now += width
-        ph += [(now, 0), (now + edge, 1)]
-        vst += [(now, -err), (now + edge, 0)]
+        ph.extend([(now, 0), (now + edge, 1)])
+        vst.extend([(now, -err), (now + edge, 0)])
+        return window
+
+    for err, width in FALLS:
+        phases["fall"].append(fall(err, width, 100e-6))
+    tgt += [(now, 1.2), (now + edge, vg1)]
+    phases["cap"] = fall(*CAP_FALL, 200e-6)
     ph += [(now + 2 * edge, 1), (now + 3 * edge, 0)]
     now += 3 * edge
     for err, width in RISES:
@@ -264,14 +268,26 @@ def amp_schedule(vnom):
     return ph, tgt, vst, now, phases
 
 
-def trip(t, out, e, wu, start, stop):
+def falling_boost(t, out, e, wu, start, stop):
+    """The downward adaptive current's rate on one fall step of error -e (e > 0): OUT's mean
+    fall from the step over BOOST_SPAN or its first BOOST_DROP, whichever comes first, less the
+    integrator's own wu e; never below zero."""
+    begin = at(t, out, start)
+    end = min(stop, start + BOOST_SPAN)
+    reached = crossing(t, out, begin - BOOST_DROP, False, start=start, stop=end)
+    span = (reached if reached is not None and reached > start else end) - start
+    return max((begin - at(t, out, start + span)) / span - wu * e, 0.0)
+
+
+def trip(t, out, e, wu, start, stop, boost=0.0):
     """(1/T, collapse rate) of the fast pull-down on one fall step of error -e (e > 0), OUT
     from about 1.2 V: it trips once OUT is TRIP_DROP under the line of the integrator's own
-    fall, wu e, and then collapses; T is the time from the step to the trip, the collapse rate
-    the mean rate from there to FALL_TO. (0, 0) if it doesn't trip within the window."""
+    fall with its falling boost, wu e + boost, and then collapses; T is the time from the step
+    to the trip, the collapse rate the mean rate from there to FALL_TO beyond that line's.
+    (0, 0) if it doesn't trip within the window."""
     t, out = np.asarray(t, float), np.asarray(out, float)
     begin = at(t, out, start)
-    below = out - (begin - wu * e * (t - start))
+    below = out - (begin - (wu * e + boost) * (t - start))
     tripped = crossing(t, below, -TRIP_DROP, False, start=start, stop=stop)
     if tripped is None or tripped <= start:
         return 0.0, 0.0
@@ -281,16 +297,30 @@ def trip(t, out, e, wu, start, stop):
         rate = (level - FALL_TO) / (reached - tripped)
     else:
         rate = (level - at(t, out, stop)) / (stop - tripped)
+    rate -= wu * e + boost
     if rate <= 0:
         raise Failed(f"OUT tripped at {1e3 * e:.0f} mV under balance and did not fall")
     return 1 / (tripped - start), rate
 
 
-def amplifier(t, out, err, phases):
-    """(vos, wu, rise table, fall table) from the amp deck: vos the mean error at balance; wu
-    1/tau of OUT's answer to the target's 4 mV step (the loop OUT -> VFB has gain 1, so
+def boost_cap(fall, e, boost, current):
+    """The falling boost's cap per ampere of shunt current (V/s/A): the boost seen on a step of
+    error -e from a gate that carries current, against the fall table's boost at e (steps from
+    OUT at 1.2 V); where it reaches 0.9 of that, the cap is not seen and its bound is kept."""
+    rows = sorted(fall)
+    full = float(np.interp(e, [row[0] for row in rows], [row[1] for row in rows]))
+    if not current > 0:
+        raise Failed(f"the shunt carries {current:g} A at the cap step's gate")
+    return (full if boost >= 0.9 * full else boost) / current
+
+
+def amplifier(t, out, err, phases, drain=None):
+    """(vos, wu, rise table, fall table, cap) from the amp deck: vos the mean error at balance;
+    wu 1/tau of OUT's answer to the target's 4 mV step (the loop OUT -> VFB has gain 1, so
     dOUT/dt = wu (VFB - VREF - vos) gives tau = 1/wu); each rise step's rate less wu e as the
-    adaptive boost; each fall step's trip of the fast pull-down (1/T and its collapse rate)."""
+    rising boost; each fall step's falling boost and its trip of the fast pull-down (1/T and
+    its collapse rate); the boost's cap per ampere from the step at the 1 mA gate (boost_cap),
+    drain giving the main shunt's current at a gate voltage."""
     b0, b1 = phases["balance"]
     vos = window_mean(t, err, b0, b1)
     w0, w1 = phases["wu"]
@@ -313,10 +343,18 @@ def amplifier(t, out, err, phases):
         e = vos - window_mean(t, err, start + 1e-6, stop)
         if e <= 0 or at(t, out, start) < 1.0:
             raise Failed(f"a fall step gave error {-e:g} V from OUT at {at(t, out, start):g} V")
-        fall.append((e,) + trip(t, out, e, wu, start, stop))
-    if not any(row[1] > 0 for row in fall):
+        boost = falling_boost(t, out, e, wu, start, stop)
+        fall.append((e, boost) + trip(t, out, e, wu, start, stop, boost))
+    if not any(row[2] > 0 for row in fall):
         raise Failed("the fast pull-down never tripped, not even at the largest fall step")
-    return vos, wu, rise, fall
+    cap = 0.0
+    if drain is not None:
+        _, start, stop = phases["cap"]
+        e = vos - window_mean(t, err, start + 1e-6, stop)
+        if e <= 0:
+            raise Failed(f"the cap step gave error {-e:g} V")
+        cap = boost_cap(fall, e, falling_boost(t, out, e, wu, start, stop), drain(at(t, out, start)))
+    return vos, wu, rise, fall, cap
 
 
 # ---------------------------------------------------------------- the guard
@@ -325,23 +363,21 @@ VREF = 1.2               # V: the bandgap, as every deck drives it
 CD = 1e-12               # F: the guard's slope-sense capacitor XCD
 I0_OF_IBN = 0.1          # the slope sense's standby current: XPB (1u/20u) against the amplifier's diode (4u/8u)
 GUARD_DT = 20e-9         # s: the model's step
-SUB_DV = 10e-3           # V: VRECT's change in one substep of the guard, at most
+SUB_DV = 10e-3           # V: VRECT's change in one substep of the slope sense, at most
 QLIN = 1e-3              # V: the slope sense linearised this close to rest
-ESTEP = 1e-6             # V: the steering shares found again once VFB - VREF has moved this much
+ESTEP = 1e-6             # V: the up path's share found again once VFB - VREF has moved this much
 SUB_MAX = 64
 
-
-GUARD_NAMES = ("k", "a", "b", "kup", "dup", "sup", "leak", "eps", "sf", "qh", "dz", "sr", "dr", "rmax",
-               "td", "tfrz", "ktm", "tlo")           # and kon, ton: the main gate's dip, for the model only
+UP_NAMES = ("k", "a", "b", "kup", "dup", "sup", "leak")
 
 
 def sense(p, vs):
     """The guard's slope sense over VRECT's samples vs, one a model step (GUARD_DT): each step
     in substeps of at most SUB_DV of VRECT (SUB_MAX at most), dq/dt = dV/dt - k (exp(q/a) -
     exp(-q/b)) implicit (backward Euler, Newton; linearised within QLIN of rest), from rest
-    (q = 0). Per substep: its step,
-    its place in the step (1..n of n), VRECT, and the rise and fall charges ir = k exp(q/a) h,
-    jf = k exp(-q/b) h (volts of VRECT: charge over CD), h its length."""
+    (q = 0). Per substep: its step, its place in the step (1..n of n), VRECT, and the rise and
+    fall charges ir = k exp(q/a) h, jf = k exp(-q/b) h (volts of VRECT: charge over CD), h its
+    length."""
     k, a, b = p["k"], p["a"], p["b"]
     rows, q = [], 0.0
     for step in range(1, len(vs)):
@@ -365,100 +401,42 @@ def sense(p, vs):
     return np.array(rows).reshape(-1, 6)
 
 
-class Run:
-    """What the guard did over a replay: HOLD's changes (time, state), placed within their
-    substep where h or r crossed its threshold (SW's are td later), and GG, HOLD and FRZ at the
-    end of each model step."""
-    def __init__(self, n, gg):
-        self.edges = []
-        self.gg = np.full(n, gg, float)
-        self.hold = np.zeros(n, bool)
-        self.frz = np.zeros(n, bool)
-
-
-def paths(p, sub, ts, es, gg=0.0, fb=None, gb=None, until=None, en=True, bias=True):
-    """vgl_guard's paths on the slope sense's substeps (sense()), as model/vistaglimiter.sv
-    steps them; ts and es are the model grid's times and VFB - VREF, fb and gb override the
-    steering shares (currents in volts of VRECT per second, over CD):
-      up path    dGG/dt = kup (ir (2 fB - 1) - (1 - gB) jf) - leak, 0 <= GG <= V, 0 with EN low
-      fall path  dh/dt = gB jf - ir - dz, 0 <= h <= 2 qh; HOLD sets once h >= qh
-      reset      dr/dt = ir - sr, 0 <= r <= rmax (rmax before the bias starts); HOLD clears
-                 while r >= dr, and with EN low
-      timer      dtau/dt = -1 while HOLD, else ktm, -tlo <= tau <= tfrz; FRZ = HOLD and tau > 0
-      switch     SW follows HOLD td later (the latch's inverters and the switch driver)
-    with fB = 1 / (1 + exp(-(e - dup) / sup)) and gB = 1 / (1 + exp((e + eps) / sf)), the
-    shares of the rise and fall currents steered to the VFB side, e = VFB - VREF (found again
-    once e has moved ESTEP since they last were). until =
-    (time, state) stops it at HOLD's first change to state after that time."""
-    missing = [name for name in GUARD_NAMES if name not in p]
+def paths(p, sub, ts, es, gg=0.0, fb=None, cut=None, en=True, bias=True):
+    """GG at the end of each model step, vgl_guard's up path on the slope sense's substeps
+    (sense()) as model/vistaglimiter.sv steps it; ts and es are the model grid's times and
+    VFB - VREF, fb overrides the up pair's share, cut (one flag a step) clears GG:
+      dGG/dt = kup ir (2 fB - 1) - leak (the leak once the amplifier runs), 0 <= GG <= V,
+    GG = 0 while cut or with EN low, fB = 1 / (1 + exp(-(e - dup) / sup)) the share of the
+    rise current steered to the VFB side (found again once e has moved ESTEP)."""
+    missing = [name for name in UP_NAMES if name not in p]
     if missing:
-        raise Failed(f"the guard has no {', '.join(missing)}")
-    run = Run(len(ts), gg)
+        raise Failed(f"the guard's up path has no {', '.join(missing)}")
+    out = np.full(len(ts), gg, float)
     if not len(sub):
-        return run
+        return out
     steps = sub[:, 0].astype(int)
     e = (es[steps - 1] + (es[steps] - es[steps - 1]) * sub[:, 1]).tolist()
-    for m in range(1, len(e)):                       # the shares are found again once e moves ESTEP
+    for m in range(1, len(e)):
         if abs(e[m] - e[m - 1]) <= ESTEP:
             e[m] = e[m - 1]
     e = np.array(e)
     up = np.full(len(sub), fb) if fb is not None else 1 / (1 + np.exp(-(e - p["dup"]) / p["sup"]))
-    down = np.full(len(sub), gb) if gb is not None else 1 / (1 + np.exp((e + p["eps"]) / p["sf"]))
-    gain = p["kup"] * (sub[:, 3] * (2 * up - 1) - (1 - down) * sub[:, 4]) - (p["leak"] * sub[:, 5] if bias else 0.0)
-    fill = down * sub[:, 4] - sub[:, 3] - p["dz"] * sub[:, 5]
-    drain = sub[:, 3] - p["sr"] * sub[:, 5]
-    qh, hmax, dr, rmax, ktm, tlo, tfrz = p["qh"], 2 * p["qh"], p["dr"], p["rmax"], p["ktm"], -p["tlo"], p["tfrz"]
-    h = r = 0.0
-    hold, tau = False, tfrz
-    for m, (step, part, v, length, grow, charge, empty) in enumerate(zip(
-            steps.tolist(), sub[:, 1].tolist(), sub[:, 2].tolist(), sub[:, 5].tolist(), gain.tolist(),
-            fill.tolist(), drain.tolist())):
-        if en:
-            gg += grow
-            gg = 0.0 if gg < 0.0 else gg
-            gg = v if gg > v else gg
-        else:
+    gain = p["kup"] * sub[:, 3] * (2 * up - 1) - (p["leak"] * sub[:, 5] if bias else 0.0)
+    off = np.zeros(len(sub), bool) if cut is None else np.asarray(cut, bool)[steps]
+    for step, part, v, grow, clear in zip(steps.tolist(), sub[:, 1].tolist(), sub[:, 2].tolist(), gain.tolist(),
+                                          off.tolist()):
+        gg += grow
+        gg = 0.0 if gg < 0.0 else v if gg > v else gg
+        if clear or not en:
             gg = 0.0
-        h_was, r_was = h, r
-        h += charge
-        h = 0.0 if h < 0.0 else hmax if h > hmax else h
-        if bias:
-            r += empty
-            r = 0.0 if r < 0.0 else rmax if r > rmax else r
-        else:
-            r = rmax
-        was = hold
-        if r >= dr or not en:
-            hold = False
-        elif h >= qh:
-            hold = True
-        tau += -length if hold else ktm * length
-        tau = tlo if tau < tlo else tfrz if tau > tfrz else tau
         if part == 1.0:
-            run.gg[step], run.hold[step], run.frz[step] = gg, hold, hold and tau > 0
-        if hold != was:
-            # when within the substep: h through qh or r back under dr (a cut), r through dr (a release)
-            if not en:
-                frac = 1.0
-            elif hold:
-                frac = (qh - h_was) / (h - h_was) if h_was < qh else 0.0
-                if r_was >= dr:
-                    frac = max(frac, (r_was - dr) / (r_was - r))
-            else:
-                frac = (dr - r_was) / (r - r_was) if r_was < dr else 0.0
-            when = ts[step - 1] + GUARD_DT * part - length + length * frac
-            run.edges.append((when, hold))
-            if until and hold == until[1] and when > until[0]:
-                run.gg[step:] = gg
-                return run
-    return run
-    return run
-    return run
+            out[step] = gg
+    return out
 
 
-def replay(p, t, v, e, start, stop, gg=0.0, fb=None, gb=None, until=None, cache=None):
-    """The guard from rest (GG at gg) through the measured VRECT and VFB - VREF from start to
-    stop on the model's grid: its Run. cache: a dict that keeps the slope sense's substeps."""
+def replay(p, t, v, e, start, stop, gg=0.0, fb=None, cache=None):
+    """GG from rest (at gg) through the measured VRECT and VFB - VREF from start to stop on the
+    model's grid. cache: a dict that keeps the slope sense's substeps."""
     grid = np.arange(start, stop + GUARD_DT / 2, GUARD_DT)
     key = (p["k"], p["a"], p["b"], start, stop)
     sub = cache.get(key) if cache is not None else None
@@ -466,12 +444,7 @@ def replay(p, t, v, e, start, stop, gg=0.0, fb=None, gb=None, until=None, cache=
         sub = sense(p, np.interp(grid, t, v))
         if cache is not None:
             cache[key] = sub
-    return paths(p, sub, grid, np.interp(grid, t, e), gg, fb, gb, until)
-
-
-def first_edge(guard, after, state):
-    """The first time after `after` at which HOLD became state, or None."""
-    return next((when for when, now in guard.edges if when > after and now == state), None)
+    return paths(p, sub, grid, np.interp(grid, t, e), gg, fb)
 
 
 def solve(f, target, lo, hi, n=24, strict=True):
@@ -489,88 +462,6 @@ def solve(f, target, lo, hi, n=24, strict=True):
         else:
             hi = mid
     return (lo + hi) / 2
-
-
-TIMER_GAPS = (25e-6, 45e-6)
-
-
-def guard_schedule(vnom, ratio=0.4):
-    """The guard deck's schedule: PWL lists of VRECT and VFB, the end, and each event's start.
-    VRECT rests at vnom and VFB 150 mV under VREF (e = -0.15 V) between events, 60 us or more
-    apart (the reset node back at rest); VFB moves 20 us before an event that needs another e.
-    f1, f5: falls of 0.4 V at 1 and 5 V/us, r1, r5 the returns at the same rates 10 us later;
-    fs: a fall at 10 mV/us; fe0: a 1 V/us fall at e = 0; ft: the field's fall on the storage
-    front at the 1 mA level, VFB following VRECT at the divider's ratio; rs: a rise at 15 mV/us
-    10 us after a fall; tr: a fall at 20 mV/us right after a 1 V/us rise of 0.4 V; u0, u1, u2:
-    rises of 0.1 V at 1 V/us at e = +100, +60 and +40 mV, e back to -0.15 V 15 us later; t1: a
-    hold of 80 us; t2: holds of 12 and 80 us, the second fall 3 us after the first return (the
-    reset node, floored by the return, lets it cut some 10 us later); t3: holds of 80 us,
-    TIMER_GAPS apart (falls of 0.2 V and returns at 1 V/us)."""
-    vr, fb = [(0.0, 0.0), (100e-6, vnom)], [(0.0, VREF - 0.15)]
-    ev = {}
-
-    def go(when, to, rate):
-        level = vr[-1][1]
-        vr.extend([(when, level), (when + abs(to - level) / rate, to)])
-        return vr[-1][0]
-
-    def aim(when, e):
-        fb.extend([(when, fb[-1][1]), (when + 2e-6, VREF + e)])
-
-    now = 400e-6
-    for name, rate in (("1", 1e6), ("5", 5e6)):
-        ev["f" + name] = now
-        go(now, vnom - 0.4, rate)
-        ev["r" + name] = now + 10e-6
-        now = go(now + 10e-6, vnom, rate) + 60e-6
-    ev["fs"] = now
-    end = go(now, vnom - 0.3, 1e4)
-    now = go(end + 5e-6, vnom, 1e6) + 60e-6
-    aim(now - 20e-6, 0.0)
-    ev["fe0"] = now
-    go(now, vnom - 0.4, 1e6)
-    aim(now + 5e-6, -0.15)
-    now = go(now + 10e-6, vnom, 1e6) + 60e-6
-    # ft: the field's fall on the storage front at the 1 mA level (VRECT gathers speed over
-    # 0.2 us to 1 V/us), VFB following VRECT as the divider gives it
-    aim(now - 20e-6, 0.0)
-    ev["ft"] = now
-    edge = [(0.0, 0.0), (100e-9, 0.012), (200e-9, 0.069), (531e-9, 0.4)]
-    vr.extend((now + dt, vnom - dv) for dt, dv in edge)
-    fb.extend((now + dt, VREF - ratio * dv) for dt, dv in edge)
-    aim(now + 5e-6, -0.15)
-    now = go(now + 10e-6, vnom, 1e6) + 60e-6
-    go(now, vnom - 0.4, 1e6)
-    ev["rs"] = now + 10e-6
-    end = go(now + 10e-6, vnom + 0.05, 1.5e4)
-    now = go(end, vnom, 2e3) + 60e-6
-    go(now, vnom - 0.4, 1e6)
-    ev["tr"] = go(now + 10e-6, vnom, 1e6)
-    end = go(ev["tr"], vnom - 0.4, 2e4)
-    now = go(end + 5e-6, vnom, 1e6) + 60e-6
-    for name, e in (("u0", 0.1), ("u1", 0.06), ("u2", 0.04)):
-        aim(now - 20e-6, e)
-        ev[name] = now
-        go(now, vnom + 0.1, 1e6)
-        aim(now + 15e-6, -0.15)
-        now = go(now + 35e-6, vnom, 2e3) + 30e-6
-    ev["t1"] = now
-    go(now, vnom - 0.2, 1e6)
-    now = go(now + 80e-6, vnom, 1e6) + 200e-6
-    ev["t2"] = now
-    go(now, vnom - 0.2, 1e6)
-    end = go(now + 12e-6, vnom, 1e6)
-    go(end + 3e-6, vnom - 0.2, 1e6)
-    now = go(end + 83e-6, vnom, 1e6) + 200e-6
-    ev["t3"] = now
-    go(now, vnom - 0.2, 1e6)
-    for gap in TIMER_GAPS:
-        end = go(now + 80e-6, vnom, 1e6)
-        now = end + gap
-        go(now, vnom - 0.2, 1e6)
-    now = go(now + 80e-6, vnom, 1e6) + 20e-6
-    fb.append((now, fb[-1][1]))
-    return vr, fb, now, ev
 
 
 def intervals(t, y, v, start, stop):
@@ -595,141 +486,251 @@ def intervals(t, y, v, start, stop):
     return pairs
 
 
-def timer(holds, frz, span):
-    """(tfrz, ktm, tlo) from the timer's events: holds and frz are the (start, end) pairs of HOLD
-    (SW low) and FRZ over span, which begins with the timer full (tfrz of freeze left). The
-    first hold (t1) is long: FRZ's length is tfrz. The next two (t2, 12 us, then the next as
-    soon as the reset lets it) give the recharge rate ktm, unless the timer came back full
-    between them; the rest (t3: after holds of 80 us, at the floor -tlo) give
-    tlo, from each probe that is neither empty nor full; if every one is, tlo is the bound
-    that they set."""
-    s0, s1 = span
-    holds = [h for h in holds if s0 <= h[0] < s1]
-    if len(holds) != 4 + len(TIMER_GAPS):
-        raise Failed(f"{len(holds)} holds in the timer's events, expected {4 + len(TIMER_GAPS)}")
+LEVELS = ("off", "g1", "g5")     # GSH for the delay events: the amplifier low, the 1 and 5 mA gates
+DELAY_RATE = 0.4e6       # V/s of VFB: the delay events' edges (VRECT 1 V/us at RANGE 1)
+DELAY_DEPTH = 0.1        # V: VFB under VREF in a delay event
+DELAY_HOLD = {"off": 40e-6, "g1": 8e-6, "g5": 8e-6}   # s: a delay event's cut (on the floor alone, us)
+DELAY_REST = {"off": 60e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
+LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.06   # V/s, V: the level event's slow edges of VFB
+FREEZE_HOLD = 60e-6      # s: the long cut, past the freeze
+RELEASES = tuple(0.25e-6 * k for k in range(1, 17))   # s: VFB's releases after it, in turn
+RELEASE_CUT = 3e-6       # s: VFB's cut after each
 
+
+def guard_schedule(vnom, gates, ratio=0.4):
+    """The guard deck's schedule: PWL lists of VRECT, the guard's VFB, the amplifier's mode ph
+    (1: its own VFB servoes GSH to tgt; 0: its VFB at VREF) and tgt, the end, and each event's
+    start. VRECT rests at vnom and VFB at VREF (e = 0: no cut, the up path idle) between events.
+    gates: GSH for each of LEVELS.
+    i_L: 20 us at rest with GSH at level L, for the guard's supply current (the replica's share);
+    d_L: VFB falls DELAY_DEPTH at DELAY_RATE, holds DELAY_HOLD[L], comes back and rests
+    DELAY_REST[L] (the cut's and the release's delays at that bias);
+    lv: at the 5 mA gate, VFB falls LEVEL_DEPTH at LEVEL_RATE and comes back at it (the levels);
+    fz: the amplifier's VFB at VREF, VFB down for FREEZE_HOLD (FRZ's length and the gate's
+    defined fall after it), then released for each of RELEASES in turn with RELEASE_CUT cuts
+    between (the release that renews FRZ);
+    u0, u5, u1, u2: rises of 0.1 V at 1, 5, 1 and 1 V/us at e = +100, +100, +60 and +40 mV,
+    e back to 0 15 us later, VRECT back at 2 mV/us (the up path)."""
+    vr, fb, ph, tgt = [(0.0, 0.0), (100e-6, vnom)], [(0.0, VREF)], [(0.0, 1.0)], [(0.0, gates["off"])]
+    ev = {}
+
+    def move(wave, when, to, rate=None):
+        level = wave[-1][1]
+        end = when + (abs(to - level) / rate if rate else 0.1e-6)
+        wave.extend([(when, level), (end, to)])
+        return end
+
+    now = 200e-6                                       # the bias and the amplifier started
+    for name in LEVELS:
+        move(tgt, now, gates[name])
+        now += 100e-6                                  # the gate servoed to its level
+        ev["i_" + name] = now - 20e-6
+        ev["d_" + name] = now
+        end = move(fb, now, VREF - DELAY_DEPTH, DELAY_RATE)
+        now = move(fb, end + DELAY_HOLD[name], VREF, DELAY_RATE) + DELAY_REST[name]
+    ev["lv"] = now
+    end = move(fb, now, VREF - LEVEL_DEPTH, LEVEL_RATE)
+    now = move(fb, end + 1e-6, VREF, LEVEL_RATE) + 30e-6
+    ev["fz"] = now
+    move(ph, now - 0.1e-6, 0.0)
+    end = move(fb, now, VREF - DELAY_DEPTH, DELAY_RATE) + FREEZE_HOLD
+    ev["releases"] = []
+    for gap in RELEASES:
+        up = move(fb, end, VREF, DELAY_RATE)
+        ev["releases"].append(end)
+        end = move(fb, up + gap, VREF - DELAY_DEPTH, DELAY_RATE) + RELEASE_CUT
+    now = move(fb, end, VREF, DELAY_RATE) + 30e-6
+    move(ph, now, 1.0)
+    now += 50e-6
+    for name, e, rate in (("u0", 0.1, 1e6), ("u5", 0.1, 5e6), ("u1", 0.06, 1e6), ("u2", 0.04, 1e6)):
+        move(fb, now - 20e-6, VREF + e, 1e5)
+        ev[name] = now
+        move(vr, now, vnom + 0.1, rate)
+        move(fb, now + 15e-6, VREF, 1e5)
+        now = move(vr, now + 35e-6, vnom, 2e3) + 30e-6
+    for wave in (vr, fb, ph, tgt):
+        wave.append((now, wave[-1][1]))
+    return vr, fb, ph, tgt, now, ev
+
+
+def delay_charge(bias, delay):
+    """(q, floor) of the comparator's delay td = q / (I + floor) from (I, td) pairs, the
+    replica's current I and the delay measured at it: least squares in log td (each delay
+    counts alike, from the floor's microseconds to the 5 mA gate's tens of ns), over floors from
+    1 pA to 10 uA. Fewer than two distinct currents, or a delay that is not positive, fail."""
+    bias, delay = np.asarray(bias, float), np.asarray(delay, float)
+    if len(bias) != len(delay) or len(np.unique(bias)) < 2 or not np.all(delay > 0) or not np.all(bias >= 0):
+        raise Failed(f"the comparator's delays {delay.tolist()} at {bias.tolist()} A give no charge")
+
+    def misfit(floor):
+        log_q = np.mean(np.log(delay) + np.log(bias + floor))
+        return float(np.sum((np.log(delay) - log_q + np.log(bias + floor)) ** 2)), math.exp(log_q)
+    grid = np.logspace(-12, -5, 281)
+    best = min(range(len(grid)), key=lambda k: misfit(grid[k])[0])
+    lo, hi = grid[max(best - 1, 0)], grid[min(best + 1, len(grid) - 1)]
+    for _ in range(60):                              # golden section in log floor
+        x1, x2 = lo * (hi / lo) ** 0.382, lo * (hi / lo) ** 0.618
+        if misfit(x1)[0] < misfit(x2)[0]:
+            hi = x2
+        else:
+            lo = x1
+    floor = math.sqrt(lo * hi)
+    return misfit(floor)[1], floor
+
+
+def charge_at(bias, delay, floor):
+    """The charge q of td = q / (I + floor) that fits the (I, td) pairs best in log td, the
+    floor given."""
+    bias, delay = np.asarray(bias, float), np.asarray(delay, float)
+    if len(bias) != len(delay) or not len(bias) or not np.all(delay > 0):
+        raise Failed(f"the comparator's delays {delay.tolist()} give no charge")
+    return float(math.exp(np.mean(np.log(delay) + np.log(bias + floor))))
+
+
+def edge_after(pairs, when, within, falling):
+    """The first cut's start (falling: SW falls) or end (SW rises) from when to when + within,
+    in the (start, end) pairs of SW low; None if there is none."""
+    return next((pair[0 if falling else 1] for pair in pairs if when <= pair[0 if falling else 1] <= when + within), None)
+
+
+def freeze(holds, frz, long_cut, releases):
+    """(tfrz, tfree) from the freeze event: holds and frz are the (start, end) pairs of SW low
+    and of FRZ. tfrz is FRZ's length in the long cut (the one that starts at long_cut). Then
+    the releases that follow, in order of length: tfree lies between the longest one after which
+    the next cut had no FRZ and the first one after which it had (FRZ for more than half the
+    cut); its middle."""
     def frozen(hold):
         inside = [min(f[1], hold[1]) - max(f[0], hold[0]) for f in frz if f[0] < hold[1] and f[1] > hold[0]]
         return max(inside) if inside else 0.0
-    lengths = [frozen(h) for h in holds]
-    tfrz = lengths[0]
-    if not 0 < tfrz < 0.95 * (holds[0][1] - holds[0][0]):
-        raise Failed(f"FRZ lasted {1e6 * tfrz:.2f} us of a {1e6 * (holds[0][1] - holds[0][0]):.1f} us hold")
-    short, gap = holds[1][1] - holds[1][0], holds[2][0] - holds[1][1]
-    if short >= tfrz or lengths[1] < 0.95 * short:
-        raise Failed(f"FRZ lasted {1e6 * lengths[1]:.2f} us of the short hold, {1e6 * short:.2f} us")
-    if lengths[2] > 0.97 * tfrz:
-        raise Failed(f"the timer came back full in the {1e6 * gap:.2f} us between t2's holds: no recharge rate")
-    ktm = (lengths[2] - tfrz + short) / gap
-    if ktm <= 0:
-        raise Failed(f"the timer did not recharge between holds (ktm {ktm:g})")
-
-    def predicted(tlo):
-        tau, out, last = tfrz, [], holds[0][0]
-        for start, end in holds:
-            tau = min(tau + ktm * (start - last), tfrz)
-            out.append(min(max(tau, 0.0), end - start))
-            tau, last = max(tau - (end - start), -tlo), end
-        return out
-    probes = range(4, len(holds))
-    inside = [k for k in probes if 0.02 * tfrz < lengths[k] < 0.97 * tfrz]
-    if inside:
-        tlo = solve(lambda x: -sum(predicted(x)[k] - lengths[k] for k in inside), 0.0, 0.0, 20 * tfrz)
-    elif all(lengths[k] <= 0.02 * tfrz for k in probes):
-        tlo = ktm * (holds[-1][0] - holds[-2][1])
-    else:
-        tlo = max(ktm * (holds[4][0] - holds[3][1]) - tfrz, 0.0)
-    return tfrz, ktm, tlo
+    first = next((k for k, h in enumerate(holds) if abs(h[0] - long_cut) < 5e-6), None)
+    if first is None:
+        raise Failed("the long cut of the freeze event did not happen")
+    tfrz = frozen(holds[first])
+    if not 0 < tfrz < 0.95 * (holds[first][1] - holds[first][0]):
+        raise Failed(f"FRZ lasted {1e6 * tfrz:.2f} us of a {1e6 * (holds[first][1] - holds[first][0]):.1f} us cut")
+    later, short = holds[first + 1:first + 1 + len(releases)], []
+    for before, hold in zip(holds[first:], later):
+        length = hold[0] - before[1]
+        if frozen(hold) > 0.5 * (hold[1] - hold[0]):
+            if not short:
+                raise Failed(f"the first release ({1e6 * length:.2f} us) already renewed FRZ: tfree is shorter")
+            return tfrz, (max(short) + length) / 2
+        short.append(length)
+    raise Failed(f"no release up to {1e6 * max(short, default=0):.2f} us renewed FRZ")
 
 
-def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, passes=3):
-    """The guard's parameters (GUARD_NAMES, kon, ton, crowbar) from the guard deck at
-    temperature temp (C). b = kT/q (the follower XMF, driven at its source); k, the slope
-    sense's standby, IBN / 10 (XPB against the amplifier's diode); sup = a (the up pair and the
-    rise diode both in weak inversion); the timer from HOLD's and FRZ's lengths (timer()). The
-    rest by matching the guard's equations, replayed on the deck's own VRECT and VFB
-    (replay()), to the deck's events, one parameter to one event: qh and td to the cuts of
-    the 1 and 5 V/us falls f1 and f5, dz to that of the 10 mV/us fall fs; gB at e = 0 to fe0's
-    cut, fixing eps / sf, then sf to the cut of ft (a field's fall, VFB falling with VRECT);
-    dr and a to the releases of the 1 and 5 V/us rises r1 and r5, sr to that of the 15 mV/us
-    rise rs; rmax to tr's cut; kup to u0's highest GG (e = +100 mV), dup to u1's and u2's
-    (+60 and +40 mV) together, leak to u0's GG 8 us after VFB falls back. Each pass but the
-    last takes a bracket's end where an event lies beyond it. The main gate's dip as the
-    switch closes at the end of r1 gives kon and ton (kick()), the guard's own current through
-    t1's hold its crowbar rows (crowbar())."""
+def pulldown(t, gsh, start, stop):
+    """The gate's fall rate (V/s, positive) from start to stop: the slope of a straight line
+    fitted to GSH there."""
+    t, gsh = np.asarray(t, float), np.asarray(gsh, float)
+    keep = (t >= start) & (t <= stop)
+    if stop - start < 2e-6 or keep.sum() < 5:
+        raise Failed(f"{1e6 * (stop - start):.2f} us of the unfrozen cut is too short to read the gate's fall")
+    return -float(np.polyfit(t[keep], gsh[keep], 1)[0])
+
+
+def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0), passes=3):
+    """The guard's parameters from the guard deck at temperature temp (C); drain gives the main
+    shunt's current at a gate voltage, amp is the amplifier's (vos, wu).
+    The cut: each delay event's cut and release, timed from VFB passing the levels, at the
+    replica's current ID(GSH) / nrep, give qcut, qrel and the floor (delay_charge,
+    charge_at); the level event's slow edges give eps and hys, each taken back by its own delay;
+    both are found again in turn (passes). nrep from the guard's supply current at rest at the
+    5 mA gate against the amplifier low.
+    The freeze: tfrz and tfree (freeze()); pd, the gate's fall in the long cut after FRZ, less
+    the amplifier's own rate at its VFB (VREF), wu (-vos).
+    The up path: b = kT/q (the follower XMF, driven at its source); k, the slope sense's
+    standby, IBN / 10 (XPB against the amplifier's diode); sup = a (the up pair and the rise
+    diode both in weak inversion); kup to u0's highest GG, a to u5's (the same rise five times
+    as fast: the slope sense takes up a ln 5 more of it), dup to u1's and u2's together, leak to
+    u0's GG 8 us after VFB falls back, by the up path's equations replayed on the deck's own
+    VRECT and VFB (replay()). The main gate's dip as the switch closes after d_g1 gives kon and
+    ton (kick())."""
     t = np.asarray(t, float)
     e = np.asarray(vfb, float) - VREF
-    ibn_set = window_mean(t, ibn, ev["f1"] - 60e-6, ev["f1"] - 10e-6)
+    ibn_set = window_mean(t, ibn, ev["i_off"], ev["i_off"] + 20e-6)
     if not ibn_set > 0:
         raise Failed(f"IBN is {ibn_set:g} A before the guard's events: the bias did not start")
-    holds = intervals(t, np.asarray(v) - np.asarray(sw), v, ev["f1"] - 20e-6, t[-1])
+    holds = intervals(t, np.asarray(v) - np.asarray(sw), v, ev["i_off"], t[-1])
     if not holds:
         raise Failed("the guard never cut the shunt (SW never fell)")
-    cut = lambda when, within: next((h[0] for h in holds if when <= h[0] <= when + within), None)
-    free = lambda when, within: next((h[1] for h in holds if when <= h[1] <= when + within), None)
-    seen = {name: cut(ev[name], 50e-6) for name in ("f1", "f5", "fs", "fe0", "ft", "tr")}
-    seen |= {name: free(ev[name], 60e-6) for name in ("r1", "r5", "rs")}
-    blank = [name for name, when in seen.items() if when is None]
-    if blank:
-        raise Failed(f"the guard deck shows no {'cut' if blank[0][0] in 'ft' else 'release'} for event {blank[0]}")
-    peaks = {name: float(np.max(np.asarray(gg)[(t >= ev[name]) & (t <= ev[name] + 14e-6)])) for name in ("u0", "u1", "u2")}
+    p = {}
+
+    # the replica: its current at the 5 mA gate, over the amplifier low
+    rest = {name: window_mean(t, ig, ev["i_" + name], ev["i_" + name] + 20e-6) for name in LEVELS}
+    gate = {name: at(t, gsh, ev["d_" + name]) for name in LEVELS}
+    extra = rest["g5"] - rest["off"]
+    if not extra > 0 or not gate["g5"] > gate["g1"] > gate["off"]:
+        raise Failed(f"the guard draws {1e9 * extra:.3g} nA more at GSH {gate['g5']:.3f} V than at "
+                     f"{gate['off']:.3f} V: no replica to read")
+    p["nrep"] = drain(gate["g5"]) / extra
+    bias = [drain(gate[name]) / p["nrep"] for name in LEVELS]
+
+    # the comparator: delays from VFB's crossings, levels taken back by the delays
+    lv_cut, lv_free = edge_after(holds, ev["lv"], 40e-6, True), edge_after(holds, ev["lv"], 40e-6, False)
+    if lv_cut is None or lv_free is None:
+        raise Failed("the level event shows no cut and release")
+    p["eps"], p["hys"] = -at(t, e, lv_cut), at(t, e, lv_free) - at(t, e, lv_cut)
+    lv_bias = drain(at(t, gsh, ev["lv"])) / p["nrep"]
+    for _ in range(passes):
+        cuts, frees = [], []
+        for name in LEVELS:
+            d = ev["d_" + name]
+            down = crossing(t, e, -p["eps"], False, start=d, stop=d + 2e-6)
+            up = crossing(t, e, p["hys"] - p["eps"], True, start=d, stop=d + DELAY_HOLD[name] + 2e-6)
+            went = edge_after(holds, d, DELAY_HOLD[name], True)
+            back = edge_after(holds, d, DELAY_HOLD[name] + DELAY_REST[name], False)
+            if None in (down, up, went, back) or went <= down or back <= up:
+                raise Failed(f"the delay event at {name} shows no cut and release after VFB's crossings")
+            cuts.append(went - down)
+            frees.append(back - up)
+        p["qcut"], p["ifloor"] = delay_charge(bias, cuts)
+        p["qrel"] = charge_at(bias, frees, p["ifloor"])
+        p["eps"] = -at(t, e, lv_cut - p["qcut"] / (lv_bias + p["ifloor"]))
+        p["hys"] = at(t, e, lv_free - p["qrel"] / (lv_bias + p["ifloor"])) + p["eps"]
+    if not p["eps"] > 0 or p["hys"] < 0:
+        raise Failed(f"the comparator cuts at VFB - VREF = {-1e3 * p['eps']:.2f} mV, releases "
+                     f"{1e3 * p['hys']:.2f} mV above: not a cut below VREF")
+    p["cuts_ns"], p["frees_ns"] = [1e9 * x for x in cuts], [1e9 * x for x in frees]
+
+    # the freeze
+    frozen = intervals(t, frz, v, ev["i_off"], t[-1])
+    p["tfrz"], p["tfree"] = freeze(holds, frozen, ev["fz"], RELEASES)
+    long_cut = next(h for h in holds if abs(h[0] - ev["fz"]) < 5e-6)
+    vos, wu = amp
+    p["pd"] = max(pulldown(t, gsh, long_cut[0] + p["tfrz"] + 1e-6, long_cut[1] - 0.5e-6) - wu * vos, 0.0)
+
+    # the up path
+    p |= {"k": I0_OF_IBN * ibn_set / CD, "a": 0.036, "b": 8.617e-5 * (273.15 + temp), "kup": 7.0, "dup": 0.025,
+          "sup": 0.036, "leak": 7e3}
+    peaks = {name: float(np.max(np.asarray(gg)[(t >= ev[name]) & (t <= ev[name] + 14e-6)])) for name in ("u0", "u5", "u1", "u2")}
     decay = (at(t, gg, ev["u0"] + 17e-6), at(t, gg, ev["u0"] + 25e-6))
     if not decay[0] > decay[1] > 0.05:
         raise Failed(f"GG fell from {decay[0]:g} to {decay[1]:g} V after u0: no decay to read")
-    p = {"k": I0_OF_IBN * ibn_set / CD, "a": 0.036, "b": 8.617e-5 * (273.15 + temp), "kup": 7.0, "dup": 0.025,
-         "sup": 0.036, "leak": 7e3, "eps": 0.025, "sf": 0.036, "qh": 0.04, "dz": 4e3, "sr": 8e3, "dr": 0.07,
-         "rmax": 0.2, "td": 10e-9}
-    p["tfrz"], p["ktm"], p["tlo"] = timer(holds, intervals(t, frz, v, ev["t1"] - 5e-6, t[-1]), (ev["t1"] - 5e-6, t[-1]))
-    p["kon"], p["ton"] = kick(t, gsh, seen["r1"], seen["r1"] + 3e-6)
-    p["crowbar"] = crowbar(t, ig, *next(h for h in holds if h[0] >= ev["t1"]))
-
     cache = {}
-
-    def set_time(name, lead=2e-6, **override):
-        start = ev[name] - lead
-        q = {**p, **override.get("p", {})}
-        run = replay(q, t, v, e, start, ev[name] + 40e-6, gb=override.get("gb"), until=(ev[name] - 1e-6, True), cache=cache)
-        edge = first_edge(run, ev[name] - 1e-6, True)
-        return None if edge is None else edge + q["td"]
-
-    def reset_time(name, **override):
-        start = ev[name] - 12e-6                       # from before the fall that set HOLD
-        q = {**p, **override}
-        run = replay(q, t, v, e, start, ev[name] + 45e-6, until=(ev[name] - q["td"], False), cache=cache)
-        edge = first_edge(run, ev[name] - q["td"], False)
-        return None if edge is None else edge + q["td"]
 
     def peak(name, **override):
         start = ev[name] - 2e-6
-        return float(replay({**p, **override}, t, v, e, start, ev[name] + 14e-6, gg=at(t, gg, start), cache=cache).gg.max())
+        q = {**p, **override}
+        q["sup"] = q["a"]
+        return float(replay(q, t, v, e, start, ev[name] + 14e-6, gg=at(t, gg, start), cache=cache).max())
 
     def left(leak):
         start = ev["u0"] + 17e-6
-        return -float(replay({**p, "leak": leak}, t, v, e, start, start + 8e-6, gg=decay[0], cache=cache).gg[-1])
+        return -float(replay({**p, "leak": leak}, t, v, e, start, start + 8e-6, gg=decay[0], cache=cache)[-1])
 
     for last in [False] * (passes - 1) + [True]:
         fix = lambda f, target, lo, hi: solve(f, target, lo, hi, strict=last)
-        for _ in range(2):
-            p["qh"] = fix(lambda x: set_time("f1", p={"qh": x}), seen["f1"], 1e-4, 1.0)
-            p["td"] = fix(lambda x: set_time("f5", p={"td": x}), seen["f5"], 0.0, 200e-9)
-        p["dz"] = fix(lambda x: set_time("fs", p={"dz": x}), seen["fs"], 0.0, 1e5)
-        # gB = 1 / (1 + exp((e + eps) / sf)): its value at e = 0 from fe0 fixes eps / sf, and
-        # ft (VFB falling with VRECT) then sf
-        eps_sf = math.log(1 / (1 - fix(lambda x: set_time("fe0", gb=1 - x), seen["fe0"], 0.001, 0.99)) - 1)
-        p["sf"] = fix(lambda x: set_time("ft", p={"sf": x, "eps": eps_sf * x}), seen["ft"], 0.003, 0.3)
-        p["eps"] = eps_sf * p["sf"]
-        for _ in range(2):
-            p["dr"] = fix(lambda x: reset_time("r1", dr=x), seen["r1"], 1e-3, 1.5)
-            p["a"] = fix(lambda x: reset_time("r5", a=x), seen["r5"], 2e-3, 0.2)
-        p["sr"] = fix(lambda x: reset_time("rs", sr=x), seen["rs"], 0.0, 1e5)
-        tr = lambda x: set_time("tr", lead=13e-6, p={"rmax": x})
-        p["rmax"] = p["dr"] if (tr(p["dr"]) or math.inf) >= seen["tr"] else fix(tr, seen["tr"], p["dr"], p["dr"] + 3.0)
-        # the up pair's slope taken as the rise diode's (both n UT in weak inversion)
-        p["sup"] = p["a"]
         for _ in range(3):
             p["kup"] = fix(lambda x: peak("u0", kup=x), peaks["u0"], 0.3, 300.0)
+            p["a"] = fix(lambda x: -peak("u5", a=x), -peaks["u5"], 2e-3, 0.2)
+            p["sup"] = p["a"]
             p["dup"] = fix(lambda x: -sum(peak(name, dup=x) - peaks[name] for name in ("u1", "u2")), 0.0, -0.1, 0.1)
             p["leak"] = fix(left, -decay[1], 0.0, 1e6)
+
+    # the main gate's dip as the switch closes
+    closed = edge_after(holds, ev["d_g1"], DELAY_HOLD["g1"] + DELAY_REST["g1"], False)
+    p["kon"], p["ton"] = kick(t, gsh, closed, closed + 3e-6)
     return p
 
 
@@ -756,30 +757,28 @@ def release(fall):
     """The time in which the fast pull-down's trip node empties at balance: it charges at
     about one sense tail (I(B), 300 mV under balance: the step that trips nearest 0.3 V) and
     empties at 6 I(A) - I(B) = 2.5 tails at balance."""
-    tripping = [(e, r) for e, r, _ in fall if r > 0]
+    tripping = [(row[0], row[2]) for row in fall if row[2] > 0]
     if not tripping:
         raise Failed("the fast pull-down never tripped")
     e, r = min(tripping, key=lambda row: abs(row[0] - 0.3))
     return 1 / (2.5 * r)
 
 
-GUARD_PAR = (("GK", "k"), ("GA", "a"), ("GB", "b"), ("GKUP", "kup"), ("GDUP", "dup"), ("GSUP", "sup"),
-             ("GLEAK", "leak"), ("GEPS", "eps"), ("GSF", "sf"), ("GQH", "qh"), ("GDZ", "dz"), ("GSR", "sr"),
-             ("GDR", "dr"), ("GRMAX", "rmax"), ("GTD", "td"), ("GKON", "kon"), ("GTON", "ton"), ("GTFRZ", "tfrz"),
-             ("GKTM", "ktm"), ("GTLO", "tlo"))
+GUARD_PAR = (("GEPS", "eps"), ("GHYS", "hys"), ("GQCUT", "qcut"), ("GQREL", "qrel"), ("GIFL", "ifloor"),
+             ("GNREP", "nrep"), ("GTFRZ", "tfrz"), ("GTREL", "tfree"), ("GPD", "pd"), ("GKON", "kon"), ("GTON", "ton"),
+             ("GK", "k"), ("GA", "a"), ("GB", "b"), ("GKUP", "kup"), ("GDUP", "dup"), ("GSUP", "sup"), ("GLEAK", "leak"))
 
 
 def write_par(path, head, p):
     lines = [f"# {line}" for line in head]
     lines += [f"RATIO0 {p['ratio'][0]:.9g}", f"RATIO1 {p['ratio'][1]:.9g}", f"RDIV {p['rdiv']:.6g}",
               f"VOS {p['vos']:.6g}", f"WU {p['wu']:.6g}", f"VWORK {p['vwork']:.6g}",
-              f"TSTART {p['tstart']:.6g}", f"TREL {release(p['fall']):.6g}"]
+              f"TSTART {p['tstart']:.6g}", f"TREL {release(p['fall']):.6g}", f"FCAP {p['fcap']:.6g}"]
     lines += [f"RISE {e:.6g} {b:.6g}" for e, b in p["rise"]]
-    lines += [f"FALL {e:.6g} {r:.6g} {c:.6g}" for e, r, c in p["fall"]]
+    lines += [f"FALL {e:.6g} {b:.6g} {r:.6g} {c:.6g}" for e, b, r, c in p["fall"]]
     lines += [f"IQ {v:.4g} {ib:.6g} {ia:.6g}" for v, ib, ia in p["iq"]]
     lines += [f"SHARE {v:.4g} {x:.6g}" for v, x in p["share"]]
     lines += [f"{key} {p['guard'][name]:.6g}" for key, name in GUARD_PAR]
-    lines += [f"CROWBAR {1e6 * when:.4g} {current:.6g}" for when, current in p["guard"]["crowbar"]]
     gs0, dgs, ngs, ds0, dds, nds, logid = p["shunt"]
     lines += [f"GRID {gs0:.6g} {dgs:.6g} {ngs} {ds0:.6g} {dds:.6g} {nds}", "LOGID"]
     lines += [" ".join(f"{x:.5f}" for x in logid[k:k + ngs]) for k in range(0, len(logid), ngs)]
@@ -870,18 +869,21 @@ def main():
     b = read_table(os.path.join(where, "bias.dat"), ["t", "v", "enb", "ibn", "ib", "ia", "ish", "ig", "out"])
     p["tstart"], p["vwork"], p["iq"] = bias(b["t"], b["v"], b["enb"], b["ibn"], b["ib"], b["ia"], b["ish"], b["ig"])
     pwl = lambda points: " ".join(f"{when:.9g} {value:.9g}" for when, value in points)
-    vr, fb, tstop, events = guard_schedule(vnom, p["ratio"][rng])
-    body = deck("guard").replace("@vr@", pwl(vr)).replace("@fb@", pwl(fb))
-    vg1 = gate_for(p["shunt"], vnom, 1e-3)
-    spice("guard", body.replace("@tstop@", f"{tstop:.9g}"), {"vnom": vnom, "vg1": vg1}, where)
-    g = read_table(os.path.join(where, "guard.dat"), ["t", "v", "vfb", "gg", "sw", "frz", "ibn", "gsh", "ig"])
-    p["guard"] = guard(g["t"], g["v"], g["vfb"], g["gg"], g["sw"], g["frz"], g["ibn"], g["gsh"], g["ig"], events,
-                       float(os.environ.get("SIGNOFF_TEMP", "27")))
-    ph, tgt, vst, tstop, phases = amp_schedule(vnom)
+    drain = lambda vgs: current_at(p["shunt"], vnom, vgs)
+    vg1, vg5 = gate_for(p["shunt"], vnom, 1e-3), gate_for(p["shunt"], vnom, 5e-3)
+    ph, tgt, vst, tstop, phases = amp_schedule(vnom, vg1)
     body = deck("amp").replace("@ph@", pwl(ph)).replace("@tgt@", pwl(tgt)).replace("@vst@", pwl(vst))
     spice("amp", body.replace("@tstop@", f"{tstop:.9g}"), {"vnom": vnom}, where)
     a = read_table(os.path.join(where, "amp.dat"), ["t", "out", "err", "ph"])
-    p["vos"], p["wu"], p["rise"], p["fall"] = amplifier(a["t"], a["out"], a["err"], phases)
+    p["vos"], p["wu"], p["rise"], p["fall"], p["fcap"] = amplifier(a["t"], a["out"], a["err"], phases, drain)
+    vr, fb, ph, tgt, tstop, events = guard_schedule(vnom, {"off": 0.0, "g1": vg1, "g5": vg5}, p["ratio"][rng])
+    body = deck("guard")
+    for name, points in (("vr", vr), ("fb", fb), ("ph", ph), ("tgt", tgt)):
+        body = body.replace(f"@{name}@", pwl(points))
+    spice("guard", body.replace("@tstop@", f"{tstop:.9g}"), {"vnom": vnom}, where)
+    g = read_table(os.path.join(where, "guard.dat"), ["t", "v", "vfb", "gg", "sw", "frz", "ibn", "gsh", "ig"])
+    p["guard"] = guard(g["t"], g["v"], g["vfb"], g["gg"], g["sw"], g["frz"], g["ibn"], g["gsh"], g["ig"], events,
+                       float(os.environ.get("SIGNOFF_TEMP", "27")), drain, (p["vos"], p["wu"]))
     par = os.path.join(where, "model.par")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     write_par(par, [f"vistaglimiter model parameters, generated by model/fit.py from the block simulations in this folder",
@@ -890,7 +892,13 @@ def main():
     # 3-4. the model and the transistors on the same stimuli
     shown = {"ratio": p["ratio"][rng], "rdiv_mohm": p["rdiv"] / 1e6, "vos_mv": p["vos"] * 1e3,
              "gbw_khz": p["wu"] / 2 / math.pi / 1e3, "vwork_v": p["vwork"], "tstart_us": p["tstart"] * 1e6,
-             "guard_tfrz_us": p["guard"]["tfrz"] * 1e6, "guard_kup": p["guard"]["kup"]}
+             "fcap": p["fcap"], "guard_eps_mv": p["guard"]["eps"] * 1e3, "guard_hys_mv": p["guard"]["hys"] * 1e3,
+             "guard_qcut_fc": p["guard"]["qcut"] * 1e15, "guard_qrel_fc": p["guard"]["qrel"] * 1e15,
+             "guard_ifloor_na": p["guard"]["ifloor"] * 1e9, "guard_nrep": p["guard"]["nrep"],
+             "guard_tfrz_us": p["guard"]["tfrz"] * 1e6, "guard_tfree_us": p["guard"]["tfree"] * 1e6,
+             "guard_pd_vpms": p["guard"]["pd"] * 1e-3, "guard_kup": p["guard"]["kup"]}
+    shown |= {f"guard_cut_{name}_ns": x for name, x in zip(LEVELS, p["guard"]["cuts_ns"])}
+    shown |= {f"guard_free_{name}_ns": x for name, x in zip(LEVELS, p["guard"]["frees_ns"])}
     # as bench/vlim.sp: no figure (the 1e6 sentinel, beyond the rows' limits) unless the shunt
     # carries 1 mA within 10% and VRECT is still (under 10 mV peak to peak)
     model = icarus("vlim", rng, par, where)

@@ -5,8 +5,8 @@
 // Its parameters come from block simulations at one corner (model/fit.py writes the file
 // named by +par=...): the divider's ratio and resistance, the bias's working VRECT and start-up
 // time, each block's supply current against VRECT, the amplifier's offset, unity-gain rate,
-// adaptive boost and fast pull-down trip, the shunt's drain current over VGS and VDS with the
-// guard section's share of it, and the guard's slope sense, paths, reset and timer.
+// adaptive boosts and fast pull-down trip, the shunt's drain current over VGS and VDS with the
+// guard section's share of it, and the guard's cut, freeze and up path.
 module vistaglimiter #(parameter real DT = 20e-9) (
   input  wire tick,        // the limiter steps on its rising edge, the node on its falling edge
   input  real vrect,       // V
@@ -24,9 +24,9 @@ module vistaglimiter #(parameter real DT = 20e-9) (
 );
   localparam integer NMAX = 64, NE = 1501, NGS = 200, NDS = 64;
   localparam real DE = 1e-3;        // V, the grid of the amplifier's tables
-  localparam real SUB_DV = 10e-3;   // V, VRECT's change in one substep of the guard, at most
+  localparam real SUB_DV = 10e-3;   // V, VRECT's change in one substep of the slope sense, at most
   localparam real QLIN = 1e-3;      // V, the slope sense linearised this close to rest
-  localparam real ESTEP = 1e-6;     // V, the steering shares found again once VFB - VREF moves this
+  localparam real ESTEP = 1e-6;     // V, the up path's share found again once VFB - VREF moves this
   localparam integer SUB_MAX = 64;
 
   // ---- parameters, read once
@@ -37,29 +37,33 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real vwork;                       // V, the bias holds its current above this VRECT
   real tstart;                      // s, from VRECT reaching vwork (or EN rising) to the amplifier's release
   real trel;                        // s, the fast pull-down's trip node empties in this
-  integer nrise, nfall, niq, ngs, nds, nsh, ncb;
+  real fcap;                        // 1/(s Ohm): the falling boost's cap per ampere of shunt current (V/s per A)
+  integer nrise, nfall, niq, ngs, nds, nsh;
   real rise_e [0:NMAX-1], rise_b [0:NMAX-1];   // error (V) -> adaptive boost of dVG/dt (V/s)
-  real fall_e [0:NMAX-1], fall_r [0:NMAX-1], fall_c [0:NMAX-1];  // -error (V) -> 1/trip time (1/s), collapse (V/s)
-  real rise [0:NE-1], trip [0:NE-1], pull [0:NE-1];              // the same on a 1 mV grid
+  real fall_e [0:NMAX-1], fall_b [0:NMAX-1], fall_r [0:NMAX-1], fall_c [0:NMAX-1];
+                                    // -error (V) -> falling boost (V/s), 1/trip time (1/s), collapse (V/s)
+  real rise [0:NE-1], boost [0:NE-1], trip [0:NE-1], pull [0:NE-1];   // the same on a 1 mV grid
   real iq_v [0:NMAX-1], iq_bias [0:NMAX-1], iq_amp [0:NMAX-1];  // supply currents (A), VRECT 0, 50 mV, ...
   real gs0, dgs, ds0, dds;          // the shunt table's grid: VGS = gs0 + k dgs, VDS = ds0 + j dds
   real logid [0:NGS*NDS-1];         // log10 of the main shunt's drain current (A), its switch on
   real sh_v [0:NMAX-1], sh_s [0:NMAX-1];       // GG (V) -> the guard section's current over the table's
-  real cb_t [0:NMAX-1], cb_i [0:NMAX-1];       // time since the cut (s) -> the guard's extra current (A)
-  // the guard (model/fit.py's sense() and paths()), in volts of VRECT over the slope sense's CD:
-  real k0, ka, kb;                  // standby (V/s) and slopes (V) of the rise and fall currents
-  real kup, dup, sup, leak;         // up path: GG gain, VFB - VREF at half steering and its slope, GG's leak (V/s)
-  real eps, sf, qh, dz;             // fall path: VREF - VFB at half steering and its slope, H's trip charge, dead zone (V/s)
-  real sr, dr, rmax;                // reset: keeper (V/s), trip charge and floor
-  real td;                          // s, from the latch to the switch (SW)
+  // the guard's cut (model/fit.py's guard(), delay_charge(), charge_at())
+  real eps, hys;                    // V: cut below VFB - VREF = -eps, released above -eps + hys
+  real qcut, qrel;                  // C: the comparator's charge to cut and to release
+  real ifloor, nrep;                // A: its bias floor; the main shunt's current over its replica's
+  // its freeze (freeze(), pulldown())
+  real tfrz, tfree;                 // s: FRZ's share of the cut time; the release that renews it
+  real pd;                          // V/s: the gate's defined fall while cut and not frozen
   real kon, ton;                    // V, s: the main gate's dip as the switch closes (its source's
                                     // charge, back through Rz-Cc) and the dip's decay time
-  real tfrz, ktm, tlo;              // timer: freeze from full (s), recharge rate, floor (s)
-  localparam integer NH = 8;        // the latch's last changes, for SW's delay
+  // its up path (sense() and paths()), in volts of VRECT over the slope sense's CD
+  real k0, ka, kb;                  // standby (V/s) and slopes (V) of the rise and fall currents
+  real kup, dup, sup, leak;         // GG gain, VFB - VREF at half steering and its slope, GG's leak (V/s)
+  localparam integer NH = 8;        // SW's last changes
   real hist_t [0:NH-1];
   reg  hist_s [0:NH-1];
   integer hp, nhist;
-  real last_change;                 // s, the latch's last change
+  real last_change;                 // s, SW's last change
 
   // ---- state
   real g;                           // the gate
@@ -69,9 +73,11 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real ptrip;                       // the fast pull-down's trip node, 1 at its threshold
   real dip;                         // V, the main gate's dip below the amplifier's level
   reg  was_cut;
-  real q, h, r, gq, tau;            // the guard: slope sense, fall path, reset, GG, timer
-  real e_at, up, down;              // the steering shares, found at VFB - VREF = e_at
-  reg  hold;                        // the guard's latch
+  reg  deciding;                    // VFB is beyond the comparator's level for the present SW
+  real charge;                      // C, the comparator's charge since VFB passed its level
+  real held_for, free_for;          // s: cut time since the last long release; the present release
+  real q, gq;                       // the up path: slope sense, GG
+  real e_at, up;                    // the up path's share, found at VFB - VREF = e_at
 
   // a table that starts at (0, 0), interpolated onto the 1 mV grid and held beyond its end
   task regrid(input integer n, input integer which);
@@ -82,12 +88,12 @@ module vistaglimiter #(parameter real DT = 20e-9) (
         x = k * DE; x0 = 0.0; y0 = 0.0; y = -1.0;
         for (j = 0; j < n; j = j + 1) begin
           x1 = which == 0 ? rise_e[j] : fall_e[j];
-          y1 = which == 0 ? rise_b[j] : which == 1 ? fall_r[j] : fall_c[j];
+          y1 = which == 0 ? rise_b[j] : which == 1 ? fall_r[j] : which == 2 ? fall_c[j] : fall_b[j];
           if (y < 0.0 && x <= x1) y = y0 + (y1 - y0) * (x - x0) / (x1 - x0);
           x0 = x1; y0 = y1;
         end
         if (y < 0.0) y = y0;
-        if (which == 0) rise[k] = y; else if (which == 1) trip[k] = y; else pull[k] = y;
+        if (which == 0) rise[k] = y; else if (which == 1) trip[k] = y; else if (which == 2) pull[k] = y; else boost[k] = y;
       end
     end
   endtask
@@ -101,7 +107,8 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       k = $rtoi(f);
       on_grid = which == 0 ? rise[k] + (f - k) * (rise[k+1] - rise[k])
               : which == 1 ? trip[k] + (f - k) * (trip[k+1] - trip[k])
-              : pull[k] + (f - k) * (pull[k+1] - pull[k]);
+              : which == 2 ? pull[k] + (f - k) * (pull[k+1] - pull[k])
+              : boost[k] + (f - k) * (boost[k+1] - boost[k]);
     end
   endfunction
 
@@ -155,30 +162,13 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     end
   endfunction
 
-  // the guard's extra current a time x after it cut (its long-L inverters' crowbar as H and
-  // TM pass their thresholds), from an evenly spaced table; none beyond the table
-  function real crowbar(input real x);
-    real f;
-    integer k;
-    begin
-      f = (x - cb_t[0]) / (cb_t[1] - cb_t[0]);
-      if (f < 0.0) f = 0.0;
-      k = $rtoi(f);
-      crowbar = k >= ncb - 1 ? 0.0 : cb_i[k] + (f - k) * (cb_i[k+1] - cb_i[k]);
-    end
-  endfunction
-
-  // ---- the guard over one step, VRECT from v0 to v1 (model/fit.py's sense() and paths(), line for line)
-  //   slope sense  dq/dt = dV/dt - k0 (exp(q/ka) - exp(-q/kb)), rise k0 exp(q/ka), fall k0 exp(-q/kb)
-  //   up path      dGG/dt = kup (rise (2 fB - 1) - (1 - gB) fall) - leak, 0 <= GG <= V
-  //   fall path    dh/dt = gB fall - rise - dz; the latch holds once h >= qh
-  //   reset        dr/dt = rise - sr; the latch clears while r >= dr
-  //   timer        dtau/dt = -1 while held, else ktm; FRZ = held and tau > 0
-  //   switch       the main shunt's source opens td after the latch holds (SW)
-  task guard_step(input real v0, input real v1, input reg on, input reg biased);
+  // ---- the guard's up path over one step, VRECT from v0 to v1 (model/fit.py's sense() and
+  // paths(), line for line)
+  //   slope sense  dq/dt = dV/dt - k0 (exp(q/ka) - exp(-q/kb)), its rise current k0 exp(q/ka)
+  //   up path      dGG/dt = kup rise (2 fB - 1) - leak, 0 <= GG <= V, 0 while cut or EN low
+  task up_step(input real v0, input real v1, input reg on, input reg biased, input reg off);
     integer n, j, it;
-    reg was;
-    real hs, dv, v, e, x, ea, eb, mv, ir, jf, h_was, r_was, frac;
+    real hs, dv, v, e, x, ea, eb, mv, ir;
     begin
       n = $rtoi((v1 > v0 ? v1 - v0 : v0 - v1) / SUB_DV) + 1;
       if (n > SUB_MAX) n = SUB_MAX;
@@ -189,7 +179,6 @@ module vistaglimiter #(parameter real DT = 20e-9) (
         if (q < QLIN && q > -QLIN && q + dv < QLIN && q + dv > -QLIN) begin
           q = (q + dv) / (1.0 + hs * k0 * (1.0 / ka + 1.0 / kb));
           ir = hs * k0 * (1.0 + q / ka);
-          jf = hs * k0 * (1.0 - q / kb);
         end else begin
           x = q + dv;
           for (it = 0; it < 60; it = it + 1) begin
@@ -200,55 +189,36 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           end
           q = x;
           ir = hs * k0 * $exp(x / ka);
-          jf = hs * k0 * $exp(-x / kb);
         end
-        if (e - e_at > ESTEP || e_at - e > ESTEP) begin   // the shares, again once e has moved
+        if (e - e_at > ESTEP || e_at - e > ESTEP) begin   // the share, again once e has moved
           e_at = e;
           up = 1.0 / (1.0 + $exp(-(e - dup) / sup));
-          down = 1.0 / (1.0 + $exp((e + eps) / sf));
         end
-        gq = gq + kup * (ir * (2.0 * up - 1.0) - (1.0 - down) * jf) - (biased ? leak * hs : 0.0);
+        gq = gq + kup * ir * (2.0 * up - 1.0) - (biased ? leak * hs : 0.0);
         if (gq < 0.0) gq = 0.0;
         if (gq > v) gq = v > 0.0 ? v : 0.0;
-        if (!on) gq = 0.0;
-        h_was = h; r_was = r;
-        h = h + down * jf - ir - dz * hs;
-        if (h < 0.0) h = 0.0;
-        if (h > 2.0 * qh) h = 2.0 * qh;
-        r = biased ? r + ir - sr * hs : rmax;
-        if (r < 0.0) r = 0.0;
-        if (r > rmax) r = rmax;
-        was = hold;
-        if (r >= dr || !on) hold = 1'b0;
-        else if (h >= qh) hold = 1'b1;
-        if (hold != was) begin
-          // when within the substep: h through qh or r back under dr (a cut), r through dr (a release)
-          if (!on) frac = 1.0;
-          else if (hold) begin
-            frac = h_was < qh ? (qh - h_was) / (h - h_was) : 0.0;
-            if (r_was >= dr && (r_was - dr) / (r_was - r) > frac) frac = (r_was - dr) / (r_was - r);
-          end else frac = r_was < dr ? (dr - r_was) / (r - r_was) : 0.0;
-          // the step runs VRECT from its value a step ago (vlast, at now - 2 DT) to the node's
-          // last (at now - DT); the shunt's next current is for now - DT to now
-          hist_t[hp] = now - 2.0 * DT + hs * (j - 1 + frac); hist_s[hp] = hold; last_change = hist_t[hp];
-          hp = (hp + 1) % NH;
-          if (nhist < NH) nhist = nhist + 1;
-        end
-        tau = tau + (hold ? -hs : ktm * hs);
-        if (tau < -tlo) tau = -tlo;
-        if (tau > tfrz) tau = tfrz;
-        frz = hold && tau > 0.0;
+        if (!on || off) gq = 0.0;
       end
     end
   endtask
 
-  // the share of the interval [t0, t1] during which the latch held, from its last changes
+  // SW's change at time t (s) to state s (1: cut)
+  task mark(input real at, input reg s);
+    begin
+      hist_t[hp] = at; hist_s[hp] = s; last_change = at;
+      hp = (hp + 1) % NH;
+      if (nhist < NH) nhist = nhist + 1;
+      cut = s; deciding = 1'b0; charge = 0.0;
+    end
+  endtask
+
+  // the share of the interval [t0, t1] during which SW was low, from its last changes
   function real held(input real t0, input real t1);
     integer k, m;
     reg s;
     real from;
     begin
-      s = hold;                                  // back to the state at t0
+      s = cut;                                   // back to the state at t0
       for (k = 0; k < nhist; k = k + 1) begin
         m = (hp - 1 - k + 2 * NH) % NH;
         if (hist_t[m] > t0) s = !hist_s[m];
@@ -271,19 +241,19 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     integer fd, got, k;
     reg [8*512-1:0] path, line;
     reg [8*32-1:0] name;
-    real a, b, c;
-    nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0; nsh = 0; ncb = 0;
-    rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; dgs = 0; dds = 0;
+    real a, b, c, d;
+    nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0; nsh = 0;
+    rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; fcap = -1; dgs = 0; dds = 0;
     ratio[0] = -1; ratio[1] = -1; vos = 1e9;
-    k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1; eps = 1e9; sf = -1;
-    qh = -1; dz = -1; sr = -1; dr = -1; rmax = -1; td = -1; kon = -1; ton = -1; tfrz = -1; ktm = -1; tlo = -1;
+    eps = 1e9; hys = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; pd = -1;
+    kon = -1; ton = -1; k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1;
     if (!$value$plusargs("par=%s", path)) $fatal(1, "model: no +par=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: can't open %0s", path);
     while (!$feof(fd)) begin
       got = $fscanf(fd, "%s", name);
       if (got == 1) begin
-        if (nrise >= NMAX || nfall >= NMAX || niq >= NMAX || nsh >= NMAX || ncb >= NMAX)
+        if (nrise >= NMAX || nfall >= NMAX || niq >= NMAX || nsh >= NMAX)
           $fatal(1, "model: a table longer than %0d rows", NMAX);
         if (name == "#") got = $fgets(line, fd);
         else case (name)
@@ -295,11 +265,26 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           "VWORK":  got = $fscanf(fd, "%g", vwork);
           "TSTART": got = $fscanf(fd, "%g", tstart);
           "TREL":   got = $fscanf(fd, "%g", trel);
+          "FCAP":   got = $fscanf(fd, "%g", fcap);
           "RISE":   begin got = $fscanf(fd, "%g %g", a, b); rise_e[nrise] = a; rise_b[nrise] = b; nrise = nrise + 1; end
-          "FALL":   begin got = $fscanf(fd, "%g %g %g", a, b, c); fall_e[nfall] = a; fall_r[nfall] = b; fall_c[nfall] = c; nfall = nfall + 1; end
+          "FALL":   begin
+                      got = $fscanf(fd, "%g %g %g %g", a, b, c, d);
+                      if (got != 4) got = 0;
+                      fall_e[nfall] = a; fall_b[nfall] = b; fall_r[nfall] = c; fall_c[nfall] = d; nfall = nfall + 1;
+                    end
           "IQ":     begin got = $fscanf(fd, "%g %g %g", a, b, c); iq_v[niq] = a; iq_bias[niq] = b; iq_amp[niq] = c; niq = niq + 1; end
           "SHARE":  begin got = $fscanf(fd, "%g %g", a, b); sh_v[nsh] = a; sh_s[nsh] = b; nsh = nsh + 1; end
-          "CROWBAR": begin got = $fscanf(fd, "%g %g", a, b); cb_t[ncb] = a * 1e-6; cb_i[ncb] = b; ncb = ncb + 1; end
+          "GEPS":   got = $fscanf(fd, "%g", eps);
+          "GHYS":   got = $fscanf(fd, "%g", hys);
+          "GQCUT":  got = $fscanf(fd, "%g", qcut);
+          "GQREL":  got = $fscanf(fd, "%g", qrel);
+          "GIFL":   got = $fscanf(fd, "%g", ifloor);
+          "GNREP":  got = $fscanf(fd, "%g", nrep);
+          "GTFRZ":  got = $fscanf(fd, "%g", tfrz);
+          "GTREL":  got = $fscanf(fd, "%g", tfree);
+          "GPD":    got = $fscanf(fd, "%g", pd);
+          "GKON":   got = $fscanf(fd, "%g", kon);
+          "GTON":   got = $fscanf(fd, "%g", ton);
           "GK":     got = $fscanf(fd, "%g", k0);
           "GA":     got = $fscanf(fd, "%g", ka);
           "GB":     got = $fscanf(fd, "%g", kb);
@@ -307,19 +292,6 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           "GDUP":   got = $fscanf(fd, "%g", dup);
           "GSUP":   got = $fscanf(fd, "%g", sup);
           "GLEAK":  got = $fscanf(fd, "%g", leak);
-          "GEPS":   got = $fscanf(fd, "%g", eps);
-          "GSF":    got = $fscanf(fd, "%g", sf);
-          "GQH":    got = $fscanf(fd, "%g", qh);
-          "GDZ":    got = $fscanf(fd, "%g", dz);
-          "GSR":    got = $fscanf(fd, "%g", sr);
-          "GDR":    got = $fscanf(fd, "%g", dr);
-          "GRMAX":  got = $fscanf(fd, "%g", rmax);
-          "GTD":    got = $fscanf(fd, "%g", td);
-          "GKON":   got = $fscanf(fd, "%g", kon);
-          "GTON":   got = $fscanf(fd, "%g", ton);
-          "GTFRZ":  got = $fscanf(fd, "%g", tfrz);
-          "GKTM":   got = $fscanf(fd, "%g", ktm);
-          "GTLO":   got = $fscanf(fd, "%g", tlo);
           "GRID":   got = $fscanf(fd, "%g %g %d %g %g %d", gs0, dgs, ngs, ds0, dds, nds);
           "LOGID":  begin
                       if (ngs < 2 || nds < 2 || ngs > NGS || nds > NDS) $fatal(1, "model: LOGID before a GRID that fits");
@@ -335,11 +307,11 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       end
     end
     $fclose(fd);
-    if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 ||
-        vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2 || ncb < 2)
+    if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 || fcap < 0 ||
+        vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2)
       $fatal(1, "model: a parameter is missing from %0s", path);
-    if (k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0 || eps > 1 || sf <= 0 ||
-        qh <= 0 || dz < 0 || sr < 0 || dr <= 0 || rmax < dr || td < 0 || kon < 0 || ton <= 0 || tfrz <= 0 || ktm <= 0 || tlo < 0)
+    if (eps > 1 || hys < 0 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || pd < 0 ||
+        kon < 0 || ton <= 0 || k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0)
       $fatal(1, "model: a guard parameter is missing from %0s", path);
     if (iq_v[0] != 0.0) $fatal(1, "model: the IQ table must start at 0 V");
     for (k = 2; k < nsh; k = k + 1)
@@ -351,18 +323,19 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     regrid(nrise, 0);
     regrid(nfall, 1);
     regrid(nfall, 2);
-    tau = tfrz;
+    regrid(nfall, 3);
   end
 
   initial begin
     g = 0.0; vg = 0.0; bias_ok = 1'b0; t_ready = -1.0; now = 0.0; vlast = 0.0; ptrip = 0.0;
-    q = 0.0; h = 0.0; r = 0.0; gq = 0.0; vgg = 0.0; cut = 1'b0; frz = 1'b0; hold = 1'b0; hp = 0; nhist = 0; dip = 0.0; was_cut = 1'b0;
-    e_at = 1e9; up = 0.0; down = 0.0; last_change = -1.0;
+    q = 0.0; gq = 0.0; vgg = 0.0; cut = 1'b0; frz = 1'b0; hp = 0; nhist = 0; dip = 0.0; was_cut = 1'b0;
+    deciding = 1'b0; charge = 0.0; held_for = 0.0; free_for = 0.0;
+    e_at = 1e9; up = 0.0; last_change = -1.0;
     id = 0.0; iq = 0.0; ilim = 0.0; gds = 0.0;
   end
 
   always @(posedge tick) begin : step
-    real err, rate, tr, i_d, g_ds, i_g, g_g, off;
+    real err, rate, tr, i_d, g_ds, i_g, g_g, off, irep, e0, e1, level, from, bias, need, flip, fall;
     now = now + DT;
     // the bias: lost below its working VRECT or with EN low; released tstart after it returns
     if (!en || vrect < vwork) begin
@@ -371,34 +344,82 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       if (t_ready < 0.0) t_ready = now + tstart;
       if (now >= t_ready) bias_ok = 1'b1;
     end
-    // the guard, over the step from the last VRECT to this one
-    guard_step(vlast, vrect, en, bias_ok);
+
+    // CUT: forced while ENB is high (EN low or the bias not ready); else a comparison of the
+    // present VFB with VREF - eps (released above VREF - eps + hys), which SW follows once the
+    // comparator, biased by the replica, ID(GSH) / nrep, and its floor, has moved qcut (qrel)
+    // since VFB passed the level. VRECT ran from vlast (at now - 2 DT) to vrect (at now - DT).
+    i_d = 0.0; g_ds = 0.0;
+    if (vrect > 0.0) shunt(g, vrect, i_d, g_ds);
+    irep = i_d / nrep;
+    if (!bias_ok) begin
+      if (!cut) mark(now - DT, 1'b1);
+    end else begin
+      e0 = ratio[range_sel] * vlast - vref; e1 = ratio[range_sel] * vrect - vref;
+      level = cut ? hys - eps : -eps;
+      if (cut ? e1 <= level : e1 >= level) begin
+        deciding = 1'b0; charge = 0.0;
+      end else begin
+        if (deciding || (cut ? e0 > level : e0 < level)) from = now - 2.0 * DT;
+        else from = now - 2.0 * DT + DT * (e0 - level) / (e0 - e1);
+        deciding = 1'b1;
+        bias = irep + ifloor;
+        need = cut ? qrel : qcut;
+        charge = charge + bias * (now - DT - from);
+        if (charge + bias * DT >= need) begin
+          flip = now - DT + (need - charge) / bias;
+          mark(flip < from ? from : flip, !cut);
+        end
+      end
+    end
+    if (last_change <= now - DT) off = cut ? 1.0 : 0.0;   // the step's share with SW low
+    else off = held(now - DT, now);
+
+    // FREEZE: FRZ while cut, until the cut time since the last release of tfree or more
+    // reaches tfrz
+    if (off < 1.0) free_for = free_for + (1.0 - off) * DT;
+    if (free_for >= tfree) held_for = 0.0;
+    if (cut) free_for = 0.0;
+    held_for = held_for + off * DT;
+    frz = cut && held_for < tfrz;
+
+    // UP PATH: GG from VRECT's slope, cleared while cut
+    up_step(vlast, vrect, en, bias_ok, cut);
     vlast = vrect;
-    // the amplifier: an integrator of the VFB error, wu e near balance (held while FRZ), with
-    // the adaptive current's extra rise above VREF; below it the fast pull-down's trip node
-    // charges at 1/T(-e) and, once tripped, takes the gate down at its collapse rate
+
+    // the amplifier: an integrator of the VFB error, wu e near balance, with the adaptive
+    // currents' boosts, the rising one above VREF, the falling one below (capped by fcap times
+    // the shunt's current, which its replica copies); below, the fast pull-down's trip node
+    // charges at 1/T(-e) and, once tripped, takes the gate down at its collapse rate. FRZ holds
+    // all of it; cut and not frozen, the gate also falls at pd
     err = ratio[range_sel] * vrect - vref - vos;
-    tr = err < 0.0 ? on_grid(-err, 1) : 0.0;
-    ptrip = tr > 0.0 ? ptrip + tr * DT : ptrip - DT / trel;
-    if (ptrip < 0.0) ptrip = 0.0;
-    if (ptrip > 1.0) ptrip = 1.0;
+    if (!frz) begin
+      tr = err < 0.0 ? on_grid(-err, 1) : 0.0;
+      ptrip = tr > 0.0 ? ptrip + tr * DT : ptrip - DT / trel;
+      if (ptrip < 0.0) ptrip = 0.0;
+      if (ptrip > 1.0) ptrip = 1.0;
+    end
     if (!bias_ok)
       rate = -pull[NE-1];                      // held low: ENB's clamp, or no bias at all
-    else
-      rate = (frz ? 0.0 : wu * err) + (err >= 0.0 ? on_grid(err, 0) : 0.0)
-             - (ptrip >= 1.0 && err < 0.0 ? on_grid(-err, 2) : 0.0);
+    else if (frz)
+      rate = 0.0;
+    else begin
+      rate = wu * err;
+      if (err >= 0.0) rate = rate + on_grid(err, 0);
+      else begin
+        fall = on_grid(-err, 3);
+        if (fall > fcap * i_d) fall = fcap * i_d;
+        rate = rate - fall - (ptrip >= 1.0 ? on_grid(-err, 2) : 0.0);
+      end
+      if (cut) rate = rate - pd;
+    end
     g = g + rate * DT;
     if (g < 0.0) g = 0.0;
     if (g > vrect) g = (vrect > 0.0) ? vrect : 0.0;
-    // the shunt: the main devices unless the guard has cut their source, their gate dipping
-    // by kon as the switch closes again (decaying in ton); the guard section at GG (at GG = 0
-    // its leakage is in the IQ table, with the shunt's); the quiescent current
-    if (last_change <= now - DT - td) begin       // the step's share with SW low
-      off = hold ? 1.0 : 0.0; cut = hold;
-    end else begin
-      off = held(now - DT - td, now - td);
-      cut = held(now - td - 1e-15, now - td) > 0.5;
-    end
+
+    // the shunt: the main devices for the step's share with SW high, their gate dipping by
+    // kon as the switch closes again (decaying in ton); the guard section at GG (at GG = 0 its
+    // leakage is in the IQ table, with the shunt's); the quiescent current and the replica's
     if (was_cut && !cut) dip = kon;
     was_cut = cut;
     dip = dip * $exp(-DT / ton);
@@ -409,7 +430,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     vg = g; vgg = gq;
     if (gq > 0.0) begin i_g = share(gq) * i_g; g_g = share(gq) * g_g; end
     id = i_d + i_g; gds = g_ds + g_g;
-    iq = iq_of(vrect, en) + (hold ? crowbar(now - DT - last_change) : 0.0);
+    iq = iq_of(vrect, en) + irep;
     ilim = id + iq;
   end
 endmodule

@@ -137,71 +137,114 @@ def trip_time(e):
     return 0.5e-6 / e if e > 0.05 else None
 
 
-def amp_waveforms(vos=-0.2e-3, wu=1.1e4, boost_rise=5e5):
+def falling(e):
+    """The synthetic downward adaptive current: 1e6 V/s per volt beyond 7 mV under balance."""
+    return 1e6 * max(e - 0.007, 0.0)
+
+
+def drain(vgs):
+    """The synthetic shunt: 1 mA at 0.85 V, square law above 0.5 V."""
+    return 1e-3 * max(vgs - 0.5, 0.0) ** 2 / 0.35 ** 2
+
+
+def amp_waveforms(vos=-0.2e-3, wu=1.1e4, boost_rise=5e5, cap=2e7):
     """OUT and the error through the amp deck's schedule, from a gate that moves at wu e +
-    boost (every rise step beyond 20 mV), and on a fall step at wu e until the fast pull-down
-    trips (trip_time) and then collapses at 1e6 e V/s."""
-    _, _, _, tstop, phases = fit.amp_schedule(3.0)
-    t = np.arange(0, tstop, 0.1e-6)
+    boost (every rise step beyond 20 mV), and on a fall step at wu e + falling(e) (capped at cap
+    times the shunt's current at the step's gate) until the fast pull-down trips (trip_time)
+    and then collapses at 1e6 e V/s."""
+    _, _, _, tstop, phases = fit.amp_schedule(3.0, 0.85)
+    t = np.arange(0, tstop, 0.05e-6)
     err = np.full_like(t, vos)
     out = np.full_like(t, 0.9)
     w0, w1 = phases["wu"]
     late = t >= w0
     out[late] = 0.9 + 0.004 * (1 - np.exp(-(t[late] - w0) * wu))
     out[t >= w1] = 1.2                                   # servoed to 1.2 V between the falls
-    out[t >= phases["fall"][-1][2]] = 0.0                # low between the rises
+    out[t >= phases["fall"][-1][2]] = 0.85               # then to the 1 mA gate
+    out[t >= phases["cap"][2]] = 0.0                     # low between the rises
     for e, start, stop in phases["rise"]:
         inside = (t >= start) & (t <= stop + 0.05e-6)
         err[inside] = vos + e
         out[inside] = np.clip((wu * e + boost_rise * (e > 0.02)) * (t[inside] - start), 0, 3)
-    for e, start, stop in phases["fall"]:
+    for e, start, stop in phases["fall"] + [phases["cap"]]:
         inside = (t >= start) & (t <= stop + 0.05e-6)
         err[inside] = vos - e
         s = t[inside] - start
-        line = 1.2 - wu * e * s
+        begin = 1.2 if start < phases["cap"][1] else 0.85
+        line = begin - (wu * e + min(falling(e), cap * drain(begin))) * s
         if trip_time(e) is not None:
-            line = np.where(s > trip_time(e), 1.2 - wu * e * s - 1e6 * e * (s - trip_time(e)), line)
+            line = np.where(s > trip_time(e), line - 1e6 * e * (s - trip_time(e)), line)
         out[inside] = np.clip(line, 0, 3)
     return t, out, err, phases
 
 
 def test_amplifier_known():
     t, out, err, phases = amp_waveforms()
-    vos, wu, rise, fall = fit.amplifier(t, out, err, phases)
+    vos, wu, rise, fall, cap = fit.amplifier(t, out, err, phases, drain)
     assert vos == pytest.approx(-0.2e-3, abs=1e-6)
     assert wu == pytest.approx(1.1e4, rel=0.02)
     assert [e for e, _ in rise] == pytest.approx([3e-3, 10e-3, 40e-3, 150e-3], abs=1e-5)
     assert rise[0][1] == pytest.approx(0, abs=2) and rise[2][1] == pytest.approx(5e5, rel=0.02)
     assert [row[0] for row in fall] == pytest.approx([e for e, _ in fit.FALLS], abs=1e-5)
-    for e, rate, collapse in fall:
+    for e, boost, rate, collapse in fall:
+        if e < 1.0:                                      # at 1 V the trip comes within the boost's 50 mV
+            assert boost == pytest.approx(min(falling(e), 2e7 * drain(1.2)), rel=0.02, abs=200), e
         if trip_time(e) is None:
             assert rate == 0 and collapse == 0
         else:
-            # seen once OUT is TRIP_DROP under the integrator's line: after the trip, collapsing
+            # seen once OUT is TRIP_DROP under its line: after the trip, collapsing
             seen = trip_time(e) + fit.TRIP_DROP / (1e6 * e)
             assert rate == pytest.approx(1 / seen, rel=0.02) and collapse == pytest.approx(1e6 * e, rel=0.02)
+    # the cap step: 2e7 V/s/A at 1 mA, 20 V/ms against the 93 V/ms that 100 mV asks
+    assert cap == pytest.approx(2e7, rel=0.02)
+
+
+def test_amplifier_cap_not_seen_keeps_its_bound():
+    t, out, err, phases = amp_waveforms(cap=1e12)
+    cap = fit.amplifier(t, out, err, phases, drain)[4]
+    assert cap == pytest.approx(falling(0.1) / 1e-3, rel=0.02)
+
+
+def test_boost_cap_known_and_dead_gate():
+    fall = [(0.04, 3.3e4, 0, 0), (0.1, 9.3e4, 1e5, 1e5), (0.3, 2.9e5, 3e5, 3e5)]
+    assert fit.boost_cap(fall, 0.1, 2e4, 1e-3) == pytest.approx(2e7)
+    assert fit.boost_cap(list(reversed(fall)), 0.1, 2e4, 1e-3) == pytest.approx(2e7)
+    assert fit.boost_cap(fall, 0.1, 9.0e4, 1e-3) == pytest.approx(9.3e7)
+    with pytest.raises(fit.Failed):
+        fit.boost_cap(fall, 0.1, 2e4, 0.0)
+
+
+def test_falling_boost_known():
+    t = np.linspace(0, 20e-6, 20001)
+    out = 1.2 - 3e4 * t                                  # 30 mV/us at e = 40 mV, wu 1e4
+    assert fit.falling_boost(t, out, 0.04, 1e4, 0, 20e-6) == pytest.approx(3e4 - 400, rel=1e-3)
+    slow = 1.2 - 100 * t                                 # the integrator alone, under its wu e
+    assert fit.falling_boost(t, slow, 0.04, 1e4, 0, 20e-6) == 0.0
 
 
 def test_trip_known_and_none():
     t = np.linspace(0, 20e-6, 2001)
     out = np.where(t < 5e-6, 1.2 - 1e3 * t, 1.2 - 1e3 * t - 2e5 * (t - 5e-6))    # 1 mV/us, then 0.2 V/us more
     rate, collapse = fit.trip(t, out, 0.1, 1e4, 0, 20e-6)
-    assert rate == pytest.approx(1 / 5.5e-6, rel=1e-3) and collapse == pytest.approx(2e5 + 1e3, rel=1e-3)
+    assert rate == pytest.approx(1 / 5.5e-6, rel=1e-3) and collapse == pytest.approx(2e5, rel=1e-3)
     assert fit.trip(t, 1.2 - 1e3 * t, 0.1, 1e4, 0, 20e-6) == (0.0, 0.0)
+    # with a boost the line falls faster: the same OUT trips later
+    fast = 1.2 - 1e4 * t - np.where(t > 5e-6, 2e5 * (t - 5e-6), 0)
+    assert fit.trip(t, fast, 0.1, 1e4, 0, 20e-6, boost=9e3)[0] == pytest.approx(1 / 5.5e-6, rel=1e-3)
 
 
 def test_release_takes_the_step_nearest_300_mv_in_either_order():
-    fall = [(0.1, 1 / 17e-6, 4e5), (0.3, 1 / 7e-6, 9e5), (1.0, 1 / 0.4e-6, 1.2e7), (0.04, 0.0, 0.0)]
+    fall = [(0.1, 0, 1 / 17e-6, 4e5), (0.3, 0, 1 / 7e-6, 9e5), (1.0, 0, 1 / 0.4e-6, 1.2e7), (0.04, 0, 0.0, 0.0)]
     assert fit.release(fall) == pytest.approx(7e-6 / 2.5)
     assert fit.release(list(reversed(fall))) == pytest.approx(7e-6 / 2.5)
     with pytest.raises(fit.Failed):
-        fit.release([(0.04, 0.0, 0.0)])
+        fit.release([(0.04, 0, 0.0, 0.0)])
 
 
 def test_amplifier_wrong_sign_fails():
     t, out, err, phases = amp_waveforms()
     with pytest.raises(fit.Failed):
-        fit.amplifier(t, 1.8 - out, err, phases)
+        fit.amplifier(t, 1.8 - out, err, phases, drain)
 
 
 def test_amplifier_that_does_not_answer_the_step_fails():
@@ -209,7 +252,7 @@ def test_amplifier_that_does_not_answer_the_step_fails():
     w0, w1 = phases["wu"]
     out[(t >= w0) & (t < w1)] = 0.9
     with pytest.raises(fit.Failed):
-        fit.amplifier(t, out, err, phases)
+        fit.amplifier(t, out, err, phases, drain)
 
 
 def test_bias_adds_the_guard_to_the_amplifier_column():
@@ -253,19 +296,12 @@ def test_gate_for_known_and_out_of_reach():
         fit.gate_for(table, 3.0, 1.0)
 
 
-def test_crowbar_known_and_short():
-    t = np.linspace(0, 100e-6, 100001)
-    ig = 10e-9 + 3e-6 * ((t > 28e-6) & (t < 30e-6)) + 1e-6 * ((t > 40e-6) & (t < 41e-6))
-    rows = fit.crowbar(t, ig, 20e-6, 80e-6)                          # a hold from 20 to 80 us
-    assert rows[0][0] == pytest.approx(1e-6) and rows[1][0] - rows[0][0] == pytest.approx(1e-6)
-    assert rows[-1][0] <= fit.CROWBAR_SPAN
-    got = dict((round(w * 1e6, 3), i) for w, i in rows)
-    # bins of 1 us from 0.5 us after the cut: 3 uA from 8 to 10 us, 1 uA from 20 to 21 us
-    assert got[9.0] == pytest.approx(3e-6, rel=1e-3) and got[8.0] == pytest.approx(1.5e-6, rel=3e-3)
-    assert got[20.0] == pytest.approx(0.5e-6, rel=1e-2) and got[5.0] == pytest.approx(0, abs=1e-10)
-    assert sum(i for _, i in rows) * 1e-6 == pytest.approx(7e-12, rel=0.01)    # the charge, 7 pC
-    with pytest.raises(fit.Failed):
-        fit.crowbar(t, ig, 20e-6, 22e-6)
+def test_current_at_known_and_as_the_table_reads():
+    vgs, vds, main, _ = shunt_sweep()
+    table = fit.shunt_grid(vgs, vds, main)
+    assert fit.current_at(table, 3.0, 1.2) == pytest.approx(1e-3 * 0.7 ** 2 * 1.3, rel=1e-6)
+    # between VDS lines, linear in ID
+    assert fit.current_at(table, 2.75, 1.2) == pytest.approx(1e-3 * 0.7 ** 2 * 1.275, rel=1e-6)
 
 
 def test_kick_known_and_still():
@@ -298,9 +334,9 @@ def test_intervals_known():
     assert fit.intervals(t, y, v, 3, 5)[0] == pytest.approx((3, 3.995), abs=0.01)
 
 
-GUARD_P = {"k": 2800.0, "a": 0.036, "b": 0.0259, "kup": 20.0, "dup": 0.01, "sup": 0.036, "leak": 28000.0,
-           "eps": 0.03, "sf": 0.05, "qh": 0.035, "dz": 2800.0, "sr": 5000.0, "dr": 0.07, "rmax": 0.11,
-           "td": 12e-9, "tfrz": 28e-6, "ktm": 0.7, "tlo": 15e-6}
+GUARD_P = {"eps": 0.02, "hys": 0.004, "qcut": 30e-15, "qrel": 50e-15, "ifloor": 3e-9, "nrep": 5000.0,
+           "tfrz": 25e-6, "tfree": 1.6e-6, "pd": 8e3,
+           "k": 2800.0, "a": 0.036, "b": 0.0259, "kup": 20.0, "dup": 0.01, "sup": 0.036, "leak": 28000.0}
 
 
 def test_sense_at_rest_and_on_a_slow_ramp():
@@ -314,115 +350,164 @@ def test_sense_at_rest_and_on_a_slow_ramp():
     assert sub[-1, 3] > 5 * sub[-1, 4]                                   # a rise: the rise side carries it
 
 
-def test_paths_cut_on_a_fast_fall_and_release_on_the_rise():
-    ts = np.arange(0, 30e-6, fit.GUARD_DT)
-    v = np.interp(ts, [0, 2e-6, 2.4e-6, 12e-6, 12.4e-6, 30e-6], [3.0, 3.0, 2.6, 2.6, 3.0, 3.0])
-    run = fit.paths(GUARD_P, fit.sense(GUARD_P, v), ts, np.full_like(ts, -0.15))
-    cut, free = fit.first_edge(run, 0, True), fit.first_edge(run, 0, False)
-    assert 2e-6 < cut < 2.4e-6 and 12e-6 < free < 12.4e-6
-    assert run.frz[int(5e-6 / fit.GUARD_DT)] and not run.frz[int(20e-6 / fit.GUARD_DT)]
-    # the same fall with the fall path steered away (gB small) cuts later, or not at all
-    late = fit.first_edge(fit.paths(GUARD_P, fit.sense(GUARD_P, v), ts, np.full_like(ts, -0.15), gb=0.3), 0, True)
-    assert late is None or late > cut
-    with pytest.raises(fit.Failed):
-        fit.paths({key: x for key, x in GUARD_P.items() if key != "qh"}, fit.sense(GUARD_P, v), ts, np.zeros_like(ts))
-
-
-def test_paths_up_path_charges_gg_above_vref_only():
+def test_paths_up_path_charges_gg_above_vref_only_and_not_while_cut():
     ts = np.arange(0, 15e-6, fit.GUARD_DT)
     v = np.interp(ts, [0, 2e-6, 2.1e-6, 15e-6], [3.0, 3.0, 3.1, 3.1])
     sub = fit.sense(GUARD_P, v)
-    high = fit.paths(GUARD_P, sub, ts, np.full_like(ts, 0.1)).gg.max()
-    low = fit.paths(GUARD_P, sub, ts, np.full_like(ts, -0.1)).gg.max()
-    assert high > 0.5 and low == 0.0
-
-
-def timer_events(tfrz=28e-6, ktm=0.7, tlo=15e-6):
-    """HOLD's and FRZ's pairs for the guard deck's timer schedule from a known timer."""
-    holds, now = [(0.0, 80e-6)], 80e-6 + 200e-6
-    holds += [(now, now + 12e-6), (now + 21e-6, now + 101e-6)]
-    now += 101e-6 + 200e-6
-    holds.append((now, now + 80e-6))
-    for gap in fit.TIMER_GAPS:
-        now = holds[-1][1] + gap
-        holds.append((now, now + 80e-6))
-    frz, tau, last = [], tfrz, 0.0
-    for start, end in holds:
-        tau = min(tau + ktm * (start - last), tfrz)
-        if tau > 0:
-            frz.append((start, start + min(tau, end - start)))
-        tau, last = max(tau - (end - start), -tlo), end
-    return holds, frz
-
-
-def test_timer_known():
-    holds, frz = timer_events()
-    tfrz, ktm, tlo = fit.timer(holds, frz, (-1e-6, 1e-3))
-    assert tfrz == pytest.approx(28e-6) and ktm == pytest.approx(0.7) and tlo == pytest.approx(15e-6, rel=1e-4)
-
-
-def test_timer_with_a_hold_missing_fails():
-    holds, frz = timer_events()
+    high = fit.paths(GUARD_P, sub, ts, np.full_like(ts, 0.1))
+    low = fit.paths(GUARD_P, sub, ts, np.full_like(ts, -0.1))
+    assert high.max() > 0.5 and low.max() == 0.0
+    # kup (2 fB - 1) times the rise of 0.1 V, less what the slope sense keeps: a few tenths of kup x 0.1 V
+    assert 0.2 * GUARD_P["kup"] * 0.1 < high.max() < GUARD_P["kup"] * 0.1
+    cut = ts > 2.05e-6
+    assert fit.paths(GUARD_P, sub, ts, np.full_like(ts, 0.1), cut=cut)[ts > 2.05e-6].max() == 0.0
     with pytest.raises(fit.Failed):
-        fit.timer(holds[:-1], frz, (-1e-6, 1e-3))
+        fit.paths({key: x for key, x in GUARD_P.items() if key != "kup"}, sub, ts, np.zeros_like(ts))
+
+
+def test_delay_charge_known_in_any_order():
+    bias = [0.0, 2e-7, 6.9e-7]
+    delay = [30e-15 / (i + 3e-9) for i in bias]
+    # in fC and nA: pytest.approx's own absolute floor (1e-12) would pass any charge
+    q, floor = fit.delay_charge(bias, delay)
+    assert q * 1e15 == pytest.approx(30, rel=1e-3) and floor * 1e9 == pytest.approx(3, rel=1e-3)
+    q, floor = fit.delay_charge(bias[::-1], delay[::-1])
+    assert q * 1e15 == pytest.approx(30, rel=1e-3) and floor * 1e9 == pytest.approx(3, rel=1e-3)
+    assert fit.charge_at(bias, [50e-15 / (i + 3e-9) for i in bias], 3e-9) * 1e15 == pytest.approx(50, rel=1e-9)
+
+
+@pytest.mark.parametrize("bias, delay", [([1e-7, 1e-7], [1e-7, 1e-7]), ([0.0, 1e-7], [1e-5, -1e-8]),
+                                         ([0.0, 1e-7, 2e-7], [1e-5, 1e-7])])
+def test_delay_charge_garbled_fails(bias, delay):
     with pytest.raises(fit.Failed):
-        fit.timer(holds, [], (-1e-6, 1e-3))                             # FRZ never rose
+        fit.delay_charge(bias, delay)
 
 
-def synthetic_guard_deck(p, vnom=3.0):
-    """The guard deck's waveforms made by the model's own equations from known parameters:
-    SW low from td after each hold to td after its end, the main gate dipping by 0.2 V (0.3 us)
-    as SW closes, both sampled at their edges exactly."""
-    vr, fb, tstop, ev = fit.guard_schedule(vnom)
-    start = 300e-6                                                       # from rest, after the start-up
-    ts = np.arange(start, tstop, fit.GUARD_DT)
-    v = np.interp(ts, *zip(*vr))
-    e = np.interp(ts, *zip(*fb)) - fit.VREF
-    run = fit.paths(p, fit.sense(p, v), ts, e)
-    edges = [(when + p["td"], state) for when, state in run.edges]
-    t = np.unique(np.concatenate((ts, [w + d for w, _ in edges for d in (-1e-12, 1e-12)])))
-    held = np.zeros(len(t), bool)
-    for (on, _), (off, _) in zip(edges[0::2], edges[1::2] + [(t[-1] + 1, False)]):
-        held |= (t > on) & (t < off)
-    vt = np.interp(t, *zip(*vr))
-    gsh = np.full(len(t), 0.85)
+def test_freeze_known():
+    # a long cut of 60 us with FRZ for 25 us, then releases of 0.5, 1.0, 1.5, 2.0 us with cuts
+    # of 3 us; FRZ renewed after the release of 2.0 us only: tfree between 1.5 and 2.0 us
+    holds, now = [(100e-6, 160e-6)], 160e-6
+    for gap in (0.5e-6, 1.0e-6, 1.5e-6, 2.0e-6):
+        holds.append((now + gap, now + gap + 3e-6))
+        now += gap + 3e-6
+    frz = [(100e-6, 125e-6), (holds[-1][0], holds[-1][1])]
+    assert fit.freeze(holds, frz, 100e-6, (0.5e-6, 1e-6, 1.5e-6, 2e-6)) == pytest.approx((25e-6, 1.75e-6))
+
+
+@pytest.mark.parametrize("case", ["no renewal", "renewed at once", "no long cut", "never frozen"])
+def test_freeze_garbled_fails(case):
+    holds, now = [(100e-6, 160e-6)], 160e-6
+    for gap in (0.5e-6, 1.0e-6):
+        holds.append((now + gap, now + gap + 3e-6))
+        now += gap + 3e-6
+    frz = {"no renewal": [(100e-6, 125e-6)], "renewed at once": [(100e-6, 125e-6), holds[1]],
+           "no long cut": [(100e-6, 125e-6)], "never frozen": []}[case]
+    start = 300e-6 if case == "no long cut" else 100e-6
+    with pytest.raises(fit.Failed):
+        fit.freeze(holds, frz, start, (0.5e-6, 1e-6))
+
+
+def test_pulldown_known_and_short():
+    t = np.linspace(0, 40e-6, 4001)
+    assert fit.pulldown(t, 1.1 - 8e3 * t, 5e-6, 35e-6) == pytest.approx(8e3, rel=1e-6)
+    assert fit.pulldown(t, 0.5 + 8e3 * t, 5e-6, 35e-6) == pytest.approx(-8e3, rel=1e-6)
+    with pytest.raises(fit.Failed):
+        fit.pulldown(t, 1.1 - 8e3 * t, 5e-6, 6e-6)
+
+
+GATES = {"off": 0.0, "g1": 0.85, "g5": 1.15}
+
+
+def synthetic_guard_deck(p, vnom=3.0, dt=5e-9, vos=0.0, wu=1e4):
+    """The guard deck's waveforms from the guard's three statements with known parameters:
+    the comparator's charge (drain(GSH) / nrep + floor) counted exactly from VFB's crossing,
+    FRZ per cut, the gate servoed to its target until the freeze event and then falling at pd
+    (plus the amplifier's own wu (-vos)) while cut and not frozen, dipping 0.2 V (0.3 us) as
+    each cut ends; GG from fit.paths; the guard's supply 10 nA plus the replica's share."""
+    vr, fb, ph, tgt, tstop, ev = fit.guard_schedule(vnom, GATES)
+    t = np.arange(250e-6, tstop, dt)
+    v = np.interp(t, *zip(*vr))
+    e = np.interp(t, *zip(*fb)) - fit.VREF
+    target = np.interp(t, *zip(*tgt))
+    gate, low, frz = np.empty(len(t)), np.zeros(len(t), bool), np.zeros(len(t), bool)
+    edges, cut, charge, held_for, free_for, g = [], False, 0.0, 0.0, 1.0, target[0]
+    for k in range(len(t)):
+        if t[k] < ev["fz"]:
+            g = target[k]
+        level = p["hys"] - p["eps"] if cut else -p["eps"]
+        beyond = e[k] > level if cut else e[k] < level
+        bias = drain(g) / p["nrep"] + p["ifloor"]
+        if not beyond:
+            charge = 0.0
+        else:
+            was = e[k - 1] > level if cut else e[k - 1] < level
+            charge += bias * (dt if was else (t[k] - (t[k - 1] + dt * (e[k - 1] - level) / (e[k - 1] - e[k]))))
+            need = p["qrel"] if cut else p["qcut"]
+            if charge >= need:
+                edges.append((t[k] - (charge - need) / bias, not cut))
+                cut, charge = not cut, 0.0
+        if not cut:
+            free_for += dt
+            if free_for >= p["tfree"]:
+                held_for = 0.0
+        else:
+            free_for = 0.0
+            held_for += dt
+        frz[k] = cut and held_for < p["tfrz"]
+        low[k] = cut
+        if cut and not frz[k] and t[k] >= ev["fz"]:
+            g -= (p["pd"] + wu * vos) * dt
+        gate[k] = g
+    gsh = gate.copy()
     for when, state in edges:
         if not state:
             late = t > when
             gsh[late] -= 0.2 * np.exp(-(t[late] - when) / 0.3e-6)
-    step = np.minimum(((t - start) / fit.GUARD_DT).astype(int), len(ts) - 1)
-    # the guard's own current: 10 nA, and 2 uA from 3 to 5 us into each hold
-    ig = np.full(len(t), 10e-9)
-    for (on, _), (off, _) in zip(edges[0::2], edges[1::2] + [(t[-1] + 1, False)]):
-        ig[(t > on + 3e-6) & (t < min(on + 5e-6, off))] += 2e-6
-    waves = (t, vt, np.interp(t, *zip(*fb)), run.gg[step], np.where(held, 0.0, vt), np.where(run.frz[step], vt, 0.0),
-             np.full(len(t), 10 * p["k"] * fit.CD), gsh, ig)
-    return waves, ev
+    ts = np.arange(t[0], tstop, fit.GUARD_DT)
+    vs = np.interp(ts, t, v)
+    cuts = np.interp(ts, t, low.astype(float)) > 0.5
+    gg = np.interp(t, ts, fit.paths(p, fit.sense(p, vs), ts, np.interp(ts, t, e), cut=cuts))
+    sw = np.where(low, 0.0, v)
+    ig = 10e-9 + np.array([drain(x) for x in gate]) / p["nrep"]
+    return (t, v, e + fit.VREF, gg, sw, np.where(frz, v, 0.0), np.full(len(t), 10 * p["k"] * fit.CD), gsh, ig), ev
 
 
-@pytest.mark.parametrize("temp", [27])
-def test_guard_recovers_known_parameters(temp):
-    """The deck's events made by the model's own equations give back their parameters (the
-    slope sense's b is kT/q, and the up pair's slope the rise diode's, by construction)."""
-    p = dict(GUARD_P, b=8.617e-5 * (273.15 + temp), sup=GUARD_P["a"], leak=GUARD_P["kup"] * GUARD_P["k"] / 2)
-    waves, ev = synthetic_guard_deck(p)
-    got = fit.guard(*waves, ev, temp)
-    for name in ("qh", "td", "dz", "dr", "a", "sr", "rmax", "kup", "k", "tfrz", "ktm", "tlo"):
+@pytest.fixture(scope="module")
+def synthetic():
+    p = dict(GUARD_P, b=8.617e-5 * 300.15, sup=GUARD_P["a"])
+    return p, synthetic_guard_deck(p)
+
+
+def test_guard_recovers_known_parameters(synthetic):
+    """The deck's events made by the three statements give back their parameters (the slope
+    sense's b is kT/q and its k IBN / 10, and the up pair's slope the rise diode's, by
+    construction)."""
+    p, (waves, ev) = synthetic
+    got = fit.guard(*waves, ev, 27, drain, (0.0, 1e4))
+    assert got["nrep"] == pytest.approx(p["nrep"], rel=0.01)
+    assert got["eps"] == pytest.approx(p["eps"], abs=0.3e-3) and got["hys"] == pytest.approx(p["hys"], abs=0.3e-3)
+    for name in ("qcut", "qrel", "ifloor"):                             # fC and nA: approx's own floor is 1e-12
+        assert got[name] * 1e15 == pytest.approx(p[name] * 1e15, rel=0.03), name
+    assert got["tfrz"] == pytest.approx(p["tfrz"], rel=0.02) and got["pd"] == pytest.approx(p["pd"], rel=0.03)
+    assert got["tfree"] == pytest.approx(p["tfree"], abs=0.15e-6)
+    for name in ("kup", "k", "a"):
         assert got[name] == pytest.approx(p[name], rel=0.03), name
-    assert got["leak"] == pytest.approx(p["leak"], rel=0.1)
-    assert got["eps"] == pytest.approx(p["eps"], abs=3e-3) and got["sf"] == pytest.approx(p["sf"], rel=0.1)
-    assert got["dup"] == pytest.approx(p["dup"], abs=3e-3)
-    assert got["kon"] == pytest.approx(0.2, rel=0.02) and got["ton"] == pytest.approx(0.3e-6, rel=0.05)
-    extra = dict((round(w * 1e6, 3), i) for w, i in got["crowbar"])
-    assert extra[4.0] == pytest.approx(2e-6, rel=0.02) and extra[2.0] == pytest.approx(0, abs=1e-9)
+    assert got["leak"] == pytest.approx(p["leak"], rel=0.1) and got["dup"] == pytest.approx(p["dup"], abs=3e-3)
+    assert got["kon"] == pytest.approx(0.2, rel=0.05) and got["ton"] == pytest.approx(0.3e-6, rel=0.1)
 
 
-def test_guard_that_never_cuts_fails():
-    p = dict(GUARD_P, leak=GUARD_P["kup"] * GUARD_P["k"] / 2)
-    waves, ev = synthetic_guard_deck(p)
+def test_guard_that_never_cuts_fails(synthetic):
+    p, (waves, ev) = synthetic
     t, v, vfb, gg, sw, frz, ibn, gsh, ig = waves
     with pytest.raises(fit.Failed):
-        fit.guard(t, v, vfb, gg, v, frz, ibn, gsh, ig, ev, 27)           # SW never falls
+        fit.guard(t, v, vfb, gg, v, frz, ibn, gsh, ig, ev, 27, drain)            # SW never falls
+
+
+def test_guard_without_a_replica_fails(synthetic):
+    p, (waves, ev) = synthetic
+    t, v, vfb, gg, sw, frz, ibn, gsh, ig = waves
+    with pytest.raises(fit.Failed):
+        fit.guard(t, v, vfb, gg, sw, frz, ibn, gsh, np.full_like(t, 10e-9), ev, 27, drain)
 
 
 # ---------------------------------------------------------------- the ASK agreement
@@ -437,35 +522,89 @@ def test_ask_diff_known_either_order_and_sentinel():
         fit.ask_diff({"ishunt_ma": 1.0, "ripple_mv": 0}, b)              # no vmax_v
 
 
-def model_par(tmp_path, guard):
-    """A parameter file that the Icarus model reads: small made-up tables and the guard's."""
+def model_par(tmp_path, guard, still=False):
+    """A parameter file that the Icarus model reads: small made-up tables and the guard's;
+    still: an integrator that does not move by itself (wu tiny, no boosts, no pull-down)."""
     gs, ds = np.arange(0, 3.6001, 0.05), np.arange(0, 3.6001, 0.1)
     vgs, vds = np.tile(gs, len(ds)), np.repeat(ds, len(gs))
-    p = {"ratio": [0.48, 0.4], "rdiv": 15e6, "vos": 0.0, "wu": 1.1e4, "vwork": 0.8, "tstart": 20e-6,
-         "rise": [(0.01, 1e3), (0.04, 4e4)], "fall": [(0.04, 0, 0), (0.1, 6e4, 4e5), (0.3, 1.5e5, 9e5)],
+    p = {"ratio": [0.48, 0.4], "rdiv": 15e6, "vos": 0.0, "wu": 1e-3 if still else 1.1e4, "vwork": 0.8,
+         "tstart": 20e-6, "rise": [(0.01, 0.0)] if still else [(0.01, 1e3), (0.04, 4e4)],
+         "fall": ([(0.01, 0.0, 0.0, 0.0), (1.4, 0.0, 1e-3, 0.0)] if still
+                  else [(0.04, 3e4, 0, 0), (0.1, 9e4, 6e4, 4e5), (0.3, 2.9e5, 1.5e5, 9e5)]),
+         "fcap": 0.0 if still else 2e7,
          "iq": [(0.05 * k, 40e-9, 100e-9) for k in range(60)], "share": [(0.3 + 0.1 * k, 0.5 + 0.01 * k) for k in range(30)],
-         "guard": dict(guard, kon=0.2, ton=0.3e-6, crowbar=[(0.5e-6 + 1e-6 * k, 1e-7) for k in range(20)]),
-         "shunt": fit.shunt_grid(vgs, vds, square_law(vgs, vds))}
+         "guard": dict(guard, kon=0.2, ton=0.3e-6), "shunt": fit.shunt_grid(vgs, vds, square_law(vgs, vds))}
     p["iq"][0] = (0.0, 0.0, 0.0)
     path = tmp_path / "model.par"
     fit.write_par(str(path), ["test"], p)
-    return str(path)
+    return str(path), p["shunt"]
 
 
-def test_model_guard_steps_as_fit_does(tmp_path):
-    """The Icarus model's guard and model/fit.py's paths() on the same forced VRECT: the same
-    GG, latch and FRZ at every step."""
-    par = model_par(tmp_path, GUARD_P)
-    vvp = tmp_path / "g.vvp"
+@pytest.fixture(scope="module")
+def guard_run(tmp_path_factory):
+    """The Icarus model on tests/cases/guard_tb.sv: each step's VRECT, gate, GG, cut, FRZ and
+    SW's last change."""
+    where = tmp_path_factory.mktemp("guard")
+    par, table = model_par(where, GUARD_P, still=True)
+    vvp = where / "g.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(vvp), os.path.join(ROOT, "model", "vistaglimiter.sv"),
                     os.path.join(HERE, "cases", "guard_tb.sv")], check=True)
     out = subprocess.run(["vvp", "-n", str(vvp), f"+par={par}"], capture_output=True, text=True, check=True).stdout
     rows = np.array([[float(x) for x in line.split()[1:]] for line in out.split("\n") if line.startswith("s ")])
-    t, v, gg, hold, frz = rows.T
+    return dict(zip(("t", "v", "g", "gg", "cut", "frz", "edge"), rows.T)), table
+
+
+def edges_of(run):
+    """SW's changes (time, state) as the model placed them."""
+    changed = np.flatnonzero(np.diff(run["cut"]) != 0) + 1
+    return [(run["edge"][k], bool(run["cut"][k])) for k in changed]
+
+
+def delay_at(table, vrect, gate, q):
+    return q / (fit.current_at(table, vrect, gate) / GUARD_P["nrep"] + GUARD_P["ifloor"])
+
+
+def test_model_cut_is_forced_until_the_bias_and_released_on_its_floor(guard_run):
+    run, table = guard_run
+    assert run["cut"][run["t"] < 19e-6].all()
+    (when, state), = [x for x in edges_of(run) if x[0] < 60e-6]
+    # released qrel / floor after the bias is ready at 20 us, the gate at 0 V
+    assert not state and when == pytest.approx(20e-6 + GUARD_P["qrel"] / GUARD_P["ifloor"], rel=0.01)
+
+
+def test_model_cut_delay_follows_the_replica(guard_run):
+    run, table = guard_run
+    cut, free = [x for x in edges_of(run) if 99e-6 < x[0] < 151.5e-6]
+    # VFB = 0.4 VRECT passes VREF - eps at 2.95 V, 50 ns into the 1 V/us fall at 100 us
+    assert cut[1] and cut[0] == pytest.approx(100.05e-6 + delay_at(table, 2.85, 1.0, GUARD_P["qcut"]), abs=10e-9)
+    # and VREF - eps + hys at 2.96 V on the way back at 150 us, the gate lower by now
+    gate = float(np.interp(150.16e-6, run["t"], run["g"]))
+    assert not free[1] and free[0] == pytest.approx(150.16e-6 + delay_at(table, 2.96, gate, GUARD_P["qrel"]), abs=10e-9)
+
+
+def test_model_freeze_per_cut_and_its_pull_down(guard_run):
+    run, table = guard_run
+    t, g, frz = run["t"], run["g"], run["frz"].astype(bool)
+    cut = edges_of(run)[1][0]
+    frozen = t[frz & (t > 90e-6) & (t < 151e-6)]
+    assert frozen[0] == pytest.approx(cut, abs=25e-9) and frozen[-1] - frozen[0] == pytest.approx(GUARD_P["tfrz"], abs=50e-9)
+    held = (t > cut + 1e-6) & (t < cut + 24e-6)
+    assert np.ptp(g[held]) < 1e-9                                       # frozen: the gate holds
+    late = (t > 130e-6) & (t < 148e-6)
+    assert -np.polyfit(t[late], g[late], 1)[0] == pytest.approx(GUARD_P["pd"], rel=1e-3)
+    # then a release of about 0.9 us does not renew FRZ, one of about 3.8 us does
+    assert not frz[(t > 152e-6) & (t < 155e-6)].any() and run["cut"][(t > 152e-6) & (t < 155e-6)].all()
+    assert frz[(t > 160e-6) & (t < 165e-6)].all()
+
+
+def test_model_up_path_steps_as_fit_does(guard_run):
+    run, table = guard_run
+    t, v, gg = run["t"], run["v"], run["gg"]
     # the model steps VRECT from the last step's value: the same samples, one step earlier
     ts = np.concatenate(([t[0] - fit.GUARD_DT], t))
-    vs = np.concatenate(([3.0], v))
-    run = fit.paths(GUARD_P, fit.sense(GUARD_P, vs), ts, 0.4 * vs - 1.2)
-    assert np.max(np.abs(run.gg[1:] - gg)) < 1e-6
-    assert np.array_equal(run.hold[1:], hold.astype(bool)) and np.array_equal(run.frz[1:], frz.astype(bool))
-    assert hold.any() and gg.max() > 0.1                                # it cut, and GG rose
+    vs = np.concatenate(([v[0]], v))
+    cut = np.concatenate(([True], run["cut"].astype(bool)))
+    mine = fit.paths(GUARD_P, fit.sense(GUARD_P, vs), ts, 0.4 * vs - 1.2, cut=cut, bias=True)
+    late = t > 25e-6                                                     # the leak once the amplifier runs
+    assert np.max(np.abs(mine[1:][late] - gg[late])) < 1e-6
+    assert gg.max() > 0.1 and gg[run["cut"].astype(bool)].max() == 0.0   # it rose, and never while cut

@@ -2,7 +2,8 @@ amp: the amplifier's parameters for the model, vgl_bias feeding vgl_amp, vgl_shu
 * model/fit.py sets vnom (VRECT) and fills @...@: the schedule's PWL lists and its end.
 * ph = 1: VFB servoes OUT to tgt (gain 1, bounded to +/-50 mV); ph = 0: VFB = VREF + vst.
 * Balance (VOS) at OUT = 0.9 V, then a 4 mV step of tgt (the integrator's time constant
-* 1/wu), then steps of vst from OUT at 1.2 V (falling rates) and from OUT low (rising rates).
+* 1/wu), then steps of vst from OUT at 1.2 V (falling rates), one from OUT at the 1 mA gate
+* (the falling boost's cap) and steps from OUT low (rising rates).
 
 * bench supply, 0 to vnom in 100 us, through 10 Ohm
 Vsup vs 0 dc 0 pwl(0 0 100u {vnom})

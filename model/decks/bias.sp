@@ -22,7 +22,7 @@ Vsg vrect vgd dc 0
 Vib ibx ibn dc 0
 xbias vb 0 en enb ibn vgl_bias
 xamp va 0 vref vfb out ibx enb frz vgl_amp
-xguard vgd 0 vref vfb en enb ibx gg sw frz vgl_guard
+xguard vgd 0 vref vfb out en enb ibx gg sw frz vgl_guard
 xshunt vd out gg sw 0 vgl_shunt
 
 .control

@@ -1,15 +1,16 @@
-guard: the guard's parameters for the model, vgl_guard on vgl_bias's IBN, loading vgl_shunt
-* model/fit.py sets vnom and vg1 and fills @...@: VRECT's and VFB's PWL lists and the run's
-* end. VRECT is a stiff source (0.1 Ohm): ramps of 1 and 5 V/us and slow ones of 10 to
-* 20 mV/us around vnom, the field's edges; the guard's VFB its own source, so that each event
-* sees a fixed VFB - VREF. The amplifier holds the bias line (IBN's diode) and takes FRZ; its
-* own VFB servoes its output to vg1, the main shunt's gate at 1 mA (as the amp deck does,
-* slowly), so that the switch's events move the gate as in the limiter.
+guard: the guard's parameters for the model, vgl_guard on vgl_bias's IBN, with vgl_amp and vgl_shunt
+* model/fit.py sets vnom and fills @...@: the PWL lists of VRECT, the guard's VFB, the
+* amplifier's mode ph and gate target tgt, and the run's end. VRECT is a stiff source (0.1 Ohm);
+* the guard's VFB is its own source, so that each event sees a set VFB - VREF. With ph = 1 the
+* amplifier's own VFB servoes GSH to tgt (bounded to +/-50 mV, slowly); with ph = 0 it sits at
+* VREF, so that in a long cut the gate moves by the guard's pull-down alone once FRZ ends.
 Vsup vs 0 dc 0 pwl(@vr@)
 Rsup vs vrect 0.1
-Vfb fb0 0 dc 1.05 pwl(@fb@)
+Vfb fb0 0 dc 1.2 pwl(@fb@)
 Rfb fb0 vfb 1k
-Bfa fa0 0 V=v(vref)+0.05*tanh(({vg1}-v(gsh))/0.05)
+Vph ph 0 dc 1 pwl(@ph@)
+Vtgt tgt 0 dc 0 pwl(@tgt@)
+Bfa fa0 0 V=v(vref)+v(ph)*0.05*tanh((v(tgt)-v(gsh))/0.05)
 Rfa fa0 vfa 100k
 Cfa vfa 0 4.9p
 Ben en_in 0 V=V(vrect)
@@ -19,10 +20,9 @@ Rref vref0 vref 10k
 Vib ibx ibn dc 0
 xbias vrect 0 en enb ibn vgl_bias
 xamp vrect 0 vref vfa gsh ibx enb frz vgl_amp
-* the guard's own supply through Vsg: its current while it holds (the long-L inverters'
-* crowbar current as H and TM pass their thresholds)
+* the guard's own supply through Vsg: its standby and the replica's share of the shunt current
 Vsg vrect vgd dc 0
-xguard vgd 0 vref vfb en enb ibx gg sw frz vgl_guard
+xguard vgd 0 vref vfb gsh en enb ibx gg sw frz vgl_guard
 xshunt vrect gsh gg sw 0 vgl_shunt
 
 .control

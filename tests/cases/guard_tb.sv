@@ -1,6 +1,4 @@
-// The model's guard on a forced VRECT: each step's GG, latch and FRZ, for tests/test_fit.py to
-// hold against model/fit.py's equations. VRECT rests at 3.0 V (the bias starts, the reset
-// node settles), falls 0.4 V at 1 V/us, rests 10 us, rises 0.5 V at 1 V/us and rests.
+// The model's guard on a forced VRECT with its gate set to 1 V at 40 and 149 us: each step's gate, GG, cut, FRZ and SW's last change.
 `timescale 1ns/1ps
 module guard_tb;
   localparam real DT = 20e-9;
@@ -9,16 +7,31 @@ module guard_tb;
   wire cut, frz;
   vistaglimiter #(.DT(DT)) dut (.tick(tick), .vrect(vrect), .vref(1.2), .en(1'b1), .range_sel(1'b1),
                                 .ilim(ilim), .gds(gds), .id(id), .iq(iq), .vg(vg), .vgg(vgg), .cut(cut), .frz(frz));
-  function real level(input real tt);
-    level = tt < 100e-6 ? 3.0 : tt < 100.4e-6 ? 3.0 - (tt - 100e-6) * 1e6 : tt < 110.4e-6 ? 2.6
-          : tt < 110.9e-6 ? 2.6 + (tt - 110.4e-6) * 1e6 : 3.1;
+
+  // VRECT between (t0, v0) and (t1, v1)
+  function real ramp(input real tt, input real t0, input real v0, input real t1, input real v1);
+    ramp = tt <= t0 ? v0 : tt >= t1 ? v1 : v0 + (v1 - v0) * (tt - t0) / (t1 - t0);
   endfunction
+
+  // RANGE 1, VFB = 0.4 VRECT: at rest at 3.0 V; a 50 us cut from 100 us; cuts at 151.3 and
+  // 159.2 us after VFB's releases of 1.1 and 4 us; a rise of 0.3 V at 1 V/us at 200 us
+  function real level(input real tt);
+    level = tt < 150e-6 ? ramp(tt, 100e-6, 3.0, 100.2e-6, 2.8)
+          : tt < 151.3e-6 ? ramp(tt, 150e-6, 2.8, 150.2e-6, 3.0)
+          : tt < 155e-6 ? ramp(tt, 151.3e-6, 3.0, 151.5e-6, 2.8)
+          : tt < 159.2e-6 ? ramp(tt, 155e-6, 2.8, 155.2e-6, 3.0)
+          : tt < 165e-6 ? ramp(tt, 159.2e-6, 3.0, 159.4e-6, 2.8)
+          : tt < 200e-6 ? ramp(tt, 165e-6, 2.8, 165.2e-6, 3.0)
+          : ramp(tt, 200e-6, 3.0, 200.3e-6, 3.3);
+  endfunction
+
   initial begin
-    t = 0; vrect = 3.0;
-    while (t < 140e-6) begin
+    t = 0;
+    while (t < 215e-6) begin
       vrect = level(t);
+      if ((t >= 40e-6 && t < 40e-6 + DT) || (t >= 149e-6 && t < 149e-6 + DT)) dut.g = 1.0;
       tick = 1; #(DT * 0.5e9) tick = 0; #(DT * 0.5e9);
-      if (t >= 90e-6) $display("s %.17e %.17e %.17e %0d %0d", t, vrect, vgg, dut.hold, frz);
+      $display("s %.17e %.17e %.17e %.17e %0d %0d %.17e", t, vrect, vg, vgg, cut, frz, dut.last_change);
       t = t + DT;
     end
     $finish;
