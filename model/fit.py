@@ -501,7 +501,7 @@ def guard_schedule(vnom, gates, ratio=0.4):
     """The guard deck's schedule: PWL lists of VRECT, the guard's VFB, the amplifier's mode ph
     (1: its own VFB servoes GSH to tgt; 0: its VFB at VREF) and tgt, the end, and each event's
     start. VRECT rests at vnom and VFB at VREF (e = 0: no cut, the up path idle) between events.
-    gates: GSH for each of LEVELS.
+    gates: tgt for each of LEVELS (below 0 V: the amplifier held low).
     i_L: 20 us at rest with GSH at level L, for the guard's supply current (the replica's share);
     d_L: VFB falls DELAY_DEPTH at DELAY_RATE, holds DELAY_HOLD[L], comes back and rests
     DELAY_REST[L] (the cut's and the release's delays at that bias);
@@ -635,8 +635,8 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0),
     The cut: each delay event's cut and release, timed from VFB passing the levels, at the
     replica's current ID(GSH) / nrep, give qcut, qrel and the floor (delay_charge,
     charge_at); the level event's slow edges give eps and hys, each taken back by its own delay;
-    both are found again in turn (passes). nrep from the guard's supply current at rest at the
-    5 mA gate against the amplifier low.
+    both are found again in turn (passes). nrep from the guard's supply current at rest, from the
+    1 mA gate to the 5 mA gate, against the main shunt's.
     The freeze: tfrz and tfree (freeze()); pd, the gate's fall in the long cut after FRZ, less
     the amplifier's own rate at its VFB (VREF), wu (-vos).
     The up path: b = kT/q (the follower XMF, driven at its source); k, the slope sense's
@@ -656,14 +656,14 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0),
         raise Failed("the guard never cut the shunt (SW never fell)")
     p = {}
 
-    # the replica: its current at the 5 mA gate, over the amplifier low
+    # the replica: its current from the 1 mA gate to the 5 mA gate (both long after the power-up)
     rest = {name: window_mean(t, ig, ev["i_" + name], ev["i_" + name] + 20e-6) for name in LEVELS}
     gate = {name: at(t, gsh, ev["d_" + name]) for name in LEVELS}
-    extra = rest["g5"] - rest["off"]
+    extra = rest["g5"] - rest["g1"]
     if not extra > 0 or not gate["g5"] > gate["g1"] > gate["off"]:
         raise Failed(f"the guard draws {1e9 * extra:.3g} nA more at GSH {gate['g5']:.3f} V than at "
-                     f"{gate['off']:.3f} V: no replica to read")
-    p["nrep"] = drain(gate["g5"]) / extra
+                     f"{gate['g1']:.3f} V: no replica to read")
+    p["nrep"] = (drain(gate["g5"]) - drain(gate["g1"])) / extra
     bias = [drain(gate[name]) / p["nrep"] for name in LEVELS]
 
     # the comparator: delays from VFB's crossings, levels taken back by the delays
@@ -876,7 +876,7 @@ def main():
     spice("amp", body.replace("@tstop@", f"{tstop:.9g}"), {"vnom": vnom}, where)
     a = read_table(os.path.join(where, "amp.dat"), ["t", "out", "err", "ph"])
     p["vos"], p["wu"], p["rise"], p["fall"], p["fcap"] = amplifier(a["t"], a["out"], a["err"], phases, drain)
-    vr, fb, ph, tgt, tstop, events = guard_schedule(vnom, {"off": 0.0, "g1": vg1, "g5": vg5}, p["ratio"][rng])
+    vr, fb, ph, tgt, tstop, events = guard_schedule(vnom, {"off": -1.0, "g1": vg1, "g5": vg5}, p["ratio"][rng])
     body = deck("guard")
     for name, points in (("vr", vr), ("fb", fb), ("ph", ph), ("tgt", tgt)):
         body = body.replace(f"@{name}@", pwl(points))

@@ -202,22 +202,25 @@ its parameters from a file that the model bench writes at each corner and RANGE:
 - quiescent current: IQ(V) = V/RDIV + IBIAS(V) + I2(V) while EN is high, tables from the bias
   deck's VRECT ramp every 50 mV;
 - the amplifier as an integrator of the VFB error e = ratio x V - VREF - VOS: dVG/dt = wu e
-  near balance (wu = 2 pi GBW), held while the guard's FRZ is high, plus the adaptive
-  current's boost when e > 0, a table against e measured on vgl_amp with its real bias and
-  shunt as the mean rate from a step to the shunt's conduction (to 0.9 V); below balance the
-  fast pull-down's trip node charges at 1/T(e) and, once tripped, takes the gate down at its
-  collapse rate, both read on the same deck's fall steps (OUT from 1.2 V);
+  near balance (wu = 2 pi GBW), plus the rising adaptive current's boost when e > 0, a table
+  against e measured on vgl_amp with its real bias and shunt as the mean rate from a step to
+  the shunt's conduction (to 0.9 V); below balance the falling boost, a table against -e read
+  as OUT's first 50 mV (or 2 us) from 1.2 V, capped by fcap times the shunt's current (a fall
+  step from the 1 mA gate), and the fast pull-down, whose trip node charges at 1/T(e) and,
+  once tripped, takes the gate down at its collapse rate, both read on the same fall steps;
+  FRZ holds all of it;
 - the shunt's ID(VGS, VDS) from its own sweep (log ID interpolated in VGS, linear in VDS),
   the guard section's current a share of it at GG (0.50 in weak inversion to 0.63 where
   the main devices carry 5 mA, at tt), the main devices' gate dipping as their source switch closes again;
-- the guard (model/decks/guard.sp on vgl_guard with its real bias, amplifier and shunt), in
-  volts of VRECT over the slope sense's 1 pF: the slope sense's node dq/dt = dV/dt - k
-  (exp(q/a) - exp(-q/b)), its rise and fall currents exponential in q; GG integrating
-  kup (rise (2 fB - 1) - (1 - gB) fall) less its leak, fB and gB the VFB side's shares of the
-  two pairs; the fall path's charge h (gB fall - rise - dead zone) setting the latch, the
-  reset's r (rise - keeper) clearing it, SW td later; FRZ while the latch holds and the timer
-  has time left; while it holds, the guard's own extra current (its long-L inverters' crowbar)
-  against the time since the cut;
+- the guard (model/decks/guard.sp on vgl_guard with its real bias, amplifier and shunt) as
+  three statements. The cut: SW low while ENB is high, or once VFB - VREF has stayed under
+  -eps (released above -eps + hys) for the comparator's delay, the charge qcut (qrel) at its
+  bias ID(GSH)/nrep + ifloor, counted from VFB's crossing. FRZ: while cut, until the cut time
+  since the last release of at least tfree reaches tfrz; cut and not frozen, the gate also
+  falls at pd. The up path: the slope sense's node dq/dt = dV/dt - k (exp(q/a) - exp(-q/b)),
+  its rise current exponential in q, charges GG at kup rise (2 fB - 1) less its leak, fB the
+  VFB side's share of the up pair; GG is cleared while cut. The replica's current is part of
+  the limiter's quiescent current;
 - the bias lost below its working VRECT (vwork) or with EN low, and the amplifier released its
   measured start-up time (tstart) after VRECT is back; RANGE picks the ratio.
 
@@ -235,10 +238,12 @@ VRECT falls below vwork, where the transistors' bias holds its charge for a whil
 end where their sweeps end: the shunt's at VDS 3.6 V and the quiescent current's at 0.98 of
 the limit; beyond, the model holds their last values. The burst records' overshoots go past
 3.6 V, where the model's shunt current is that of 3.6 V: their figures there are an estimate,
-and the transistors were not run there. The guard's parameters are matched to the guard
-deck's events (edges of 1 and 5 V/us and of 10 to 20 mV/us, VFB from 150 mV under VREF to
-100 mV over it) with one capacitance for GG's gate: between and beyond them the model
-interpolates its equations.
+and the transistors were not run there. Each of the guard's parameters is read from its own event on the guard deck: eps and hys
+from VFB's slow edges (10 mV/us) at the 5 mA gate, taken back by the delay there; qcut, qrel
+and ifloor from fast edges (0.4 V/us at VFB, 100 mV deep) with the amplifier low and at the
+1 and 5 mA gates; nrep from the guard's supply at rest at the 5 mA gate; tfrz and pd from a
+60 us cut; tfree from releases of 0.25 to 4 us after it; the up path from rises of 0.1 V at 1
+and 5 V/us. Between and beyond them the model interpolates its equations.
 
 ## Long records on the model
 
