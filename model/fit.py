@@ -159,18 +159,21 @@ def current_at(shunt, vds, vgs):
 
 
 def kick(t, gsh, start, stop):
-    """(depth, tau) of the main gate's dip after the source switch closes at start: the depth
-    below its level just before, and the time constant of an exponential of the same area."""
+    """(depth, tau) of the main gate's move after the source switch closes at start: its
+    largest departure from the level just before (positive: a dip), and the time constant of
+    an exponential of the same area on that side; (0, stop - start) where it stays within
+    0.5 mV."""
     t, gsh = np.asarray(t, float), np.asarray(gsh, float)
     level = at(t, gsh, start - 50e-9)
     keep = (t >= start) & (t <= stop)
     grid = np.concatenate(([start], t[keep], [stop]))
-    below = np.maximum(level - np.interp(grid, t, gsh), 0.0)
-    depth = float(below.max())
-    if depth <= 1e-3:
-        raise Failed(f"the main gate did not move as the switch closed ({1e3 * depth:.2f} mV)")
-    area = float(np.sum((below[1:] + below[:-1]) * np.diff(grid)) / 2)
-    return depth, area / depth
+    below = level - np.interp(grid, t, gsh)
+    depth = float(below[np.argmax(np.abs(below))])
+    if abs(depth) <= 0.5e-3:
+        return 0.0, stop - start
+    side = np.maximum(below * math.copysign(1.0, depth), 0.0)
+    area = float(np.sum((side[1:] + side[:-1]) * np.diff(grid)) / 2)
+    return depth, area / abs(depth)
 
 
 def bias(t, v, enb, ibn, ib, ia, ish, ig=None, t_rise=1e-6, t_hold=301e-6, t_down=1.301e-3):
@@ -360,34 +363,32 @@ def amplifier(t, out, err, phases, drain=None):
 # ---------------------------------------------------------------- the guard
 
 VREF = 1.2               # V: the bandgap, as every deck drives it
-CD = 1e-12               # F: the guard's slope-sense capacitor XCD
-I0_OF_IBN = 0.1          # the slope sense's standby current: XPB (1u/20u) against the amplifier's diode (4u/8u)
 GUARD_DT = 20e-9         # s: the model's step
 SUB_DV = 10e-3           # V: VRECT's change in one substep of the slope sense, at most
 QLIN = 1e-3              # V: the slope sense linearised this close to rest
 ESTEP = 1e-6             # V: the up path's share found again once VFB - VREF has moved this much
 SUB_MAX = 64
 
-UP_NAMES = ("k", "a", "b", "kup", "dup", "sup", "leak")
+UP_NAMES = ("c", "k", "a", "b", "kup", "dup", "sup", "leak")
 
 
 def sense(p, vs):
     """The guard's slope sense over VRECT's samples vs, one a model step (GUARD_DT): each step
-    in substeps of at most SUB_DV of VRECT (SUB_MAX at most), dq/dt = dV/dt - k (exp(q/a) -
+    in substeps of at most SUB_DV of VRECT (SUB_MAX at most), dq/dt = c dV/dt - k (exp(q/a) -
     exp(-q/b)) implicit (backward Euler, Newton; linearised within QLIN of rest), from rest
-    (q = 0). Per substep: its step, its place in the step (1..n of n), VRECT, and the rise and
-    fall charges ir = k exp(q/a) h, jf = k exp(-q/b) h (volts of VRECT: charge over CD), h its
-    length."""
+    (q = 0); c is CD's share of the node's capacitance. Per substep: its step, its place in
+    the step (1..n of n), VRECT, the rise and fall charges ir = k exp(q/a) h, jf = k exp(-q/b) h
+    (volts: charge over the node's capacitance), h its length, and q."""
     k, a, b = p["k"], p["a"], p["b"]
     rows, q = [], 0.0
     for step in range(1, len(vs)):
         v0, v1 = vs[step - 1], vs[step]
         n = min(SUB_MAX, int(abs(v1 - v0) / SUB_DV) + 1)
-        h, dv = GUARD_DT / n, (v1 - v0) / n
+        h, dv = GUARD_DT / n, p["c"] * (v1 - v0) / n
         for j in range(1, n + 1):
             if -QLIN < q < QLIN and -QLIN < q + dv < QLIN:
                 q = (q + dv) / (1 + h * k * (1 / a + 1 / b))
-                rows.append((step, j / n, v0 + dv * j, h * k * (1 + q / a), h * k * (1 - q / b), h))
+                rows.append((step, j / n, v0 + (v1 - v0) * j / n, h * k * (1 + q / a), h * k * (1 - q / b), h, q))
                 continue
             x = q + dv
             for _ in range(60):
@@ -397,8 +398,8 @@ def sense(p, vs):
                 if abs(move) < 1e-10:
                     break
             q = x
-            rows.append((step, j / n, v0 + dv * j, h * k * math.exp(x / a), h * k * math.exp(-x / b), h))
-    return np.array(rows).reshape(-1, 6)
+            rows.append((step, j / n, v0 + (v1 - v0) * j / n, h * k * math.exp(x / a), h * k * math.exp(-x / b), h, q))
+    return np.array(rows).reshape(-1, 7)
 
 
 def paths(p, sub, ts, es, gg=0.0, fb=None, cut=None, en=True, bias=True):
@@ -435,16 +436,66 @@ def paths(p, sub, ts, es, gg=0.0, fb=None, cut=None, en=True, bias=True):
 
 
 def replay(p, t, v, e, start, stop, gg=0.0, fb=None, cache=None):
-    """GG from rest (at gg) through the measured VRECT and VFB - VREF from start to stop on the
-    model's grid. cache: a dict that keeps the slope sense's substeps."""
-    grid = np.arange(start, stop + GUARD_DT / 2, GUARD_DT)
-    key = (p["k"], p["a"], p["b"], start, stop)
+    """GG from gg at start to stop on the model's grid, the up path driven by the measured VFB -
+    VREF and by the slope sense run on the measured VRECT from the waveforms' start (its node
+    holds its history for milliseconds). cache: a dict that keeps the slope sense's substeps."""
+    grid = np.arange(t[0], t[-1], GUARD_DT)
+    key = (p["c"], p["k"], p["a"], p["b"])
     sub = cache.get(key) if cache is not None else None
     if sub is None:
         sub = sense(p, np.interp(grid, t, v))
         if cache is not None:
             cache[key] = sub
-    return paths(p, sub, grid, np.interp(grid, t, e), gg, fb)
+    k0, k1 = int((start - t[0]) / GUARD_DT), min(int((stop - t[0]) / GUARD_DT), len(grid) - 1)
+    rows = sub[(sub[:, 0] > k0) & (sub[:, 0] <= k1)].copy()
+    rows[:, 0] -= k0
+    ts = grid[k0:k1 + 1]
+    return paths(p, rows, ts, np.interp(ts, t, e), gg, fb)
+
+
+SENSE_DT = 10e-9         # s: the grid on which the slope sense's current is read
+SENSE_MIN = 3e3          # V/s: the least current (over CD) that counts, past the standby's noise
+SENSE_Q = 0.08           # V: Q this far from rest, where the other side's current is negligible
+
+
+def slope_sense(t, v, q, spans):
+    """(c, k, a, b) of the slope sense dq/dt = c dV/dt - k (exp(q/a) - exp(-q/b)) from its node
+    Q on the guard deck, on a SENSE_DT grid within spans ((start, stop) pairs). Where VRECT
+    moves faster than SENSE_MIN with Q within SENSE_Q of rest (no diode conducts), c is the
+    ratio of the two slopes (least squares). Then the net current c dV/dt - dQ/dt against Q:
+    above SENSE_MIN with Q over SENSE_Q, q = a ln(net) - a ln k (a line: a and k); under
+    -SENSE_MIN with Q under -SENSE_Q, q = -b ln(-net / k) (b, k given)."""
+    t, v, q = (np.asarray(x, float) for x in (t, v, q))
+    dv, dq, qs = [], [], []
+    for start, stop in spans:
+        grid = np.arange(start, stop, SENSE_DT)
+        dv.append(np.gradient(np.interp(grid, t, v), SENSE_DT))
+        dq.append(np.gradient(np.interp(grid, t, q), SENSE_DT))
+        qs.append(np.interp(grid, t, q))
+    dv, dq, qs = np.concatenate(dv), np.concatenate(dq), np.concatenate(qs)
+    idle = (np.abs(dv) > SENSE_MIN) & (np.abs(qs) < SENSE_Q)
+    if idle.sum() < 10:
+        raise Failed("the slope sense's node never moves with VRECT near rest: no coupling to read")
+    c = float(np.sum(dv[idle] * dq[idle]) / np.sum(dv[idle] ** 2))
+    if not 0.3 < c <= 1.05:
+        raise Failed(f"the slope sense's node follows {c:.3f} of VRECT's moves near rest")
+    net = c * dv - dq
+    rise = (net > SENSE_MIN) & (qs > SENSE_Q)
+    fall = (net < -SENSE_MIN) & (qs < -SENSE_Q)
+    if rise.sum() < 10 or fall.sum() < 10:
+        raise Failed(f"the slope sense's node shows {rise.sum()} rising and {fall.sum()} falling samples: too few to read")
+    x = np.log(net[rise])
+    if np.ptp(x) < 1.0:
+        raise Failed("the slope sense's rises span less than a factor e of current")
+    a, intercept = np.polyfit(x, qs[rise], 1)
+    if not 5e-3 < a < 0.2:
+        raise Failed(f"the slope sense's node moves {1e3 * a:.2f} mV per e of current: not a diode's logarithm")
+    k = math.exp(-intercept / a)
+    logs = np.log(-net[fall] / k)
+    b = float(-np.sum(qs[fall] * logs) / np.sum(logs * logs))
+    if not 5e-3 < b < 0.2:
+        raise Failed(f"the slope sense's fall side gives b = {b:g} V")
+    return c, k, float(a), b
 
 
 def solve(f, target, lo, hi, n=24, strict=True):
@@ -490,11 +541,15 @@ LEVELS = ("off", "g1", "g5")     # GSH for the delay events: the amplifier low, 
 DELAY_RATE = 0.4e6       # V/s of VFB: the delay events' edges (VRECT 1 V/us at RANGE 1)
 DELAY_DEPTH = 0.1        # V: VFB under VREF in a delay event
 DELAY_HOLD = {"off": 40e-6, "g1": 8e-6, "g5": 8e-6}   # s: a delay event's cut (on the floor alone, us)
-DELAY_REST = {"off": 60e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
-LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.06   # V/s, V: the level event's slow edges of VFB
-FREEZE_HOLD = 60e-6      # s: the long cut, past the freeze
-RELEASES = tuple(0.25e-6 * k for k in range(1, 17))   # s: VFB's releases after it, in turn
+DELAY_REST = {"off": 150e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
+LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.1    # V/s, V: the level event's slow edges of VFB
+FREEZE_HOLD = 150e-6     # s: the long cut, past the freeze
+RELEASES = tuple(0.25e-6 * k for k in range(1, 8)) + tuple(0.5e-6 * k for k in range(4, 17)) + (10e-6, 12e-6, 15e-6)
+                         # s: VFB's releases after it, in turn
 RELEASE_CUT = 3e-6       # s: VFB's cut after each
+SENSE_SWING = 0.8        # V: VRECT's slow swing under vnom in the slope sense's and the up path's events
+SLOW = 1e4               # V/s: its slow edges
+UP_STEP = 0.5            # V: the fast rises above vnom
 
 
 def guard_schedule(vnom, gates, ratio=0.4):
@@ -509,15 +564,19 @@ def guard_schedule(vnom, gates, ratio=0.4):
     fz: the amplifier's VFB at VREF, VFB down for FREEZE_HOLD (FRZ's length and the gate's
     defined fall after it), then released for each of RELEASES in turn with RELEASE_CUT cuts
     between (the release that renews FRZ);
-    u0, u5, u1, u2: rises of 0.1 V at 1, 5, 1 and 1 V/us at e = +100, +100, +60 and +40 mV,
-    e back to 0 15 us later, VRECT back at 2 mV/us (the up path)."""
+    ss, s1, sf, s5: at e = 0, the ends of a rise from vnom - SENSE_SWING to vnom at SLOW, then
+    of UP_STEP more at 1 V/us, of a fall back at SLOW, and of a rise at SLOW and UP_STEP at
+    5 V/us (the slope sense's node Q read through all of them);
+    u0, u1, u2: VRECT up from vnom - SENSE_SWING to vnom at SLOW, e at +100, +60 and +40 mV
+    from 3 us before its end, then UP_STEP more at 1 V/us; e back to 0 15 us later, VRECT back
+    at SLOW (the up path)."""
     vr, fb, ph, tgt = [(0.0, 0.0), (100e-6, vnom)], [(0.0, VREF)], [(0.0, 1.0)], [(0.0, gates["off"])]
     ev = {}
 
     def move(wave, when, to, rate=None):
         level = wave[-1][1]
         end = when + (abs(to - level) / rate if rate else 0.1e-6)
-        wave.extend([(when, level), (end, to)])
+        wave.extend(([] if when <= wave[-1][0] else [(when, level)]) + [(end, to)])
         return end
 
     now = 200e-6                                       # the bias and the amplifier started
@@ -541,13 +600,20 @@ def guard_schedule(vnom, gates, ratio=0.4):
         end = move(fb, up + gap, VREF - DELAY_DEPTH, DELAY_RATE) + RELEASE_CUT
     now = move(fb, end, VREF, DELAY_RATE) + 30e-6
     move(ph, now, 1.0)
-    now += 50e-6
-    for name, e, rate in (("u0", 0.1, 1e6), ("u5", 0.1, 5e6), ("u1", 0.06, 1e6), ("u2", 0.04, 1e6)):
-        move(fb, now - 20e-6, VREF + e, 1e5)
-        ev[name] = now
-        move(vr, now, vnom + 0.1, rate)
-        move(fb, now + 15e-6, VREF, 1e5)
-        now = move(vr, now + 35e-6, vnom, 2e3) + 30e-6
+    now += 20e-6
+    low = vnom - SENSE_SWING
+    ev["ss"] = move(vr, move(vr, now, low, SLOW), vnom, SLOW)
+    ev["s1"] = move(vr, ev["ss"], vnom + UP_STEP, 1e6)
+    ev["sf"] = move(vr, ev["s1"] + 10e-6, low, SLOW)
+    ev["s5"] = move(vr, move(vr, ev["sf"], vnom, SLOW), vnom + UP_STEP, 5e6)
+    now = move(vr, ev["s5"] + 10e-6, low, SLOW)
+    for name, e in (("u0", 0.1), ("u1", 0.06), ("u2", 0.04)):
+        ev[name] = move(vr, now, vnom, SLOW)
+        move(fb, ev[name] - 3e-6, VREF + e, 1e5)
+        end = move(vr, ev[name], vnom + UP_STEP, 1e6)
+        move(fb, end + 15e-6, VREF, 1e5)
+        now = move(vr, end + 15e-6, low, SLOW)
+    now = move(vr, now, vnom, SLOW) + 10e-6
     for wave in (vr, fb, ph, tgt):
         wave.append((now, wave[-1][1]))
     return vr, fb, ph, tgt, now, ev
@@ -629,9 +695,9 @@ def pulldown(t, gsh, start, stop):
     return -float(np.polyfit(t[keep], gsh[keep], 1)[0])
 
 
-def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0), passes=3):
-    """The guard's parameters from the guard deck at temperature temp (C); drain gives the main
-    shunt's current at a gate voltage, amp is the amplifier's (vos, wu).
+def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), passes=3):
+    """The guard's parameters from the guard deck; drain gives the main shunt's current at a gate
+    voltage, amp is the amplifier's (vos, wu).
     The cut: each delay event's cut and release, timed from VFB passing the levels, at the
     replica's current ID(GSH) / nrep, give qcut, qrel and the floor (delay_charge,
     charge_at); the level event's slow edges give eps and hys, each taken back by its own delay;
@@ -639,12 +705,11 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0),
     1 mA gate to the 5 mA gate, against the main shunt's.
     The freeze: tfrz and tfree (freeze()); pd, the gate's fall in the long cut after FRZ, less
     the amplifier's own rate at its VFB (VREF), wu (-vos).
-    The up path: b = kT/q (the follower XMF, driven at its source); k, the slope sense's
-    standby, IBN / 10 (XPB against the amplifier's diode); sup = a (the up pair and the rise
-    diode both in weak inversion); kup to u0's highest GG, a to u5's (the same rise five times
-    as fast: the slope sense takes up a ln 5 more of it), dup to u1's and u2's together, leak to
-    u0's GG 8 us after VFB falls back, by the up path's equations replayed on the deck's own
-    VRECT and VFB (replay()). The main gate's dip as the switch closes after d_g1 gives kon and
+    The up path: the slope sense's c, k, a and b from its node Q (slope_sense()); sup = a (the up
+    pair and the rise diode both in weak inversion); kup to u0's highest GG, dup to u1's and
+    u2's together, leak to u0's GG 8 us after VFB falls back, by the up path's equations
+    replayed on the deck's own VRECT and VFB (replay()). The main gate's dip as the switch
+    closes after d_g1 gives kon and
     ton (kick())."""
     t = np.asarray(t, float)
     e = np.asarray(vfb, float) - VREF
@@ -701,19 +766,17 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0),
     p["pd"] = max(pulldown(t, gsh, long_cut[0] + p["tfrz"] + 1e-6, long_cut[1] - 0.5e-6) - wu * vos, 0.0)
 
     # the up path
-    p |= {"k": I0_OF_IBN * ibn_set / CD, "a": 0.036, "b": 8.617e-5 * (273.15 + temp), "kup": 7.0, "dup": 0.025,
-          "sup": 0.036, "leak": 7e3}
-    peaks = {name: float(np.max(np.asarray(gg)[(t >= ev[name]) & (t <= ev[name] + 14e-6)])) for name in ("u0", "u5", "u1", "u2")}
+    p["c"], p["k"], p["a"], p["b"] = slope_sense(t, v, q, [(ev["ss"] - 2 * SENSE_SWING / SLOW, ev["s5"] + 5e-6)])
+    p |= {"kup": 7.0, "dup": 0.025, "sup": p["a"], "leak": 7e3}
+    peaks = {name: float(np.max(np.asarray(gg)[(t >= ev[name]) & (t <= ev[name] + 14e-6)])) for name in ("u0", "u1", "u2")}
     decay = (at(t, gg, ev["u0"] + 17e-6), at(t, gg, ev["u0"] + 25e-6))
     if not decay[0] > decay[1] > 0.05:
         raise Failed(f"GG fell from {decay[0]:g} to {decay[1]:g} V after u0: no decay to read")
     cache = {}
 
     def peak(name, **override):
-        start = ev[name] - 2e-6
-        q = {**p, **override}
-        q["sup"] = q["a"]
-        return float(replay(q, t, v, e, start, ev[name] + 14e-6, gg=at(t, gg, start), cache=cache).max())
+        start = ev[name] - 5e-6
+        return float(replay({**p, **override}, t, v, e, start, ev[name] + 14e-6, gg=at(t, gg, start), cache=cache).max())
 
     def left(leak):
         start = ev["u0"] + 17e-6
@@ -721,12 +784,9 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, ev, temp, drain, amp=(0.0, 0.0),
 
     for last in [False] * (passes - 1) + [True]:
         fix = lambda f, target, lo, hi: solve(f, target, lo, hi, strict=last)
-        for _ in range(3):
-            p["kup"] = fix(lambda x: peak("u0", kup=x), peaks["u0"], 0.3, 300.0)
-            p["a"] = fix(lambda x: -peak("u5", a=x), -peaks["u5"], 2e-3, 0.2)
-            p["sup"] = p["a"]
-            p["dup"] = fix(lambda x: -sum(peak(name, dup=x) - peaks[name] for name in ("u1", "u2")), 0.0, -0.1, 0.1)
-            p["leak"] = fix(left, -decay[1], 0.0, 1e6)
+        p["kup"] = fix(lambda x: peak("u0", kup=x), peaks["u0"], 0.3, 300.0)
+        p["dup"] = fix(lambda x: -sum(peak(name, dup=x) - peaks[name] for name in ("u1", "u2")), 0.0, -0.1, 0.1)
+        p["leak"] = fix(left, -decay[1], 0.0, 1e6)
 
     # the main gate's dip as the switch closes
     closed = edge_after(holds, ev["d_g1"], DELAY_HOLD["g1"] + DELAY_REST["g1"], False)
@@ -766,7 +826,7 @@ def release(fall):
 
 GUARD_PAR = (("GEPS", "eps"), ("GHYS", "hys"), ("GQCUT", "qcut"), ("GQREL", "qrel"), ("GIFL", "ifloor"),
              ("GNREP", "nrep"), ("GTFRZ", "tfrz"), ("GTREL", "tfree"), ("GPD", "pd"), ("GKON", "kon"), ("GTON", "ton"),
-             ("GK", "k"), ("GA", "a"), ("GB", "b"), ("GKUP", "kup"), ("GDUP", "dup"), ("GSUP", "sup"), ("GLEAK", "leak"))
+             ("GC", "c"), ("GK", "k"), ("GA", "a"), ("GB", "b"), ("GKUP", "kup"), ("GDUP", "dup"), ("GSUP", "sup"), ("GLEAK", "leak"))
 
 
 def write_par(path, head, p):
@@ -881,9 +941,9 @@ def main():
     for name, points in (("vr", vr), ("fb", fb), ("ph", ph), ("tgt", tgt)):
         body = body.replace(f"@{name}@", pwl(points))
     spice("guard", body.replace("@tstop@", f"{tstop:.9g}"), {"vnom": vnom}, where)
-    g = read_table(os.path.join(where, "guard.dat"), ["t", "v", "vfb", "gg", "sw", "frz", "ibn", "gsh", "ig"])
-    p["guard"] = guard(g["t"], g["v"], g["vfb"], g["gg"], g["sw"], g["frz"], g["ibn"], g["gsh"], g["ig"], events,
-                       float(os.environ.get("SIGNOFF_TEMP", "27")), drain, (p["vos"], p["wu"]))
+    g = read_table(os.path.join(where, "guard.dat"), ["t", "v", "vfb", "gg", "sw", "frz", "ibn", "gsh", "ig", "q"])
+    p["guard"] = guard(g["t"], g["v"], g["vfb"], g["gg"], g["sw"], g["frz"], g["ibn"], g["gsh"], g["ig"], g["q"],
+                       events, drain, (p["vos"], p["wu"]))
     par = os.path.join(where, "model.par")
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     write_par(par, [f"vistaglimiter model parameters, generated by model/fit.py from the block simulations in this folder",

@@ -54,10 +54,10 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   // its freeze (freeze(), pulldown())
   real tfrz, tfree;                 // s: FRZ's share of the cut time; the release that renews it
   real pd;                          // V/s: the gate's defined fall while cut and not frozen
-  real kon, ton;                    // V, s: the main gate's dip as the switch closes (its source's
-                                    // charge, back through Rz-Cc) and the dip's decay time
+  real kon, ton;                    // V, s: the main gate's dip (a rise if negative) as the switch
+                                    // closes, and its decay time
   // its up path (sense() and paths()), in volts of VRECT over the slope sense's CD
-  real k0, ka, kb;                  // standby (V/s) and slopes (V) of the rise and fall currents
+  real kc, k0, ka, kb;              // CD's share of Q's capacitance; standby (V/s) and slopes (V) of the rise and fall currents
   real kup, dup, sup, leak;         // GG gain, VFB - VREF at half steering and its slope, GG's leak (V/s)
   localparam integer NH = 8;        // SW's last changes
   real hist_t [0:NH-1];
@@ -164,7 +164,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
 
   // ---- the guard's up path over one step, VRECT from v0 to v1 (model/fit.py's sense() and
   // paths(), line for line)
-  //   slope sense  dq/dt = dV/dt - k0 (exp(q/ka) - exp(-q/kb)), its rise current k0 exp(q/ka)
+  //   slope sense  dq/dt = kc dV/dt - k0 (exp(q/ka) - exp(-q/kb)), its rise current k0 exp(q/ka)
   //   up path      dGG/dt = kup rise (2 fB - 1) - leak, 0 <= GG <= V, 0 while cut or EN low
   task up_step(input real v0, input real v1, input reg on, input reg biased, input reg off);
     integer n, j, it;
@@ -172,9 +172,9 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     begin
       n = $rtoi((v1 > v0 ? v1 - v0 : v0 - v1) / SUB_DV) + 1;
       if (n > SUB_MAX) n = SUB_MAX;
-      hs = DT / n; dv = (v1 - v0) / n;
+      hs = DT / n; dv = kc * (v1 - v0) / n;
       for (j = 1; j <= n; j = j + 1) begin
-        v = v0 + dv * j;
+        v = v0 + (v1 - v0) * j / n;
         e = ratio[range_sel] * v - vref;
         if (q < QLIN && q > -QLIN && q + dv < QLIN && q + dv > -QLIN) begin
           q = (q + dv) / (1.0 + hs * k0 * (1.0 / ka + 1.0 / kb));
@@ -246,7 +246,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; fcap = -1; dgs = 0; dds = 0;
     ratio[0] = -1; ratio[1] = -1; vos = 1e9;
     eps = 1e9; hys = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; pd = -1;
-    kon = -1; ton = -1; k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1;
+    kon = 1e9; ton = -1; kc = -1; k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1;
     if (!$value$plusargs("par=%s", path)) $fatal(1, "model: no +par=FILE");
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: can't open %0s", path);
@@ -285,6 +285,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           "GPD":    got = $fscanf(fd, "%g", pd);
           "GKON":   got = $fscanf(fd, "%g", kon);
           "GTON":   got = $fscanf(fd, "%g", ton);
+          "GC":     got = $fscanf(fd, "%g", kc);
           "GK":     got = $fscanf(fd, "%g", k0);
           "GA":     got = $fscanf(fd, "%g", ka);
           "GB":     got = $fscanf(fd, "%g", kb);
@@ -311,7 +312,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
         vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2)
       $fatal(1, "model: a parameter is missing from %0s", path);
     if (eps > 1 || hys < 0 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || pd < 0 ||
-        kon < 0 || ton <= 0 || k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0)
+        kon > 1 || ton <= 0 || kc <= 0 || k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0)
       $fatal(1, "model: a guard parameter is missing from %0s", path);
     if (iq_v[0] != 0.0) $fatal(1, "model: the IQ table must start at 0 V");
     for (k = 2; k < nsh; k = k + 1)

@@ -304,13 +304,15 @@ def test_current_at_known_and_as_the_table_reads():
     assert fit.current_at(table, 2.75, 1.2) == pytest.approx(1e-3 * 0.7 ** 2 * 1.275, rel=1e-6)
 
 
-def test_kick_known_and_still():
+def test_kick_known_either_sign_and_still():
     t = np.linspace(0, 5e-6, 5001)
     gsh = np.where(t < 1e-6, 0.85, 0.85 - 0.2 * np.exp(-(t - 1e-6) / 0.3e-6))
     depth, tau = fit.kick(t, gsh, 1e-6, 4e-6)
     assert depth == pytest.approx(0.2, rel=1e-3) and tau == pytest.approx(0.3e-6, rel=0.01)
-    with pytest.raises(fit.Failed):
-        fit.kick(t, np.full_like(t, 0.85), 1e-6, 4e-6)
+    assert fit.kick(t, np.full_like(t, 0.85), 1e-6, 4e-6) == (0.0, pytest.approx(3e-6))
+    up = np.where(t < 1e-6, 0.85, 0.85 + 0.05 * np.exp(-(t - 1e-6) / 0.2e-6))
+    depth, tau = fit.kick(t, up, 1e-6, 4e-6)
+    assert depth == pytest.approx(-0.05, rel=1e-3) and tau == pytest.approx(0.2e-6, rel=0.01)
 
 
 # ---------------------------------------------------------------- the guard
@@ -335,34 +337,72 @@ def test_intervals_known():
 
 
 GUARD_P = {"eps": 0.02, "hys": 0.004, "qcut": 30e-15, "qrel": 50e-15, "ifloor": 3e-9, "nrep": 5000.0,
-           "tfrz": 25e-6, "tfree": 1.6e-6, "pd": 8e3,
-           "k": 2800.0, "a": 0.036, "b": 0.0259, "kup": 20.0, "dup": 0.01, "sup": 0.036, "leak": 28000.0}
+           "tfrz": 25e-6, "tfree": 1.6e-6, "pd": 1e3,
+           "c": 0.94, "k": 1.0, "a": 0.03, "b": 0.03, "kup": 5.0, "dup": 0.01, "sup": 0.03, "leak": 28000.0}
+UP_P = dict(GUARD_P, c=1.0, k=2800.0, a=0.036, b=0.0259, kup=20.0, sup=0.036)   # a slope sense with a standby
 
 
 def test_sense_at_rest_and_on_a_slow_ramp():
-    sub = fit.sense(GUARD_P, np.full(50, 3.0))
-    assert np.allclose(sub[:, 3], GUARD_P["k"] * fit.GUARD_DT) and np.allclose(sub[:, 4], GUARD_P["k"] * fit.GUARD_DT)
-    # a rise of 20 mV/us held: q settles where the net current carries it, k (e^(q/a) - e^(-q/b)) = s
+    sub = fit.sense(UP_P, np.full(50, 3.0))
+    assert np.allclose(sub[:, 3], UP_P["k"] * fit.GUARD_DT) and np.allclose(sub[:, 4], UP_P["k"] * fit.GUARD_DT)
+    # a rise of 20 mV/us held: q settles where the net current carries it, k (e^(q/a) - e^(-q/b)) = c s
     rate = 2e4
-    sub = fit.sense(GUARD_P, 3.0 + rate * fit.GUARD_DT * np.arange(3000))
-    net = (sub[-1, 3] - sub[-1, 4]) / sub[-1, 5]
-    assert net == pytest.approx(rate, rel=1e-3)
-    assert sub[-1, 3] > 5 * sub[-1, 4]                                   # a rise: the rise side carries it
+    for p in (UP_P, GUARD_P):
+        sub = fit.sense(p, 3.0 + rate * fit.GUARD_DT * np.arange(4000))
+        net = (sub[-1, 3] - sub[-1, 4]) / sub[-1, 5]
+        assert net == pytest.approx(p["c"] * rate, rel=1e-3)
+        assert sub[-1, 3] > 5 * sub[-1, 4]                               # a rise: the rise side carries it
+        assert sub[-1, 6] == pytest.approx(p["a"] * math.log(p["c"] * rate / p["k"]), abs=2e-3)
 
 
 def test_paths_up_path_charges_gg_above_vref_only_and_not_while_cut():
     ts = np.arange(0, 15e-6, fit.GUARD_DT)
     v = np.interp(ts, [0, 2e-6, 2.1e-6, 15e-6], [3.0, 3.0, 3.1, 3.1])
-    sub = fit.sense(GUARD_P, v)
-    high = fit.paths(GUARD_P, sub, ts, np.full_like(ts, 0.1))
-    low = fit.paths(GUARD_P, sub, ts, np.full_like(ts, -0.1))
+    sub = fit.sense(UP_P, v)
+    high = fit.paths(UP_P, sub, ts, np.full_like(ts, 0.1))
+    low = fit.paths(UP_P, sub, ts, np.full_like(ts, -0.1))
     assert high.max() > 0.5 and low.max() == 0.0
     # kup (2 fB - 1) times the rise of 0.1 V, less what the slope sense keeps: a few tenths of kup x 0.1 V
-    assert 0.2 * GUARD_P["kup"] * 0.1 < high.max() < GUARD_P["kup"] * 0.1
+    assert 0.2 * UP_P["kup"] * 0.1 < high.max() < UP_P["kup"] * 0.1
     cut = ts > 2.05e-6
-    assert fit.paths(GUARD_P, sub, ts, np.full_like(ts, 0.1), cut=cut)[ts > 2.05e-6].max() == 0.0
+    assert fit.paths(UP_P, sub, ts, np.full_like(ts, 0.1), cut=cut)[ts > 2.05e-6].max() == 0.0
     with pytest.raises(fit.Failed):
-        fit.paths({key: x for key, x in GUARD_P.items() if key != "kup"}, sub, ts, np.zeros_like(ts))
+        fit.paths({key: x for key, x in UP_P.items() if key != "kup"}, sub, ts, np.zeros_like(ts))
+
+
+def sense_waves(p, dt=fit.GUARD_DT):
+    """VRECT down and up 0.8 V at 10 mV/us, then up 0.5 V at 1 V/us, down at 10 mV/us, up at 10
+    mV/us and 0.5 V at 5 V/us, and Q from fit.sense on it."""
+    t = np.arange(0, 400e-6, dt)
+    v = np.interp(t, [0, 10e-6, 90e-6, 170e-6, 170.5e-6, 180e-6, 310e-6, 390e-6, 390.1e-6, 400e-6],
+                  [3.0, 3.0, 2.2, 3.0, 3.5, 3.5, 2.2, 3.0, 3.5, 3.5])
+    sub = fit.sense(p, v)
+    q = np.concatenate(([0.0], sub[sub[:, 1] == 1.0][:, 6]))
+    return t, v, q
+
+
+def test_slope_sense_known():
+    t, v, q = sense_waves(GUARD_P)
+    c, k, a, b = fit.slope_sense(t, v, q, [(0, 400e-6)])
+    assert c == pytest.approx(0.94, rel=0.01) and a == pytest.approx(0.03, rel=0.05)
+    assert b == pytest.approx(0.03, rel=0.1) and math.log(k) == pytest.approx(0.0, abs=0.3)
+    # the two sides unequal, in either role
+    t, v, q = sense_waves(dict(GUARD_P, a=0.04, b=0.025))
+    c, k, a, b = fit.slope_sense(t, v, q, [(0, 400e-6)])
+    assert a == pytest.approx(0.04, rel=0.05) and b == pytest.approx(0.025, rel=0.1)
+
+
+@pytest.mark.parametrize("case", ["flat", "a wire", "no fall"])
+def test_slope_sense_garbled_fails(case):
+    t, v, q = sense_waves(GUARD_P)
+    if case == "flat":
+        q = np.zeros_like(q)
+    elif case == "a wire":
+        q = v - 3.0
+    else:
+        q = np.maximum(q, 0.0)
+    with pytest.raises(fit.Failed):
+        fit.slope_sense(t, v, q, [(0, 400e-6)])
 
 
 def test_delay_charge_known_in_any_order():
@@ -423,7 +463,8 @@ def synthetic_guard_deck(p, vnom=3.0, dt=5e-9, vos=0.0, wu=1e4):
     the comparator's charge (drain(GSH) / nrep + floor) counted exactly from VFB's crossing,
     FRZ per cut, the gate servoed to its target until the freeze event and then falling at pd
     (plus the amplifier's own wu (-vos)) while cut and not frozen, dipping 0.2 V (0.3 us) as
-    each cut ends; GG from fit.paths; the guard's supply 10 nA plus the replica's share."""
+    each cut ends; GG and Q from fit.sense and fit.paths; the guard's supply 10 nA plus the
+    replica's share."""
     vr, fb, ph, tgt, tstop, ev = fit.guard_schedule(vnom, GATES)
     t = np.arange(250e-6, tstop, dt)
     v = np.interp(t, *zip(*vr))
@@ -466,48 +507,49 @@ def synthetic_guard_deck(p, vnom=3.0, dt=5e-9, vos=0.0, wu=1e4):
     ts = np.arange(t[0], tstop, fit.GUARD_DT)
     vs = np.interp(ts, t, v)
     cuts = np.interp(ts, t, low.astype(float)) > 0.5
-    gg = np.interp(t, ts, fit.paths(p, fit.sense(p, vs), ts, np.interp(ts, t, e), cut=cuts))
+    sub = fit.sense(p, vs)
+    gg = np.interp(t, ts, fit.paths(p, sub, ts, np.interp(ts, t, e), cut=cuts))
+    q = np.interp(t, ts, np.concatenate(([0.0], sub[sub[:, 1] == 1.0][:, 6])))
     sw = np.where(low, 0.0, v)
     ig = 10e-9 + np.array([drain(x) for x in gate]) / p["nrep"]
-    return (t, v, e + fit.VREF, gg, sw, np.where(frz, v, 0.0), np.full(len(t), 10 * p["k"] * fit.CD), gsh, ig), ev
+    return (t, v, e + fit.VREF, gg, sw, np.where(frz, v, 0.0), np.full(len(t), 20e-9), gsh, ig, q), ev
 
 
 @pytest.fixture(scope="module")
 def synthetic():
-    p = dict(GUARD_P, b=8.617e-5 * 300.15, sup=GUARD_P["a"])
-    return p, synthetic_guard_deck(p)
+    return GUARD_P, synthetic_guard_deck(GUARD_P)
 
 
 def test_guard_recovers_known_parameters(synthetic):
-    """The deck's events made by the three statements give back their parameters (the slope
-    sense's b is kT/q and its k IBN / 10, and the up pair's slope the rise diode's, by
-    construction)."""
+    """The deck's events made by the three statements give back their parameters (the up
+    pair's slope the rise diode's, by construction)."""
     p, (waves, ev) = synthetic
-    got = fit.guard(*waves, ev, 27, drain, (0.0, 1e4))
+    got = fit.guard(*waves, ev, drain, (0.0, 1e4))
     assert got["nrep"] == pytest.approx(p["nrep"], rel=0.01)
     assert got["eps"] == pytest.approx(p["eps"], abs=0.3e-3) and got["hys"] == pytest.approx(p["hys"], abs=0.3e-3)
     for name in ("qcut", "qrel", "ifloor"):                             # fC and nA: approx's own floor is 1e-12
         assert got[name] * 1e15 == pytest.approx(p[name] * 1e15, rel=0.03), name
     assert got["tfrz"] == pytest.approx(p["tfrz"], rel=0.02) and got["pd"] == pytest.approx(p["pd"], rel=0.03)
     assert got["tfree"] == pytest.approx(p["tfree"], abs=0.15e-6)
-    for name in ("kup", "k", "a"):
+    for name in ("kup", "a", "c"):
         assert got[name] == pytest.approx(p[name], rel=0.03), name
+    assert got["b"] == pytest.approx(p["b"], rel=0.1) and math.log(got["k"]) == pytest.approx(math.log(p["k"]), abs=0.3)
     assert got["leak"] == pytest.approx(p["leak"], rel=0.1) and got["dup"] == pytest.approx(p["dup"], abs=3e-3)
     assert got["kon"] == pytest.approx(0.2, rel=0.05) and got["ton"] == pytest.approx(0.3e-6, rel=0.1)
 
 
 def test_guard_that_never_cuts_fails(synthetic):
     p, (waves, ev) = synthetic
-    t, v, vfb, gg, sw, frz, ibn, gsh, ig = waves
+    t, v, vfb, gg, sw, frz, ibn, gsh, ig, q = waves
     with pytest.raises(fit.Failed):
-        fit.guard(t, v, vfb, gg, v, frz, ibn, gsh, ig, ev, 27, drain)            # SW never falls
+        fit.guard(t, v, vfb, gg, v, frz, ibn, gsh, ig, q, ev, drain)             # SW never falls
 
 
 def test_guard_without_a_replica_fails(synthetic):
     p, (waves, ev) = synthetic
-    t, v, vfb, gg, sw, frz, ibn, gsh, ig = waves
+    t, v, vfb, gg, sw, frz, ibn, gsh, ig, q = waves
     with pytest.raises(fit.Failed):
-        fit.guard(t, v, vfb, gg, sw, frz, ibn, gsh, np.full_like(t, 10e-9), ev, 27, drain)
+        fit.guard(t, v, vfb, gg, sw, frz, ibn, gsh, np.full_like(t, 10e-9), q, ev, drain)
 
 
 # ---------------------------------------------------------------- the ASK agreement
@@ -600,9 +642,10 @@ def test_model_freeze_per_cut_and_its_pull_down(guard_run):
 def test_model_up_path_steps_as_fit_does(guard_run):
     run, table = guard_run
     t, v, gg = run["t"], run["v"], run["gg"]
-    # the model steps VRECT from the last step's value: the same samples, one step earlier
+    # the model steps VRECT from the last step's value, 0 V before the first: the same samples,
+    # one step earlier
     ts = np.concatenate(([t[0] - fit.GUARD_DT], t))
-    vs = np.concatenate(([v[0]], v))
+    vs = np.concatenate(([0.0], v))
     cut = np.concatenate(([True], run["cut"].astype(bool)))
     mine = fit.paths(GUARD_P, fit.sense(GUARD_P, vs), ts, 0.4 * vs - 1.2, cut=cut, bias=True)
     late = t > 25e-6                                                     # the leak once the amplifier runs

@@ -29,9 +29,9 @@ xshunt vrect gsh gg sw 0 vgl_shunt
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vrect) v(vfb) v(gg) v(sw) v(frz) i(vib) v(gsh) i(vsg)
+save v(vrect) v(vfb) v(gg) v(sw) v(frz) i(vib) v(gsh) i(vsg) v(xguard.q)
 tran 5n @tstop@ 0 0.5u
-wrdata guard.dat v(vrect) v(vfb) v(gg) v(sw) v(frz) i(vib) v(gsh) i(vsg)
+wrdata guard.dat v(vrect) v(vfb) v(gg) v(sw) v(frz) i(vib) v(gsh) i(vsg) v(xguard.q)
 echo "guard_done = 1"
 .endc
 .end

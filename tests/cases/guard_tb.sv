@@ -14,7 +14,7 @@ module guard_tb;
   endfunction
 
   // RANGE 1, VFB = 0.4 VRECT: at rest at 3.0 V; a 50 us cut from 100 us; cuts at 151.3 and
-  // 159.2 us after VFB's releases of 1.1 and 4 us; a rise of 0.3 V at 1 V/us at 200 us
+  // 159.2 us after VFB's releases of 1.1 and 4 us; a rise of 0.6 V at 1 V/us at 200 us
   function real level(input real tt);
     level = tt < 150e-6 ? ramp(tt, 100e-6, 3.0, 100.2e-6, 2.8)
           : tt < 151.3e-6 ? ramp(tt, 150e-6, 2.8, 150.2e-6, 3.0)
@@ -22,7 +22,7 @@ module guard_tb;
           : tt < 159.2e-6 ? ramp(tt, 155e-6, 2.8, 155.2e-6, 3.0)
           : tt < 165e-6 ? ramp(tt, 159.2e-6, 3.0, 159.4e-6, 2.8)
           : tt < 200e-6 ? ramp(tt, 165e-6, 2.8, 165.2e-6, 3.0)
-          : ramp(tt, 200e-6, 3.0, 200.3e-6, 3.3);
+          : ramp(tt, 200e-6, 3.0, 200.6e-6, 3.6);
   endfunction
 
   initial begin
