@@ -287,7 +287,7 @@ def trip(t, out, e, wu, start, stop, boost=0.0):
     from about 1.2 V: it trips once OUT is TRIP_DROP under the line of the integrator's own
     fall with its falling boost, wu e + boost, and then collapses; T is the time from the step
     to the trip, the collapse rate the mean rate from there to FALL_TO beyond that line's.
-    (0, 0) if it doesn't trip within the window."""
+    (0, 0) if it doesn't trip within the window, or falls no faster than the line after."""
     t, out = np.asarray(t, float), np.asarray(out, float)
     begin = at(t, out, start)
     below = out - (begin - (wu * e + boost) * (t - start))
@@ -301,8 +301,8 @@ def trip(t, out, e, wu, start, stop, boost=0.0):
     else:
         rate = (level - at(t, out, stop)) / (stop - tripped)
     rate -= wu * e + boost
-    if rate <= 0:
-        raise Failed(f"OUT tripped at {1e3 * e:.0f} mV under balance and did not fall")
+    if rate <= 0:                    # the boost grew, no faster after the drop: no trip
+        return 0.0, 0.0
     return 1 / (tripped - start), rate
 
 

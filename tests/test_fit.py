@@ -228,6 +228,9 @@ def test_trip_known_and_none():
     rate, collapse = fit.trip(t, out, 0.1, 1e4, 0, 20e-6)
     assert rate == pytest.approx(1 / 5.5e-6, rel=1e-3) and collapse == pytest.approx(2e5, rel=1e-3)
     assert fit.trip(t, 1.2 - 1e3 * t, 0.1, 1e4, 0, 20e-6) == (0.0, 0.0)
+    # a drop that then falls slower than the line is no trip
+    slow = np.where(t < 5e-6, 1.2 - 1e4 * t, 1.2 - 1e4 * 5e-6 - 0.15 - 100 * (t - 5e-6))
+    assert fit.trip(t, slow, 1.0, 1e4, 0, 20e-6) == (0.0, 0.0)
     # with a boost the line falls faster: the same OUT trips later
     fast = 1.2 - 1e4 * t - np.where(t > 5e-6, 2e5 * (t - 5e-6), 0)
     assert fit.trip(t, fast, 0.1, 1e4, 0, 20e-6, boost=9e3)[0] == pytest.approx(1 / 5.5e-6, rel=1e-3)

@@ -217,8 +217,9 @@ its parameters from a file that the model bench writes at each corner and RANGE:
   -eps (released above -eps + hys) for the comparator's delay, the charge qcut (qrel) at its
   bias ID(GSH)/nrep + ifloor, counted from VFB's crossing. FRZ: while cut, until the cut time
   since the last release of at least tfree reaches tfrz; cut and not frozen, the gate also
-  falls at pd. The up path: the slope sense's node dq/dt = dV/dt - k (exp(q/a) - exp(-q/b)),
-  its rise current exponential in q, charges GG at kup rise (2 fB - 1) less its leak, fB the
+  falls at pd. The up path: the slope sense's node dq/dt = c dV/dt - k (exp(q/a) - exp(-q/b))
+  (c the sense capacitor's share of the node's capacitance), its rise current exponential in
+  q, charges GG at kup rise (2 fB - 1) less its leak, fB the
   VFB side's share of the up pair; GG is cleared while cut. The replica's current is part of
   the limiter's quiescent current;
 - the bias lost below its working VRECT (vwork) or with EN low, and the amplifier released its
@@ -242,8 +243,8 @@ and the transistors were not run there. Each of the guard's parameters is read f
 from VFB's slow edges (10 mV/us) at the 5 mA gate, taken back by the delay there; qcut, qrel
 and ifloor from fast edges (0.4 V/us at VFB, 100 mV deep) with the amplifier low and at the
 1 and 5 mA gates; nrep from the guard's supply at rest at the 5 mA gate; tfrz and pd from a
-60 us cut; tfree from releases of 0.25 to 4 us after it; the up path from rises of 0.1 V at 1
-and 5 V/us. Between and beyond them the model interpolates its equations.
+150 us cut; tfree from releases of 0.25 to 15 us after it; the slope sense from its node Q
+on slow and fast rises and falls of VRECT; the up path from rises of 0.5 V at 1 V/us. Between and beyond them the model interpolates its equations.
 
 ## Long records on the model
 
