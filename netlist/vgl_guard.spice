@@ -8,7 +8,11 @@
 * ---- slope sense: CD turns a rise of VRECT into a current through XMQ
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us
 XMQ Q Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; rise diode; short L: a few ns at uA
-XQC VSS VSS Q VSS sg13_hv_nmos w=0.5u l=0.5u ; fall clamp: a fall's current from VSS, Q held near -VT
+XQF DF VSS Q VSS sg13_hv_nmos w=2u l=0.5u ; fall path: past ~0.7 V of fall, Q at -VT, the fall current
+XPF DF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; fall diode
+XPFC GFD DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; 1 x the fall
+XNFD GFD GFD VSS VSS sg13_hv_nmos w=2u l=0.5u
+XGD GG GFD VSS VSS sg13_hv_nmos w=2u l=0.5u ; empties GG as VRECT falls: with no bias yet, GG set in a 1 us power-up's overshoot held VRECT at 1.45 V for 18 us
 * ---- up path: the rise current steered by VFB against VREF; GG integrates 2 (I_B - I_A):
 * gain 2 CD / C_GG, about 7 V per V, so GG reaches its 5 mA level within ~0.3 V of the rise
 XMQT T Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; tail = rise current
@@ -16,7 +20,8 @@ XP1A DA VREF T VSS sg13_hv_nmos w=8u l=1u ; VREF side
 XP1B DB VFB T VSS sg13_hv_nmos w=4u l=1u ; VFB side, half the width: delta ~25 mV at VFB
 XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
-XMPG GG DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
+XMPG GGP DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
+XGPH GG VREF GGP VRECT sg13_hv_pmos w=4u l=0.5u ; only above VRECT ~2 V (VREF + VSG), where the pair has headroom: below it the VFB side took the rise and GG held VRECT near 1.5 V after a 1 us power-up
 XMPS DS DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A into a sink of its own
 XDS DS DS VSS VSS sg13_hv_nmos w=2u l=0.5u
 XGS GG DS VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 I_A out of GG: GG rises only where I_B > I_A
@@ -32,25 +37,29 @@ XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
 XGH GG C GHS VSS sg13_hv_nmos w=1u l=0.45u ; GG off under the comparator's threshold (a GG left from a return drained the next gap)
 XGHE GHS ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
 * ---- comparator: VFB against VREF - eps, tail = replica of the main shunt + a floor
-XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=10u ; replica, W/L 1/4800 of the shunt's: ~1 uA at 5 mA, 2 nA at 10 uA
+XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, W/L 1/960 of the shunt's, ~4 uA at 5 mA (1/4800 cut 0.3 us late on the extraction, and its late release rang with GG at 1 MHz)
 XPRD RP RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; replica diode
 XPRT CT RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; tail, 1 x the replica
 XPFL CT IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; floor 2.5 nA: decides at rest and on the way up
-XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units
+XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units (units of 4/1 um cut no sooner, and released later on a 0.5 uA replica)
 XCA2 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
 XCA3 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
 XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps = n UT ln 3 ~ 40 mV at VFB, past the loop's tracking error at 6.5 mA/ms and 3 sigma
 XCNA CA CA VSS VSS sg13_hv_nmos w=1u l=2u ; load diode
 XCNB C CA VSS VSS sg13_hv_nmos w=1u l=2u ; C = I_B - I_A: high under the threshold
 * second stage: D2 high (released) unless C is high; rail to rail, no current at rest but the floor
-XC2 D2 C VSS VSS sg13_hv_nmos w=1u l=0.45u
-XC2L D2 RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; pull-up, 1 x the replica
+XCCC C VSS cap_cmim w=3u l=3u ; 14 fF on C, D2 and NS: bare, the slow crossing at the end of a falling source stopped the solver (function, tt, extracted)
+XCL VSS VSS C VRECT sg13_hv_pmos w=1u l=0.45u ; C held under ~1.1 V (body on VRECT; on its own well it held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA): from its 2 V the release lagged VFB by 0.2 us on the extraction, and the stale cut cycled with GG at 1 MHz
+XC2 D2 C VSS VSS sg13_hv_nmos w=2u l=0.45u
+XC2L D2 RP VRECT VRECT sg13_hv_pmos w=0.5u l=2u ; pull-up, 1/4 of the replica: it flows to VSS while cut (1 x drained 4 uA more in each low)
 XC2F D2 IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; and the floor
+XCC2 D2 VSS cap_cmim w=3u l=3u
 * ---- SW = D2 and ENBN, driving the shunt's 120 um source switch (about 0.3 pF) in ns; NS = cut
 XNAP NS D2 VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XNBP NS ENBN VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XNAN NS D2 NSN VSS sg13_hv_nmos w=1u l=0.45u
 XNBN NSN ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCNS NS VSS cap_cmim w=3u l=3u
 XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
 XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
 XCN SW GSH cap_cmim w=4.2u l=4.2u ; 26 fF: SW's swing of VRECT offsets the main shunt's source (GSH - VT) through its Cgs, so GSH keeps its level at a cut and a release (without it GSH fell 0.3 V at each release, with 53 fF it rose 0.25 V)
@@ -64,6 +73,7 @@ XTC1 TFS IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; 2.5 nA
 XTC2 TF SW TFS VRECT sg13_hv_pmos w=0.5u l=0.45u ; only while cut
 XTR TF RL VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCTF TF VSS cap_cmim w=5u l=5u ; 37 fF
+XTE TF ENBN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u ; TF high (no FRZ) until biased: left floating with EN low, TFB's inverter drew 1.2 to 2.8 uA (function check 1)
 XTIP TFB TF VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TF moves slowly
 XTIN TFB TF VSS VSS sg13_hv_nmos w=0.5u l=4u
 * ---- FRZ = NS and TFB

@@ -595,3 +595,104 @@ from 0 to the 5 mA level in 1 or 10 us, RANGE 1, EN from the POR driver) or one 
     mV" (CI on db7b83d). The bench prints millivolts: a few microvolts from 100 uA to 5 mA
     are the integrator's (v100u_v and v5m_v in the same log). Fix: the bench lists dv_mv as
     printed (as_printed).
+
+## CI time
+
+81. **The loop bench took 65 CPU-minutes** in the last CI (R34; 2602 s of decks, longest
+    302 s, in the CI of 22640bd), against its 24 (R43). At 10 uA its first guess left VRECT 20 mV over the limit, under the adaptive onset,
+    so the gate climbed at 0.07 V/ms (ss, 70 C) and three 25 ms transients ran. Fix: one
+    transient with the quiescent current in the first guess, the source 20 uA higher until 1 ms
+    at 10 uA, 6 ms (10 uA) or 3 ms long; the AC runs' source from its VRECT and quiescent
+    current; no figure unless the shunt current drifts under 1% of ishunt over the last window.
+    All 36 runs (tt, ss, ff, -j 2): 834 s with the AC runs, longest 41 s, drift at most 0.15%,
+    79.8 to 93.3 deg; the old deck gave the same margins within 0.001 deg at the three points
+    rerun (tt 10 uA 0 C, ss 10 uA 70 C, RANGE 1; ff 1 mA 70 C, RANGE 0).
+
+## Benches of the guard's second step, run on today's guard (481a7e0, extracted)
+
+`signoff sim signoff/vistaglimiter.toml BENCH`, one ngspice thread a run, at most two at once.
+The guard is the first one (a latch cut), so these runs say what the new rows see before the
+second step lands.
+
+82. **field_step misses at every point: one cut, then the main shunt drains VRECT.** dip_mv
+    1474 (tt RANGE 0), 1830 (tt RANGE 1), 1724 (ss 0 C), 1910 (ff 70 C), VRECT down to 1.03 to
+    1.28 V, with one cut of 1.2 to 1.3 us at the step; settle_mv 0.004 to 0.025. Cause: as
+    note 78, the cut released early and not re-armed while the gate sits at its 5 mA level.
+    Fix: the cut as a level (the second step). A 0.5 ms hold before the step stopped the
+    solver at ss 0 C 113 us after the step ('timestep too small', node vr); the hold stays
+    0.3 ms, and drift_mv is read 120 to 100 us before the step (0.22 mV at ss 0 C).
+83. **powerup_ring reads the slow return, not only the ringing.** ring_mv at tt: 65.1 and 62.1
+    (1 and 10 us, 0 C), 49.3 and 48.5 (70 C), 41.7 and 35.4 (100 us), 22.7 and 14.4 (300 us).
+    In the waveforms the ringing (2.44 to 3.19 V after a 1 us power-up at 0 C) ends before the
+    window opens; from 30 to 60 us VRECT climbs steadily, 2.93 to 2.995 V, as GG hands back and
+    the integrator catches up. After a 100 us ramp the window holds VRECT's own approach to the
+    limit (2.97 to 3.01 V), 35 to 42 mV of the 50 mV.
+84. **The ask run takes 8 to 14 minutes on this guard, most of it in the 1 and 5 mA bursts.**
+    RANGE 1, 0 C: 828 s and 109,790 steps, of which the 1 and 5 mA bursts take 92,800 (the new
+    data-0 burst 32,000 alone, since every low drains VRECT and every return rings); RANGE 0,
+    70 C: 480 s. The six-burst deck took 504 s (79,900 steps) at RANGE 1, 0 C. Quiet stretches
+    cost 1000 steps a ms at the 1 us step limit and about 7.5 ms of CPU a step, so the holds
+    were shortened (14.85 to 10.45 ms of run). A 2 us limit saved 3% of the steps (796 s) and
+    moved no figure by more than 0.4 mV, so it stays 1 us. ask_hold: 1190 mV (RANGE 1, 0 C)
+    and 1029 mV (RANGE 0, 70 C), the gate lost within each low.
+85. **The slow world's tracking error is 87 mV at VFB.** function at tt 27 C: vfb_deficit_mv
+    87.0 (RANGE 1) and 86.6 (RANGE 0), both at 6.37 ms, in step 5's fall of the source; cuts 0
+    (this guard cuts only on falls over about 15 mV/us). So a level cut with eps near 20 mV at
+    VFB would cut here unless the amplifier's downward adaptive current lands with it.
+86. **ngspice reads le, ge, lt, gt, eq and ne as operators in .control.** A vector named le
+    (the ends of the lows) gave 'syntax error in line segment' and a loop that never ran, with
+    hold_mv printed as 0 (a small test deck, before the ask deck). Fix: the vector is lowends.
+
+## The guard's second step: the cut as a level
+
+All on the schematic at tt, RANGE 1, from power-up, unless said (design decks run through
+`signoff sim --schematic`; the figures are each run's own).
+
+87. **The downward tracking error sat at eps.** First cut: a downward adaptive current from a
+    sense pair with a 1.5:1 mirror (onset n UT ln 1.5) and a replica of the shunt (l 20 um) as
+    its tail. In the function bench's step 5 (5.72 mA/ms down) VFB stayed 20 mV under VREF
+    at 5 mA and reached 25 mV at 0.37 mA, where the cut (eps ~24 mV at VFB, 2:1 pair) fired
+    and cycled. Causes: the onset, and the l 20 um replica, whose threshold is higher than the
+    shunt's, so it was off under ~0.4 mA. Fix: a 1.25:1 mirror (onset ~8 mV), the replica at
+    the shunt's L (w 0.5 um, 1/240) with a 1:10 PMOS mirror into the tail, and the comparator's
+    VREF side three units (eps ~40 mV). Step 5: VFB 16 to 18 mV low at 5 mA, 11 to 13 mV at
+    1 mA; the first cut comes as the source passes the limit's level (shunt 56 uA).
+88. **Hysteresis stopped the solver.** A share of the replica into C while cut (1/8) made the
+    loop C -> D2 -> NS -> SW -> C regenerative; the slow crossing at the end of step 5 stopped
+    the solver ('timestep too small' at VRECT's node), with and without 1/16. The cut has no
+    hysteresis; C, D2 and NS carry 14 fF each, without which the same crossing also stopped
+    the solver on the extraction (function, tt, RANGE 1, 0 C).
+89. **The replica drained a held low.** The amplifier's replica (21 uA at 5 mA) kept drawing
+    from VRECT while the cut held GSH: 28 mV/us, a 0.57 V dip in a 12.8 us low at the 5 mA
+    level. Fix: FRZ opens the replica's supply (XFZD), which also holds the sense tail.
+90. **The held gate moved at each cut and release.** The main shunt's source (SS) rises to
+    GSH - VT when the switch opens and falls back at the release; through the shunt's Cgs this
+    moved GSH by about 0.3 V, and the return after each low overshot to 3.4 V while the loop
+    wound the gate back. Fix: 26 fF from SW to GSH, whose swing of VRECT offsets it (53 fF
+    over-corrected, +0.25 V). And the downward adaptive current, up to 2 uA in the 0.1 us of
+    fall before a cut, moved the held gate 33 mV a low: its output is capped at 40 nA (XPDL),
+    what a slow fall needs (34 nA at 50 uA). 5 mA data-0 lows (design deck, four lows): over
+    339 mV, lowest VRECT 2.685 V, GSH at the lows' ends 5 to 42 mV under its pre-burst level.
+91. **GG held VRECT at 1.45 V after a 1 us power-up.** Without the old fall path nothing
+    emptied GG before the bias was ready: set in the overshoot (3.33 V), it held the guard
+    section on, and powerup_settle read 1.53 V of ripple. Fix: GG is charged only above VRECT
+    ~2 V (XGPH, gate on VREF, where the up path's pair has headroom), and emptied by the fall
+    current (XQF, a class B fall diode, mirrored into XGD). Power-up at 1, 10, 100, 300 us:
+    3.014 to 3.065 V, ripple under 0.2 mV.
+92. **TF floated with EN low.** The freeze timer's node, charged only by IBN, sat midway with
+    EN low, and TFB's inverter drew 1.2 to 2.8 uA (function check 1 missed, extracted). Fix:
+    TF is held high until biased (XTE): no FRZ before the bias is ready. Check 1: 0.20 uA.
+93. **On the extraction the comparator cut 0.3 us late and released late.** Its output nodes
+    carry about 0.1 pF of drains and wiring; on a 1/4800 replica (about 0.5 uA at 5 mA) C rose
+    from 0 to XC2's threshold 0.3 us after VFB passed eps, and VRECT fell to 2.19 V in a
+    5 mA low; from its 2 V high C fell back late at the return, so the cut stood while VRECT
+    rose to 3.3 V and GG was cleared, and cut and up path then cycled at about 1 MHz through
+    the whole high (1.7 ms of design deck took over 20 minutes). Attempts: units of 4/1 um
+    for the pair (no sooner, and a later release on a 1/1920 replica); a replica of 1/960
+    (about 4 uA at 5 mA) with C clamped under ~1.1 V by a PMOS (XCL) and XC2 at 2 um: clean
+    returns (3.02 to 3.19 V), lowest VRECT in a low 2.45 V (tt, RANGE 1, 5 mA, two lows of the
+    design deck). Its drain in a held low, replica, tail and D2's pull-up, was 13 uA; D2's
+    pull-up is now 1/4 of the replica (it flows to VSS while cut). The clamp on its own well
+    held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA (function check 6); its
+    body is now VRECT. Still open: the delay from eps to the cut is about 0.2 us at 5 V/us,
+    so the 5 mA lows dip about 0.4 V on the extraction (ask_dip).
