@@ -406,9 +406,10 @@ def paths(p, sub, ts, es, gg=0.0, fb=None, cut=None, en=True, bias=True):
     """GG at the end of each model step, vgl_guard's up path on the slope sense's substeps
     (sense()) as model/vistaglimiter.sv steps it; ts and es are the model grid's times and
     VFB - VREF, fb overrides the up pair's share, cut (one flag a step) clears GG:
-      dGG/dt = kup ir (2 fB - 1) - leak (the leak once the amplifier runs), 0 <= GG <= V,
+      dGG/dt = kup (ir (2 fB - 1) - jf / 2) - leak (the leak once the amplifier runs), 0 <= GG <= V,
     GG = 0 while cut or with EN low, fB = 1 / (1 + exp(-(e - dup) / sup)) the share of the
-    rise current steered to the VFB side (found again once e has moved ESTEP)."""
+    rise current steered to the VFB side (found again once e has moved ESTEP); GG takes twice
+    the steered rise current and loses the fall current once (XMPG against XGD)."""
     missing = [name for name in UP_NAMES if name not in p]
     if missing:
         raise Failed(f"the guard's up path has no {', '.join(missing)}")
@@ -422,7 +423,7 @@ def paths(p, sub, ts, es, gg=0.0, fb=None, cut=None, en=True, bias=True):
             e[m] = e[m - 1]
     e = np.array(e)
     up = np.full(len(sub), fb) if fb is not None else 1 / (1 + np.exp(-(e - p["dup"]) / p["sup"]))
-    gain = p["kup"] * sub[:, 3] * (2 * up - 1) - (p["leak"] * sub[:, 5] if bias else 0.0)
+    gain = p["kup"] * (sub[:, 3] * (2 * up - 1) - sub[:, 4] / 2) - (p["leak"] * sub[:, 5] if bias else 0.0)
     off = np.zeros(len(sub), bool) if cut is None else np.asarray(cut, bool)[steps]
     for step, part, v, grow, clear in zip(steps.tolist(), sub[:, 1].tolist(), sub[:, 2].tolist(), gain.tolist(),
                                           off.tolist()):

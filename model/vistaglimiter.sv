@@ -164,11 +164,11 @@ module vistaglimiter #(parameter real DT = 20e-9) (
 
   // ---- the guard's up path over one step, VRECT from v0 to v1 (model/fit.py's sense() and
   // paths(), line for line)
-  //   slope sense  dq/dt = kc dV/dt - k0 (exp(q/ka) - exp(-q/kb)), its rise current k0 exp(q/ka)
-  //   up path      dGG/dt = kup rise (2 fB - 1) - leak, 0 <= GG <= V, 0 while cut or EN low
+  //   slope sense  dq/dt = kc dV/dt - k0 (exp(q/ka) - exp(-q/kb)), rise k0 exp(q/ka), fall k0 exp(-q/kb)
+  //   up path      dGG/dt = kup (rise (2 fB - 1) - fall / 2) - leak, 0 <= GG <= V, 0 while cut or EN low
   task up_step(input real v0, input real v1, input reg on, input reg biased, input reg off);
     integer n, j, it;
-    real hs, dv, v, e, x, ea, eb, mv, ir;
+    real hs, dv, v, e, x, ea, eb, mv, ir, jf;
     begin
       n = $rtoi((v1 > v0 ? v1 - v0 : v0 - v1) / SUB_DV) + 1;
       if (n > SUB_MAX) n = SUB_MAX;
@@ -179,6 +179,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
         if (q < QLIN && q > -QLIN && q + dv < QLIN && q + dv > -QLIN) begin
           q = (q + dv) / (1.0 + hs * k0 * (1.0 / ka + 1.0 / kb));
           ir = hs * k0 * (1.0 + q / ka);
+          jf = hs * k0 * (1.0 - q / kb);
         end else begin
           x = q + dv;
           for (it = 0; it < 60; it = it + 1) begin
@@ -189,12 +190,13 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           end
           q = x;
           ir = hs * k0 * $exp(x / ka);
+          jf = hs * k0 * $exp(-x / kb);
         end
         if (e - e_at > ESTEP || e_at - e > ESTEP) begin   // the share, again once e has moved
           e_at = e;
           up = 1.0 / (1.0 + $exp(-(e - dup) / sup));
         end
-        gq = gq + kup * ir * (2.0 * up - 1.0) - (biased ? leak * hs : 0.0);
+        gq = gq + kup * (ir * (2.0 * up - 1.0) - jf / 2.0) - (biased ? leak * hs : 0.0);
         if (gq < 0.0) gq = 0.0;
         if (gq > v) gq = v > 0.0 ? v : 0.0;
         if (!on || off) gq = 0.0;
