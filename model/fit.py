@@ -540,10 +540,10 @@ def intervals(t, y, v, start, stop):
 
 LEVELS = ("off", "g1", "g5")     # GSH for the delay events: the amplifier low, the 1 and 5 mA gates
 DELAY_RATE = 0.4e6       # V/s of VFB: the delay events' edges (VRECT 1 V/us at RANGE 1)
-DELAY_DEPTH = 0.1        # V: VFB under VREF in a delay event
+DELAY_DEPTH = 0.3        # V: VFB under VREF in a delay event (at the 5 mA gate eps is over 0.1 V)
 DELAY_HOLD = {"off": 40e-6, "g1": 8e-6, "g5": 8e-6}   # s: a delay event's cut (on the floor alone, us)
 DELAY_REST = {"off": 150e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
-LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.1    # V/s, V: the level event's slow edges of VFB
+LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.3    # V/s, V: the level events' slow edges of VFB
 FREEZE_HOLD = 150e-6     # s: the long cut, past the freeze
 RELEASES = tuple(0.25e-6 * k for k in range(1, 8)) + tuple(0.5e-6 * k for k in range(4, 17)) + (10e-6, 12e-6, 15e-6)
                          # s: VFB's releases after it, in turn
@@ -561,7 +561,8 @@ def guard_schedule(vnom, gates, ratio=0.4):
     i_L: 20 us at rest with GSH at level L, for the guard's supply current (the replica's share);
     d_L: VFB falls DELAY_DEPTH at DELAY_RATE, holds DELAY_HOLD[L], comes back and rests
     DELAY_REST[L] (the cut's and the release's delays at that bias);
-    lv: at the 5 mA gate, VFB falls LEVEL_DEPTH at LEVEL_RATE and comes back at it (the levels);
+    lv_L: at the 1 and 5 mA gates, VFB falls LEVEL_DEPTH at LEVEL_RATE and comes back at it
+    (the levels there);
     fz: the amplifier's VFB at VREF, VFB down for FREEZE_HOLD (FRZ's length and the gate's
     defined fall after it), then released for each of RELEASES in turn with RELEASE_CUT cuts
     between (the release that renews FRZ);
@@ -588,9 +589,10 @@ def guard_schedule(vnom, gates, ratio=0.4):
         ev["d_" + name] = now
         end = move(fb, now, VREF - DELAY_DEPTH, DELAY_RATE)
         now = move(fb, end + DELAY_HOLD[name], VREF, DELAY_RATE) + DELAY_REST[name]
-    ev["lv"] = now
-    end = move(fb, now, VREF - LEVEL_DEPTH, LEVEL_RATE)
-    now = move(fb, end + 1e-6, VREF, LEVEL_RATE) + 30e-6
+        if name != "off":
+            ev["lv_" + name] = now
+            end = move(fb, now, VREF - LEVEL_DEPTH, LEVEL_RATE)
+            now = move(fb, end + 1e-6, VREF, LEVEL_RATE) + 30e-6
     ev["fz"] = now
     move(ph, now - 0.1e-6, 0.0)
     end = move(fb, now, VREF - DELAY_DEPTH, DELAY_RATE) + FREEZE_HOLD
@@ -701,7 +703,8 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     voltage, amp is the amplifier's (vos, wu).
     The cut: each delay event's cut and release, timed from VFB passing the levels, at the
     replica's current ID(GSH) / nrep, give qcut, qrel and the floor (delay_charge,
-    charge_at); the level event's slow edges give eps and hys, each taken back by its own delay;
+    charge_at); the level events' slow edges give eps and hys at the 1 and 5 mA gates (the
+    comparator's pair leaves weak inversion on the larger replica), each taken back by its delay;
     both are found again in turn (passes). nrep from the guard's supply current at rest, from the
     1 mA gate to the 5 mA gate, against the main shunt's.
     The freeze: tfrz and tfree (freeze()); pd, the gate's fall in the long cut after FRZ, less
@@ -732,18 +735,22 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     p["nrep"] = (drain(gate["g5"]) - drain(gate["g1"])) / extra
     bias = [drain(gate[name]) / p["nrep"] for name in LEVELS]
 
-    # the comparator: delays from VFB's crossings, levels taken back by the delays
-    lv_cut, lv_free = edge_after(holds, ev["lv"], 40e-6, True), edge_after(holds, ev["lv"], 40e-6, False)
-    if lv_cut is None or lv_free is None:
-        raise Failed("the level event shows no cut and release")
-    p["eps"], p["hys"] = -at(t, e, lv_cut), at(t, e, lv_free) - at(t, e, lv_cut)
-    lv_bias = drain(at(t, gsh, ev["lv"])) / p["nrep"]
+    # the comparator: delays from VFB's crossings, levels taken back by the delays; eps and hys
+    # at the 1 and 5 mA gates (the floor's delay event crosses the 1 mA gate's)
+    edges = {}
+    for name in ("g1", "g5"):
+        went, back = edge_after(holds, ev["lv_" + name], 70e-6, True), edge_after(holds, ev["lv_" + name], 70e-6, False)
+        if went is None or back is None or back <= went:
+            raise Failed(f"the level event at {name} shows no cut and release")
+        edges[name] = (went, back)
+        p["eps_" + name], p["hys_" + name] = -at(t, e, went), at(t, e, back) - at(t, e, went)
+    p["irep_g1"], p["irep_g5"] = bias[1], bias[2]
     for _ in range(passes):
         cuts, frees = [], []
         for name in LEVELS:
-            d = ev["d_" + name]
-            down = crossing(t, e, -p["eps"], False, start=d, stop=d + 2e-6)
-            up = crossing(t, e, p["hys"] - p["eps"], True, start=d, stop=d + DELAY_HOLD[name] + 2e-6)
+            d, level = ev["d_" + name], "g1" if name == "off" else name
+            down = crossing(t, e, -p["eps_" + level], False, start=d, stop=d + 2e-6)
+            up = crossing(t, e, p["hys_" + level] - p["eps_" + level], True, start=d, stop=d + DELAY_HOLD[name] + 2e-6)
             went = edge_after(holds, d, DELAY_HOLD[name], True)
             back = edge_after(holds, d, DELAY_HOLD[name] + DELAY_REST[name], False)
             if None in (down, up, went, back) or went <= down or back <= up:
@@ -752,11 +759,14 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
             frees.append(back - up)
         p["qcut"], p["ifloor"] = delay_charge(bias, cuts)
         p["qrel"] = charge_at(bias, frees, p["ifloor"])
-        p["eps"] = -at(t, e, lv_cut - p["qcut"] / (lv_bias + p["ifloor"]))
-        p["hys"] = at(t, e, lv_free - p["qrel"] / (lv_bias + p["ifloor"])) + p["eps"]
-    if not p["eps"] > 0 or p["hys"] < 0:
-        raise Failed(f"the comparator cuts at VFB - VREF = {-1e3 * p['eps']:.2f} mV, releases "
-                     f"{1e3 * p['hys']:.2f} mV above: not a cut below VREF")
+        for name, current in (("g1", bias[1]), ("g5", bias[2])):
+            went, back = edges[name]
+            p["eps_" + name] = -at(t, e, went - p["qcut"] / (current + p["ifloor"]))
+            p["hys_" + name] = at(t, e, back - p["qrel"] / (current + p["ifloor"])) + p["eps_" + name]
+    for name in ("g1", "g5"):
+        if not p["eps_" + name] > 0 or p["hys_" + name] < 0:
+            raise Failed(f"the comparator cuts at VFB - VREF = {-1e3 * p['eps_' + name]:.2f} mV, releases "
+                         f"{1e3 * p['hys_' + name]:.2f} mV above at {name}: not a cut below VREF")
     p["cuts_ns"], p["frees_ns"] = [1e9 * x for x in cuts], [1e9 * x for x in frees]
 
     # the freeze
@@ -825,7 +835,8 @@ def release(fall):
     return 1 / (2.5 * r)
 
 
-GUARD_PAR = (("GEPS", "eps"), ("GHYS", "hys"), ("GQCUT", "qcut"), ("GQREL", "qrel"), ("GIFL", "ifloor"),
+GUARD_PAR = (("GEPS1", "eps_g1"), ("GHYS1", "hys_g1"), ("GIREP1", "irep_g1"), ("GEPS5", "eps_g5"),
+             ("GHYS5", "hys_g5"), ("GIREP5", "irep_g5"), ("GQCUT", "qcut"), ("GQREL", "qrel"), ("GIFL", "ifloor"),
              ("GNREP", "nrep"), ("GTFRZ", "tfrz"), ("GTREL", "tfree"), ("GPD", "pd"), ("GKON", "kon"), ("GTON", "ton"),
              ("GC", "c"), ("GK", "k"), ("GA", "a"), ("GB", "b"), ("GKUP", "kup"), ("GDUP", "dup"), ("GSUP", "sup"), ("GLEAK", "leak"))
 
@@ -953,7 +964,8 @@ def main():
     # 3-4. the model and the transistors on the same stimuli
     shown = {"ratio": p["ratio"][rng], "rdiv_mohm": p["rdiv"] / 1e6, "vos_mv": p["vos"] * 1e3,
              "gbw_khz": p["wu"] / 2 / math.pi / 1e3, "vwork_v": p["vwork"], "tstart_us": p["tstart"] * 1e6,
-             "fcap": p["fcap"], "guard_eps_mv": p["guard"]["eps"] * 1e3, "guard_hys_mv": p["guard"]["hys"] * 1e3,
+             "fcap": p["fcap"], "guard_eps1_mv": p["guard"]["eps_g1"] * 1e3, "guard_hys1_mv": p["guard"]["hys_g1"] * 1e3,
+             "guard_eps5_mv": p["guard"]["eps_g5"] * 1e3, "guard_hys5_mv": p["guard"]["hys_g5"] * 1e3,
              "guard_qcut_fc": p["guard"]["qcut"] * 1e15, "guard_qrel_fc": p["guard"]["qrel"] * 1e15,
              "guard_ifloor_na": p["guard"]["ifloor"] * 1e9, "guard_nrep": p["guard"]["nrep"],
              "guard_tfrz_us": p["guard"]["tfrz"] * 1e6, "guard_tfree_us": p["guard"]["tfree"] * 1e6,

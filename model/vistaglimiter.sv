@@ -48,7 +48,8 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real logid [0:NGS*NDS-1];         // log10 of the main shunt's drain current (A), its switch on
   real sh_v [0:NMAX-1], sh_s [0:NMAX-1];       // GG (V) -> the guard section's current over the table's
   // the guard's cut (model/fit.py's guard(), delay_charge(), charge_at())
-  real eps, hys;                    // V: cut below VFB - VREF = -eps, released above -eps + hys
+  real eps1, hys1, irep1;           // V, V, A: cut below VFB - VREF = -eps, released above -eps + hys,
+  real eps5, hys5, irep5;           // at the 1 mA and 5 mA gates' replica currents, linear between
   real qcut, qrel;                  // C: the comparator's charge to cut and to release
   real ifloor, nrep;                // A: its bias floor; the main shunt's current over its replica's
   // its freeze (freeze(), pulldown())
@@ -247,7 +248,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0; nsh = 0;
     rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; fcap = -1; dgs = 0; dds = 0;
     ratio[0] = -1; ratio[1] = -1; vos = 1e9;
-    eps = 1e9; hys = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; pd = -1;
+    eps1 = 1e9; hys1 = -1; irep1 = -1; eps5 = 1e9; hys5 = -1; irep5 = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; pd = -1;
     kon = 1e9; ton = -1; kc = -1; k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1;
     if (!$value$plusargs("par=%s", path)) $fatal(1, "model: no +par=FILE");
     fd = $fopen(path, "r");
@@ -276,8 +277,12 @@ module vistaglimiter #(parameter real DT = 20e-9) (
                     end
           "IQ":     begin got = $fscanf(fd, "%g %g %g", a, b, c); iq_v[niq] = a; iq_bias[niq] = b; iq_amp[niq] = c; niq = niq + 1; end
           "SHARE":  begin got = $fscanf(fd, "%g %g", a, b); sh_v[nsh] = a; sh_s[nsh] = b; nsh = nsh + 1; end
-          "GEPS":   got = $fscanf(fd, "%g", eps);
-          "GHYS":   got = $fscanf(fd, "%g", hys);
+          "GEPS1":  got = $fscanf(fd, "%g", eps1);
+          "GHYS1":  got = $fscanf(fd, "%g", hys1);
+          "GIREP1": got = $fscanf(fd, "%g", irep1);
+          "GEPS5":  got = $fscanf(fd, "%g", eps5);
+          "GHYS5":  got = $fscanf(fd, "%g", hys5);
+          "GIREP5": got = $fscanf(fd, "%g", irep5);
           "GQCUT":  got = $fscanf(fd, "%g", qcut);
           "GQREL":  got = $fscanf(fd, "%g", qrel);
           "GIFL":   got = $fscanf(fd, "%g", ifloor);
@@ -313,7 +318,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 || fcap < 0 ||
         vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2)
       $fatal(1, "model: a parameter is missing from %0s", path);
-    if (eps > 1 || hys < 0 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || pd < 0 ||
+    if (eps1 > 1 || hys1 < 0 || eps5 > 1 || hys5 < 0 || irep1 <= 0 || irep5 <= irep1 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || pd < 0 ||
         kon > 1 || ton <= 0 || kc <= 0 || k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0)
       $fatal(1, "model: a guard parameter is missing from %0s", path);
     if (iq_v[0] != 0.0) $fatal(1, "model: the IQ table must start at 0 V");
@@ -338,7 +343,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   end
 
   always @(posedge tick) begin : step
-    real err, rate, tr, i_d, g_ds, i_g, g_g, off, irep, e0, e1, level, from, bias, need, flip, fall;
+    real err, rate, tr, i_d, g_ds, i_g, g_g, off, irep, e0, e1, level, from, bias, need, flip, fall, f;
     now = now + DT;
     // the bias: lost below its working VRECT or with EN low; released tstart after it returns
     if (!en || vrect < vwork) begin
@@ -349,7 +354,8 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     end
 
     // CUT: forced while ENB is high (EN low or the bias not ready); else a comparison of the
-    // present VFB with VREF - eps (released above VREF - eps + hys), which SW follows once the
+    // present VFB with VREF - eps (released above VREF - eps + hys; both grow with the replica's
+    // current, which takes the comparator's pair out of weak inversion), which SW follows once the
     // comparator, biased by the replica, ID(GSH) / nrep, and its floor, has moved qcut (qrel)
     // since VFB passed the level. VRECT ran from vlast (at now - 2 DT) to vrect (at now - DT).
     i_d = 0.0; g_ds = 0.0;
@@ -359,7 +365,10 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       if (!cut) mark(now - DT, 1'b1);
     end else begin
       e0 = ratio[range_sel] * vlast - vref; e1 = ratio[range_sel] * vrect - vref;
-      level = cut ? hys - eps : -eps;
+      f = (irep - irep1) / (irep5 - irep1);
+      if (f < 0.0) f = 0.0;
+      if (f > 1.0) f = 1.0;
+      level = cut ? hys1 + f * (hys5 - hys1) - eps1 - f * (eps5 - eps1) : -eps1 - f * (eps5 - eps1);
       if (cut ? e1 <= level : e1 >= level) begin
         deciding = 1'b0; charge = 0.0;
       end else begin

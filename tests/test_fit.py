@@ -339,7 +339,8 @@ def test_intervals_known():
     assert fit.intervals(t, y, v, 3, 5)[0] == pytest.approx((3, 3.995), abs=0.01)
 
 
-GUARD_P = {"eps": 0.02, "hys": 0.004, "qcut": 30e-15, "qrel": 50e-15, "ifloor": 3e-9, "nrep": 5000.0,
+GUARD_P = {"eps_g1": 0.02, "hys_g1": 0.004, "irep_g1": 2e-7, "eps_g5": 0.05, "hys_g5": 0.008, "irep_g5": 6.9e-7,
+           "qcut": 30e-15, "qrel": 50e-15, "ifloor": 3e-9, "nrep": 5000.0,
            "tfrz": 25e-6, "tfree": 1.6e-6, "pd": 1e3,
            "c": 0.94, "k": 1.0, "a": 0.03, "b": 0.03, "kup": 5.0, "dup": 0.01, "sup": 0.03, "leak": 28000.0}
 UP_P = dict(GUARD_P, c=1.0, k=2800.0, a=0.036, b=0.0259, kup=20.0, sup=0.036)   # a slope sense with a standby
@@ -478,7 +479,9 @@ def synthetic_guard_deck(p, vnom=3.0, dt=5e-9, vos=0.0, wu=1e4):
     for k in range(len(t)):
         if t[k] < ev["fz"]:
             g = target[k]
-        level = p["hys"] - p["eps"] if cut else -p["eps"]
+        f = min(max((drain(g) / p["nrep"] - p["irep_g1"]) / (p["irep_g5"] - p["irep_g1"]), 0.0), 1.0)
+        eps = p["eps_g1"] + f * (p["eps_g5"] - p["eps_g1"])
+        level = p["hys_g1"] + f * (p["hys_g5"] - p["hys_g1"]) - eps if cut else -eps
         beyond = e[k] > level if cut else e[k] < level
         bias = drain(g) / p["nrep"] + p["ifloor"]
         if not beyond:
@@ -529,7 +532,9 @@ def test_guard_recovers_known_parameters(synthetic):
     p, (waves, ev) = synthetic
     got = fit.guard(*waves, ev, drain, (0.0, 1e4))
     assert got["nrep"] == pytest.approx(p["nrep"], rel=0.01)
-    assert got["eps"] == pytest.approx(p["eps"], abs=0.3e-3) and got["hys"] == pytest.approx(p["hys"], abs=0.3e-3)
+    for name in ("eps_g1", "hys_g1", "eps_g5", "hys_g5"):
+        assert got[name] == pytest.approx(p[name], abs=0.5e-3), name
+    assert got["irep_g5"] * 1e9 == pytest.approx(p["irep_g5"] * 1e9, rel=0.02)
     for name in ("qcut", "qrel", "ifloor"):                             # fC and nA: approx's own floor is 1e-12
         assert got[name] * 1e15 == pytest.approx(p[name] * 1e15, rel=0.03), name
     assert got["tfrz"] == pytest.approx(p["tfrz"], rel=0.02) and got["pd"] == pytest.approx(p["pd"], rel=0.03)
