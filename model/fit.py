@@ -541,6 +541,8 @@ def intervals(t, y, v, start, stop):
 LEVELS = ("off", "g1", "g5")     # GSH for the delay events: the amplifier low, the 1 and 5 mA gates
 DELAY_RATE = 0.4e6       # V/s of VFB: the delay events' edges (VRECT 1 V/us at RANGE 1)
 DELAY_DEPTH = 0.3        # V: VFB under VREF in a delay event (at the 5 mA gate eps is over 0.1 V)
+DELAY_OVER = 0.05        # V: VFB over VREF after it, as after a rise past the limit (at VREF alone,
+                         # 55 mV past the release level, the floor's release took 89 us, at tt)
 DELAY_HOLD = {"off": 40e-6, "g1": 8e-6, "g5": 8e-6}   # s: a delay event's cut (on the floor alone, us)
 DELAY_REST = {"off": 150e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
 LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.3    # V/s, V: the level events' slow edges of VFB
@@ -559,8 +561,8 @@ def guard_schedule(vnom, gates, ratio=0.4):
     start. VRECT rests at vnom and VFB at VREF (e = 0: no cut, the up path idle) between events.
     gates: tgt for each of LEVELS (below 0 V: the amplifier held low).
     i_L: 20 us at rest with GSH at level L, for the guard's supply current (the replica's share);
-    d_L: VFB falls DELAY_DEPTH at DELAY_RATE, holds DELAY_HOLD[L], comes back and rests
-    DELAY_REST[L] (the cut's and the release's delays at that bias);
+    d_L: VFB falls DELAY_DEPTH at DELAY_RATE, holds DELAY_HOLD[L], comes back to DELAY_OVER
+    over VREF and rests DELAY_REST[L] (the cut's and the release's delays at that bias);
     lv_L: at the 1 and 5 mA gates, VFB falls LEVEL_DEPTH at LEVEL_RATE and comes back at it
     (the levels there);
     fz: the amplifier's VFB at VREF, VFB down for FREEZE_HOLD (FRZ's length and the gate's
@@ -588,7 +590,8 @@ def guard_schedule(vnom, gates, ratio=0.4):
         ev["i_" + name] = now - 20e-6
         ev["d_" + name] = now
         end = move(fb, now, VREF - DELAY_DEPTH, DELAY_RATE)
-        now = move(fb, end + DELAY_HOLD[name], VREF, DELAY_RATE) + DELAY_REST[name]
+        end = move(fb, end + DELAY_HOLD[name], VREF + DELAY_OVER, DELAY_RATE)
+        now = move(fb, end + DELAY_REST[name], VREF, DELAY_RATE) + 5e-6
         if name != "off":
             ev["lv_" + name] = now
             end = move(fb, now, VREF - LEVEL_DEPTH, LEVEL_RATE)

@@ -215,12 +215,13 @@ its parameters from a file that the model bench writes at each corner and RANGE:
 - the guard (model/decks/guard.sp on vgl_guard with its real bias, amplifier and shunt) as
   three statements. The cut: SW low while ENB is high, or once VFB - VREF has stayed under
   -eps (released above -eps + hys) for the comparator's delay, the charge qcut (qrel) at its
-  bias ID(GSH)/nrep + ifloor, counted from VFB's crossing. FRZ: while cut, until the cut time
+  bias ID(GSH)/nrep + ifloor, counted from VFB's crossing; eps and hys are read at the 1 and
+  5 mA gates and taken linear in the replica's current between. FRZ: while cut, until the cut time
   since the last release of at least tfree reaches tfrz; cut and not frozen, the gate also
   falls at pd. The up path: the slope sense's node dq/dt = c dV/dt - k (exp(q/a) - exp(-q/b))
   (c the sense capacitor's share of the node's capacitance), its rise current exponential in
-  q, charges GG at kup rise (2 fB - 1) less its leak, fB the
-  VFB side's share of the up pair; GG is cleared while cut. The replica's current is part of
+  q, charges GG at kup (rise (2 fB - 1) - fall / 2) less its leak, fB the VFB side's share
+  of the up pair; GG is cleared while cut. The replica's current is part of
   the limiter's quiescent current;
 - the bias lost below its working VRECT (vwork) or with EN low, and the amplifier released its
   measured start-up time (tstart) after VRECT is back; RANGE picks the ratio.
@@ -240,9 +241,9 @@ end where their sweeps end: the shunt's at VDS 3.6 V and the quiescent current's
 the limit; beyond, the model holds their last values. The burst records' overshoots go past
 3.6 V, where the model's shunt current is that of 3.6 V: their figures there are an estimate,
 and the transistors were not run there. Each of the guard's parameters is read from its own event on the guard deck: eps and hys
-from VFB's slow edges (10 mV/us) at the 5 mA gate, taken back by the delay there; qcut, qrel
-and ifloor from fast edges (0.4 V/us at VFB, 100 mV deep) with the amplifier low and at the
-1 and 5 mA gates; nrep from the guard's supply at rest at the 5 mA gate; tfrz and pd from a
+from VFB's slow edges (10 mV/us) at the 1 and 5 mA gates, taken back by the delay there;
+qcut, qrel and ifloor from fast edges (0.4 V/us at VFB, 300 mV deep) with the amplifier low
+and at the 1 and 5 mA gates; nrep from the guard's supply at rest from the 1 to the 5 mA gate; tfrz and pd from a
 150 us cut; tfree from releases of 0.25 to 15 us after it; the slope sense from its node Q
 on slow and fast rises and falls of VRECT; the up path from rises of 0.5 V at 1 V/us. Between and beyond them the model interpolates its equations.
 
