@@ -696,3 +696,21 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA (function check 6); its
     body is now VRECT. Still open: the delay from eps to the cut is about 0.2 us at 5 V/us,
     so the 5 mA lows dip about 0.4 V on the extraction (ask_dip).
+94. **A weak cut of GG lost the 1 us power-up as the bias came ready.** In the signoff run on
+    6bece7a powerup_peak read 3.72 to 3.76 V at 0 C (1 us ramp, every corner), 3.41 to 3.61 V
+    at 70 C. Waveform (tt, 0 C): GG, set in the first overshoot, held VRECT near 2.2 V until the
+    bias was ready at 22 us; XGH (1/0.45 um, on C and ENBN) then emptied GG while the
+    comparator, on its 2.5 nA floor with GSH still at 0, had not yet released, so VRECT rose
+    to 3.73 V with neither the guard section nor the main shunt on. Fix: XGH at 0.5/4 um, about
+    1 uA, under the up path's drive in a fast rise: 3.52 to 3.59 V at tt, ss and ff, 0 C (signoff
+    sim powerup, 1 and 10 us, at bce318e), inside the 3.6 V row but over the stretch's 3.3 V;
+    3.21 V with the first guard. powerup_ring (75 to 587 mV) and powerup_settle at ss 0 C
+    (14.5 mV) stand open. Still to try: a cut forced only by ENB that keeps GG (the clear by C
+    once biased), and a release of the cut that waits for the amplifier's gate.
+95. **CI time on this guard, from the signoff run on 6bece7a (-j 7, other work on the
+    machine).** The ask bench's runs took 8 to over 20 minutes (ff at RANGE 1 had not ended
+    after 25 minutes), against its budget of 36 CPU-minutes for all 12; field_step 4 to 5
+    minutes a run in its cut-release cycles (90 to 146 cuts), against 10 CPU-minutes for it
+    with drop and regain; the loop bench ran in its new budget. The 120 CPU-minute bound on
+    make test is not met on this guard: a cut that follows a short release needs its own end
+    (R42) before the ask and field_step runs come down.
