@@ -3,7 +3,7 @@
 * SW low (main shunt's source open) while ENB is high (EN low or bias not ready) or while
 * VFB < VREF - eps; the comparator is biased by a replica of the main shunt (gate on GSH).
 * FRZ holds the amplifier's integrator from a cut's start for ~25 us of cut time, renewed only
-* after a release of ~1.5 us. Standby below the limit: a few nA, all copies of IBN.
+* after a release of ~1.5 us. Standby below the limit: under 20 nA (guard_iq), copies of IBN.
 .subckt vgl_guard VRECT VSS VREF VFB GSH EN ENB IBN GG SW FRZ
 * ---- slope sense: CD turns a rise of VRECT into a current through XMQ
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us

@@ -695,7 +695,10 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     pull-up is now 1/4 of the replica (it flows to VSS while cut). The clamp on its own well
     held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA (function check 6); its
     body is now VRECT. Still open: the delay from eps to the cut is about 0.2 us at 5 V/us,
-    so the 5 mA lows dip about 0.4 V on the extraction (ask_dip).
+    so the 5 mA lows dip about 0.4 V on the extraction (ask_dip). The model's guard deck
+    (model/decks/guard.sp, tt) found why in part: on the 1/960 replica the 3:1 pair is out of
+    weak inversion at the 5 mA gate, and VFB 100 mV under VREF did not cut there, so eps grows
+    with the shunt current; a pair sized for weak inversion at 4 uA is the next attempt.
 94. **A weak cut of GG lost the 1 us power-up as the bias came ready.** In the signoff run on
     6bece7a powerup_peak read 3.72 to 3.76 V at 0 C (1 us ramp, every corner), 3.41 to 3.61 V
     at 70 C. Waveform (tt, 0 C): GG, set in the first overshoot, held VRECT near 2.2 V until the
