@@ -696,3 +696,38 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA (function check 6); its
     body is now VRECT. Still open: the delay from eps to the cut is about 0.2 us at 5 V/us,
     so the 5 mA lows dip about 0.4 V on the extraction (ask_dip).
+
+## The model's guard as three statements (model/; `signoff sim ... model --corner tt`, extracted)
+
+94. **The floor's delay event never reached the floor.** With the amplifier's VFB bounded to
+    50 mV under VREF the fast pull-down never tripped, and GSH sat at 0.38 V where the event
+    wanted 0 V (guard deck, tt). Fix: a target below 0 V puts the amplifier's VFB 0.3 V under
+    VREF, and the fast pull-down holds GSH at 0 V.
+95. **A release on the floor outlasted its window.** On the guard of f978876 the cut on the
+    floor came 10.9 us after VFB passed eps and the release 64 us after VFB came back, past
+    the 60 us before the gate moved to its next level. On the synthetic deck of
+    tests/test_fit.py the same overlap gave qrel 15% low, and the test passed it because
+    pytest.approx keeps an absolute floor of 1e-12, wider than any charge in coulombs. Fix: the
+    floor's event rests 150 us, and the tests compare charges in fC and currents in nA.
+96. **The slope sense has no standby now.** Its node Q (read as xguard.q) follows VRECT with
+    0.94 of each move (its own capacitance against CD's), rests near 0.3 V for milliseconds and
+    needs about 0.45 V before XMQ carries 1 uA: k is 0.02 V/s, not IBN/10. The old fit (k from
+    IBN, b = kT/q, a replay from 2 us before each event) and its rises of 0.1 V, which moved GG
+    by 0.04 V, could not read it. Fix: c, k, a and b from Q itself (slope_sense), the replay run
+    from the deck's start, rises of 0.5 V from a slow rise's plateau; GG loses the fall current
+    once (XQF into XGD, cf2320b).
+97. **At the 5 mA gate VFB 100 mV under VREF did not cut.** On the replica of cf2320b (1/960,
+    about 12 uA of guard supply at 5 mA) C rose only to 0.58 V, under XC2's threshold against
+    D2's pull-up (guard deck, tt, with C and D2 saved); at the 1 mA gate it rose to 1.26 V and
+    cut. The comparator's 3:1 pair leaves weak inversion on the larger tail: eps is 65 mV at
+    VFB at the 1 mA gate and 105 mV at the 5 mA gate (tt). Fix in the model: eps and hys read
+    at both gates and taken linear in the replica's current; the delay events go 0.3 V deep.
+98. **The model's power-up cut released about 30 us late and cycled.** The floor's release
+    measured with VFB back at VREF (55 mV past the release level) took 89 us, so the model held
+    the cut at power-up until VRECT passed 3.28 V, its integrator wound the gate up to 1.08 V,
+    and cut and release then cycled (model vlim at RANGE 1, ripple 527 mV); the limiter itself
+    released about 27 us after the crossing, its gate already rising (vlim deck with the
+    guard's C and D2 saved, tt). Attempt: the delay events come back to 50 mV over VREF, as
+    after a rise past the limit: the floor's release still took 80 us, and the model still
+    cycled. Open (signoff/pending): the release on the floor depends on its history (C's level,
+    GSH on its way up), which the law q / (I + floor) does not carry.
