@@ -34,7 +34,7 @@ XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=4u
 XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L, as XEBP
 XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=4u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
-XGH GG C GHS VSS sg13_hv_nmos w=1u l=0.45u ; GG off under the comparator's threshold (a GG left from a return drained the next gap)
+XGH GG C GHS VSS sg13_hv_nmos w=0.5u l=4u ; GG emptied under the comparator's threshold (a GG left from a return drained the next gap); weak (~1 uA), so that a fast rise's up path wins over a late release (at w 1 um, l 0.45 um it held GG at 0 as the bias came ready in a 1 us power-up: 3.73 V)
 XGHE GHS ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
 * ---- comparator: VFB against VREF - eps, tail = replica of the main shunt + a floor
 XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, W/L 1/960 of the shunt's, ~4 uA at 5 mA (1/4800 cut 0.3 us late on the extraction, and its late release rang with GG at 1 MHz)
@@ -76,11 +76,13 @@ XCTF TF VSS cap_cmim w=5u l=5u ; 37 fF
 XTE TF ENBN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u ; TF high (no FRZ) until biased: left floating with EN low, TFB's inverter drew 1.2 to 2.8 uA (function check 1)
 XTIP TFB TF VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TF moves slowly
 XTIN TFB TF VSS VSS sg13_hv_nmos w=0.5u l=4u
+XCTB TFB VSS cap_cmim w=3u l=3u ; 14 fF on TFB and FRZB: bare, FRZ's first expiry in a power-up (VRECT 1.3 V) stopped the solver (loop, tt, 10 uA, RANGE 1, 0 C)
 * ---- FRZ = NS and TFB
 XFAP FRZB NS VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XFBP FRZB TFB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XFAN FRZB NS FZN VSS sg13_hv_nmos w=1u l=0.45u
 XFBN FZN TFB VSS VSS sg13_hv_nmos w=1u l=0.45u
+XCFB FRZB VSS cap_cmim w=3u l=3u
 XI7P FRZ FRZB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XI7N FRZ FRZB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 .ends vgl_guard
