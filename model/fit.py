@@ -159,21 +159,21 @@ def current_at(shunt, vds, vgs):
 
 
 def kick(t, gsh, start, stop):
-    """(depth, tau) of the main gate's move after the source switch closes at start: its
-    largest departure from the level just before (positive: a dip), and the time constant of
-    an exponential of the same area on that side; (0, stop - start) where it stays within
-    0.5 mV."""
+    """(depth, tau) of the main gate's move after the source switch closes at start, as one
+    exponential: tau the area of its departure from the level just before over its largest
+    departure, depth its signed area (positive: a dip) over tau, so that a move that rings
+    either way counts by what it nets; (0, stop - start) where it stays within 0.5 mV."""
     t, gsh = np.asarray(t, float), np.asarray(gsh, float)
     level = at(t, gsh, start - 50e-9)
     keep = (t >= start) & (t <= stop)
     grid = np.concatenate(([start], t[keep], [stop]))
     below = level - np.interp(grid, t, gsh)
-    depth = float(below[np.argmax(np.abs(below))])
-    if abs(depth) <= 0.5e-3:
+    peak = float(np.max(np.abs(below)))
+    if peak <= 0.5e-3:
         return 0.0, stop - start
-    side = np.maximum(below * math.copysign(1.0, depth), 0.0)
-    area = float(np.sum((side[1:] + side[:-1]) * np.diff(grid)) / 2)
-    return depth, area / abs(depth)
+    area = lambda y: float(np.sum((y[1:] + y[:-1]) * np.diff(grid)) / 2)
+    tau = area(np.abs(below)) / peak
+    return area(below) / tau, tau
 
 
 def bias(t, v, enb, ibn, ib, ia, ish, ig=None, t_rise=1e-6, t_hold=301e-6, t_down=1.301e-3):
@@ -704,8 +704,9 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     """The guard's parameters from the guard deck; drain gives the main shunt's current at a gate
     voltage, amp is the amplifier's (vos, wu).
     The cut: each delay event's cut and release, timed from VFB passing the levels, at the
-    replica's current ID(GSH) / nrep, give qcut, qrel and the floor (delay_charge,
-    charge_at); the level events' slow edges give eps and hys at the 1 and 5 mA gates (the
+    replica's current ID(GSH) / nrep, give qcut and the floor (delay_charge), and the release
+    at the 1 mA gate qrel (charge_at: over the three levels the law misses the floor's release,
+    80 us after a deep cut, by a factor of 2); the level events' slow edges give eps and hys at the 1 and 5 mA gates (the
     comparator's pair leaves weak inversion on the larger replica), each taken back by its delay;
     both are found again in turn (passes). nrep from the guard's supply current at rest, from the
     1 mA gate to the 5 mA gate, against the main shunt's.
@@ -760,7 +761,7 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
             cuts.append(went - down)
             frees.append(back - up)
         p["qcut"], p["ifloor"] = delay_charge(bias, cuts)
-        p["qrel"] = charge_at(bias, frees, p["ifloor"])
+        p["qrel"] = charge_at(bias[1:2], frees[1:2], p["ifloor"])
         for name, current in (("g1", bias[1]), ("g5", bias[2])):
             went, back = edges[name]
             p["eps_" + name] = -at(t, e, went - p["qcut"] / (current + p["ifloor"]))

@@ -316,6 +316,10 @@ def test_kick_known_either_sign_and_still():
     up = np.where(t < 1e-6, 0.85, 0.85 + 0.05 * np.exp(-(t - 1e-6) / 0.2e-6))
     depth, tau = fit.kick(t, up, 1e-6, 4e-6)
     assert depth == pytest.approx(-0.05, rel=1e-3) and tau == pytest.approx(0.2e-6, rel=0.01)
+    # up 0.2 V then down 0.1 V, each for about 0.1 us: it nets a rise
+    ring = 0.85 + np.where((t > 1e-6) & (t < 1.1e-6), 0.2, 0.0) - np.where((t > 1.2e-6) & (t < 1.3e-6), 0.1, 0.0)
+    depth, tau = fit.kick(t, ring, 1e-6, 4e-6)
+    assert tau == pytest.approx(0.15e-6, rel=0.02) and depth * tau == pytest.approx(-0.01e-6, rel=0.03)
 
 
 # ---------------------------------------------------------------- the guard
