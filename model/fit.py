@@ -338,8 +338,8 @@ def amplifier(t, out, err, phases, drain=None):
     for _, start, stop in phases["rise"]:
         e = window_mean(t, err, start + 1e-6, stop) - vos
         rate = step_rate(t, out, start, stop, True, RISE_TO)
-        if e <= 0 or rate <= 0:
-            raise Failed(f"a rise step gave error {e:g} V and rate {rate:g} V/s")
+        if e <= 0:
+            raise Failed(f"a rise step gave error {e:g} V")
         rise.append((e, max(rate - wu * e, 0.0)))
     fall = []
     for _, start, stop in phases["fall"]:
@@ -714,7 +714,7 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     the amplifier's own rate at its VFB (VREF), wu (-vos).
     The up path: the slope sense's c, k, a and b from its node Q (slope_sense()); sup = a (the up
     pair and the rise diode both in weak inversion); kup to u0's highest GG, dup to u1's and
-    u2's together, leak to u0's GG 8 us after VFB falls back, by the up path's equations
+    u2's together, leak to u0's GG as it falls to half (at most 8 us) after VFB falls back, by the up path's equations
     replayed on the deck's own VRECT and VFB (replay()). The main gate's dip as the switch
     closes after d_g1 gives kon and
     ton (kick())."""
@@ -783,8 +783,11 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     p["c"], p["k"], p["a"], p["b"] = slope_sense(t, v, q, [(ev["ss"] - 2 * SENSE_SWING / SLOW, ev["s5"] + 5e-6)])
     p |= {"kup": 7.0, "dup": 0.025, "sup": p["a"], "leak": 7e3}
     peaks = {name: float(np.max(np.asarray(gg)[(t >= ev[name]) & (t <= ev[name] + 14e-6)])) for name in ("u0", "u1", "u2")}
-    decay = (at(t, gg, ev["u0"] + 17e-6), at(t, gg, ev["u0"] + 25e-6))
-    if not decay[0] > decay[1] > 0.05:
+    # GG's fall from 17 us after u0 to half of it, or 8 us (at ff it is gone in 8 us)
+    first = at(t, gg, ev["u0"] + 17e-6)
+    half = crossing(t, gg, first / 2, False, start=ev["u0"] + 17e-6, stop=ev["u0"] + 25e-6) or ev["u0"] + 25e-6
+    decay = (first, at(t, gg, half))
+    if not decay[0] > decay[1] > 0.02:
         raise Failed(f"GG fell from {decay[0]:g} to {decay[1]:g} V after u0: no decay to read")
     cache = {}
 
@@ -794,7 +797,7 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
 
     def left(leak):
         start = ev["u0"] + 17e-6
-        return -float(replay({**p, "leak": leak}, t, v, e, start, start + 8e-6, gg=decay[0], cache=cache)[-1])
+        return -float(replay({**p, "leak": leak}, t, v, e, start, half, gg=decay[0], cache=cache)[-1])
 
     for last in [False] * (passes - 1) + [True]:
         fix = lambda f, target, lo, hi: solve(f, target, lo, hi, strict=last)

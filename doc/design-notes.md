@@ -729,5 +729,11 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     released about 27 us after the crossing, its gate already rising (vlim deck with the
     guard's C and D2 saved, tt). Attempt: the delay events come back to 50 mV over VREF, as
     after a rise past the limit: the floor's release still took 80 us, and the model still
-    cycled. Open (signoff/pending): the release on the floor depends on its history (C's level,
-    GSH on its way up), which the law q / (I + floor) does not carry.
+    cycled. The release on the floor depends on its history (C's level, GSH on its way up),
+    which the law q / (I + floor) does not carry. Fix: qrel from the release at the 1 mA gate
+    alone (1.65 pC against 2.29 pC over the three levels); the model settles at 3.000 V.
+99. **The gate's move at a release read as a 0.44 V dip.** On the guard of cf2320b GSH rings
+    as the switch closes at the 1 mA gate: up 0.23 V, down 0.44 V 0.2 us later, back within
+    1 us (guard deck, tt); the largest swing alone gave the model a 0.44 V dip for 94 ns, and its
+    ASK return overshot 76 mV more. Fix: the move's net area over its own time constant (a
+    rise of 0.23 V for 0.41 us).
