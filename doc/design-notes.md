@@ -737,3 +737,9 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     1 us (guard deck, tt); the largest swing alone gave the model a 0.44 V dip for 94 ns, and its
     ASK return overshot 76 mV more. Fix: the move's net area over its own time constant (a
     rise of 0.23 V for 0.41 us).
+100. **At ss the amp fit stopped on its smallest rise step.** From OUT at 0 V a step of 3 mV
+    gave -4.5 V/s (OUT held at its floor), and the fit failed on the sign (model bench, ss,
+    both ranges). Fix: such a step gives no rising boost; only a step with no error fails.
+101. **At ff GG's leak had nothing left to read.** GG fell from 0.30 to 0.0004 V in the 8 us
+    after u0 (guard deck, ff), under the fit's 50 mV floor. Fix: the leak is read to the time GG
+    falls to half, at most 8 us on.
