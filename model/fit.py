@@ -159,21 +159,21 @@ def current_at(shunt, vds, vgs):
 
 
 def kick(t, gsh, start, stop):
-    """(depth, tau) of the main gate's move after the source switch closes at start: its
-    largest departure from the level just before (positive: a dip), and the time constant of
-    an exponential of the same area on that side; (0, stop - start) where it stays within
-    0.5 mV."""
+    """(depth, tau) of the main gate's move after the source switch closes at start, as one
+    exponential: tau the area of its departure from the level just before over its largest
+    departure, depth its signed area (positive: a dip) over tau, so that a move that rings
+    either way counts by what it nets; (0, stop - start) where it stays within 0.5 mV."""
     t, gsh = np.asarray(t, float), np.asarray(gsh, float)
     level = at(t, gsh, start - 50e-9)
     keep = (t >= start) & (t <= stop)
     grid = np.concatenate(([start], t[keep], [stop]))
     below = level - np.interp(grid, t, gsh)
-    depth = float(below[np.argmax(np.abs(below))])
-    if abs(depth) <= 0.5e-3:
+    peak = float(np.max(np.abs(below)))
+    if peak <= 0.5e-3:
         return 0.0, stop - start
-    side = np.maximum(below * math.copysign(1.0, depth), 0.0)
-    area = float(np.sum((side[1:] + side[:-1]) * np.diff(grid)) / 2)
-    return depth, area / abs(depth)
+    area = lambda y: float(np.sum((y[1:] + y[:-1]) * np.diff(grid)) / 2)
+    tau = area(np.abs(below)) / peak
+    return area(below) / tau, tau
 
 
 def bias(t, v, enb, ibn, ib, ia, ish, ig=None, t_rise=1e-6, t_hold=301e-6, t_down=1.301e-3):
@@ -338,8 +338,8 @@ def amplifier(t, out, err, phases, drain=None):
     for _, start, stop in phases["rise"]:
         e = window_mean(t, err, start + 1e-6, stop) - vos
         rate = step_rate(t, out, start, stop, True, RISE_TO)
-        if e <= 0 or rate <= 0:
-            raise Failed(f"a rise step gave error {e:g} V and rate {rate:g} V/s")
+        if e <= 0:
+            raise Failed(f"a rise step gave error {e:g} V")
         rise.append((e, max(rate - wu * e, 0.0)))
     fall = []
     for _, start, stop in phases["fall"]:
@@ -541,8 +541,7 @@ def intervals(t, y, v, start, stop):
 LEVELS = ("off", "g1", "g5")     # GSH for the delay events: the amplifier low, the 1 and 5 mA gates
 DELAY_RATE = 0.4e6       # V/s of VFB: the delay events' edges (VRECT 1 V/us at RANGE 1)
 DELAY_DEPTH = 0.3        # V: VFB under VREF in a delay event (at the 5 mA gate eps is over 0.1 V)
-DELAY_OVER = 0.05        # V: VFB over VREF after it, as after a rise past the limit (at VREF alone,
-                         # 55 mV past the release level, the floor's release took 89 us, at tt)
+DELAY_OVER = 0.05        # V: VFB over VREF after it, as after a rise past the limit
 DELAY_HOLD = {"off": 40e-6, "g1": 8e-6, "g5": 8e-6}   # s: a delay event's cut (on the floor alone, us)
 DELAY_REST = {"off": 150e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
 LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.3    # V/s, V: the level events' slow edges of VFB
@@ -705,8 +704,9 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     """The guard's parameters from the guard deck; drain gives the main shunt's current at a gate
     voltage, amp is the amplifier's (vos, wu).
     The cut: each delay event's cut and release, timed from VFB passing the levels, at the
-    replica's current ID(GSH) / nrep, give qcut, qrel and the floor (delay_charge,
-    charge_at); the level events' slow edges give eps and hys at the 1 and 5 mA gates (the
+    replica's current ID(GSH) / nrep, give qcut and the floor (delay_charge), and the release
+    at the 1 mA gate qrel (charge_at: over the three levels the law misses the floor's release,
+    80 us after a deep cut, by a factor of 2); the level events' slow edges give eps and hys at the 1 and 5 mA gates (the
     comparator's pair leaves weak inversion on the larger replica), each taken back by its delay;
     both are found again in turn (passes). nrep from the guard's supply current at rest, from the
     1 mA gate to the 5 mA gate, against the main shunt's.
@@ -714,7 +714,7 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     the amplifier's own rate at its VFB (VREF), wu (-vos).
     The up path: the slope sense's c, k, a and b from its node Q (slope_sense()); sup = a (the up
     pair and the rise diode both in weak inversion); kup to u0's highest GG, dup to u1's and
-    u2's together, leak to u0's GG 8 us after VFB falls back, by the up path's equations
+    u2's together, leak to u0's GG as it falls to half (at most 8 us) after VFB falls back, by the up path's equations
     replayed on the deck's own VRECT and VFB (replay()). The main gate's dip as the switch
     closes after d_g1 gives kon and
     ton (kick())."""
@@ -761,7 +761,7 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
             cuts.append(went - down)
             frees.append(back - up)
         p["qcut"], p["ifloor"] = delay_charge(bias, cuts)
-        p["qrel"] = charge_at(bias, frees, p["ifloor"])
+        p["qrel"] = charge_at(bias[1:2], frees[1:2], p["ifloor"])
         for name, current in (("g1", bias[1]), ("g5", bias[2])):
             went, back = edges[name]
             p["eps_" + name] = -at(t, e, went - p["qcut"] / (current + p["ifloor"]))
@@ -783,8 +783,11 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     p["c"], p["k"], p["a"], p["b"] = slope_sense(t, v, q, [(ev["ss"] - 2 * SENSE_SWING / SLOW, ev["s5"] + 5e-6)])
     p |= {"kup": 7.0, "dup": 0.025, "sup": p["a"], "leak": 7e3}
     peaks = {name: float(np.max(np.asarray(gg)[(t >= ev[name]) & (t <= ev[name] + 14e-6)])) for name in ("u0", "u1", "u2")}
-    decay = (at(t, gg, ev["u0"] + 17e-6), at(t, gg, ev["u0"] + 25e-6))
-    if not decay[0] > decay[1] > 0.05:
+    # GG's fall from 17 us after u0 to half of it, or 8 us (at ff it is gone in 8 us)
+    first = at(t, gg, ev["u0"] + 17e-6)
+    half = crossing(t, gg, first / 2, False, start=ev["u0"] + 17e-6, stop=ev["u0"] + 25e-6) or ev["u0"] + 25e-6
+    decay = (first, at(t, gg, half))
+    if not decay[0] > decay[1] > 0.02:
         raise Failed(f"GG fell from {decay[0]:g} to {decay[1]:g} V after u0: no decay to read")
     cache = {}
 
@@ -794,7 +797,7 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
 
     def left(leak):
         start = ev["u0"] + 17e-6
-        return -float(replay({**p, "leak": leak}, t, v, e, start, start + 8e-6, gg=decay[0], cache=cache)[-1])
+        return -float(replay({**p, "leak": leak}, t, v, e, start, half, gg=decay[0], cache=cache)[-1])
 
     for last in [False] * (passes - 1) + [True]:
         fix = lambda f, target, lo, hi: solve(f, target, lo, hi, strict=last)

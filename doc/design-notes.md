@@ -717,3 +717,52 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     with drop and regain; the loop bench ran in its new budget. The 120 CPU-minute bound on
     make test is not met on this guard: a cut that follows a short release needs its own end
     (R42) before the ask and field_step runs come down.
+
+    so the 5 mA lows dip about 0.4 V on the extraction (ask_dip).
+
+## The model's guard as three statements (model/; `signoff sim ... model --corner tt`, extracted)
+
+96. **The floor's delay event never reached the floor.** With the amplifier's VFB bounded to
+    50 mV under VREF the fast pull-down never tripped, and GSH sat at 0.38 V where the event
+    wanted 0 V (guard deck, tt). Fix: a target below 0 V puts the amplifier's VFB 0.3 V under
+    VREF, and the fast pull-down holds GSH at 0 V.
+97. **A release on the floor outlasted its window.** On the guard of f978876 the cut on the
+    floor came 10.9 us after VFB passed eps and the release 64 us after VFB came back, past
+    the 60 us before the gate moved to its next level. On the synthetic deck of
+    tests/test_fit.py the same overlap gave qrel 15% low, and the test passed it because
+    pytest.approx keeps an absolute floor of 1e-12, wider than any charge in coulombs. Fix: the
+    floor's event rests 150 us, and the tests compare charges in fC and currents in nA.
+98. **The slope sense has no standby now.** Its node Q (read as xguard.q) follows VRECT with
+    0.94 of each move (its own capacitance against CD's), rests near 0.3 V for milliseconds and
+    needs about 0.45 V before XMQ carries 1 uA: k is 0.02 V/s, not IBN/10. The old fit (k from
+    IBN, b = kT/q, a replay from 2 us before each event) and its rises of 0.1 V, which moved GG
+    by 0.04 V, could not read it. Fix: c, k, a and b from Q itself (slope_sense), the replay run
+    from the deck's start, rises of 0.5 V from a slow rise's plateau; GG loses the fall current
+    once (XQF into XGD, cf2320b).
+99. **At the 5 mA gate VFB 100 mV under VREF did not cut.** On the replica of cf2320b (1/960,
+    about 12 uA of guard supply at 5 mA) C rose only to 0.58 V, under XC2's threshold against
+    D2's pull-up (guard deck, tt, with C and D2 saved); at the 1 mA gate it rose to 1.26 V and
+    cut. The comparator's 3:1 pair leaves weak inversion on the larger tail: eps is 65 mV at
+    VFB at the 1 mA gate and 105 mV at the 5 mA gate (tt). Fix in the model: eps and hys read
+    at both gates and taken linear in the replica's current; the delay events go 0.3 V deep.
+100. **The model's power-up cut released about 30 us late and cycled.** The floor's release
+    measured with VFB back at VREF (55 mV past the release level) took 89 us, so the model held
+    the cut at power-up until VRECT passed 3.28 V, its integrator wound the gate up to 1.08 V,
+    and cut and release then cycled (model vlim at RANGE 1, ripple 527 mV); the limiter itself
+    released about 27 us after the crossing, its gate already rising (vlim deck with the
+    guard's C and D2 saved, tt). Attempt: the delay events come back to 50 mV over VREF, as
+    after a rise past the limit: the floor's release still took 80 us, and the model still
+    cycled. The release on the floor depends on its history (C's level, GSH on its way up),
+    which the law q / (I + floor) does not carry. Fix: qrel from the release at the 1 mA gate
+    alone (1.65 pC against 2.29 pC over the three levels); the model settles at 3.000 V.
+101. **The gate's move at a release read as a 0.44 V dip.** On the guard of cf2320b GSH rings
+    as the switch closes at the 1 mA gate: up 0.23 V, down 0.44 V 0.2 us later, back within
+    1 us (guard deck, tt); the largest swing alone gave the model a 0.44 V dip for 94 ns, and its
+    ASK return overshot 76 mV more. Fix: the move's net area over its own time constant (a
+    rise of 0.23 V for 0.41 us).
+102. **At ss the amp fit stopped on its smallest rise step.** From OUT at 0 V a step of 3 mV
+    gave -4.5 V/s (OUT held at its floor), and the fit failed on the sign (model bench, ss,
+    both ranges). Fix: such a step gives no rising boost; only a step with no error fails.
+103. **At ff GG's leak had nothing left to read.** GG fell from 0.30 to 0.0004 V in the 8 us
+    after u0 (guard deck, ff), under the fit's 50 mV floor. Fix: the leak is read to the time GG
+    falls to half, at most 8 us on.
