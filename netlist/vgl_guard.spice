@@ -44,7 +44,7 @@ XPFL CT IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; floor 2.5 nA: decides at rest
 XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units (units of 4/1 um cut no sooner, and released later on a 0.5 uA replica)
 XCA2 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
 XCA3 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
-XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps = n UT ln 3 ~ 40 mV at VFB, past the loop's tracking error at 6.5 mA/ms and 3 sigma
+XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps = n UT ln 3 ~ 40 mV at VFB in weak inversion; on the replica's uA it grows (about 65 mV at the 1 mA gate, 105 mV at 5 mA: the model's guard deck, tt)
 XCNA CA CA VSS VSS sg13_hv_nmos w=1u l=2u ; load diode
 XCNB C CA VSS VSS sg13_hv_nmos w=1u l=2u ; C = I_B - I_A: high under the threshold
 * second stage: D2 high (released) unless C is high; rail to rail, no current at rest but the floor

@@ -26,9 +26,10 @@ things, each on the present level, with no latch:
   about 25 mV) a rise drives a guard section of the shunt (GG); a fall empties GG, and it
   leaks back to the precise loop once the amplifier runs.
 - **The cut.** SW, a switch in the main shunt's source, opens while EN is low or the bias is
-  not ready, or while VFB is under VREF by eps (about 40 mV at VFB, 100 mV at VRECT in RANGE
-  1), compared by a pair whose tail is a small replica of the main shunt (gate on its gate),
-  so it decides in tens of ns at the 5 mA level and on a 2.5 nA floor at rest. The shunt lets
+  not ready, or while VFB is under VREF by eps (about 40 mV at VFB near rest, 65 mV at the
+  1 mA level and 105 mV at 5 mA, tt, from the model's guard deck), compared by a pair whose
+  tail is a small replica of the main shunt (gate on its gate), so it is biased at the 5 mA
+  level (it cuts about 0.2 us after VFB passes eps at 5 V/us) and on a 2.5 nA floor at rest. The shunt lets
   go while its gate keeps its level, and takes its current back when VRECT returns over the
   threshold, whatever came before.
 - **FRZ.** The amplifier's integrator (its tail, its fast pull-down and its downward adaptive
