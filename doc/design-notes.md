@@ -766,3 +766,15 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
 103. **At ff GG's leak had nothing left to read.** GG fell from 0.30 to 0.0004 V in the 8 us
     after u0 (guard deck, ff), under the fit's 50 mV floor. Fix: the leak is read to the time GG
     falls to half, at most 8 us on.
+104. **The first clean-clone CI of the cut as a level failed three ways** (.ci/run of 9fde39c,
+    empty HOME, 52.9 minutes, 275 CPU-minutes). A mismatch sample of vlim (tt, RANGE 1,
+    sample 24) stopped the solver in its power-up at 172 us, so the locked row mismatch was
+    not measured: the deck's largest step is now 1 us (sigma 4.29 mV over the 30 samples,
+    signoff sim at e176f1b). At ff RANGE 1, after both 10 uA bursts, VRECT cycled 411 to
+    458 mV peak to peak through the 200 us hold (ask_ripple, ask_settle 143 to 151 mV): at
+    the 10 uA level the comparator runs on a replica of a few nA and its 2.5 nA floor and
+    releases tens of us late, so cut and loop trade; those two runs were also the longest.
+    Not mended: ask_ripple stands in signoff/pending. And the planted guard_mirror_slip no
+    longer applied (XMPG's drain is GGP since XGPH): regenerated; on a copy it gives 10.5 V
+    at the 1 us power-up (tt, 0 C). The CPU time, 275 minutes, is 2.3 times the 120-minute
+    bound; the ask bench's ff RANGE 1 runs and field_step take most of it.
