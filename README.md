@@ -53,11 +53,12 @@ carries the long records (`make records`, doc/records/). The datasheet is
 
 What is still open (signoff/pending, which CI prints, says each with its figures and attempts):
 the cut as a level holds a field drop (field_drop_vmin 2.53 to 2.59 V, 0.95 V with the first
-guard) and the 5 mA returns (ask_over_5m 246 to 337 mV), but its comparator cuts about 0.2 us
+guard) and the 5 mA returns (ask_over_5m 246 to 363 mV), but its comparator cuts about 0.2 us
 after VFB passes eps at 5 V/us, so the lows still dip too far (ask_dip 0.49 to 1.05 V,
 field_step's dips 0.37 to 0.47 V) and the 1 mA returns overshoot (ask_over_1m 0.43 to
 0.68 V); the held gate drifts through a data-0 burst (ask_hold 56 to 98 mV); the 10 uA burst
-leaves VRECT 9 to 12 mV off its level (ask_settle); a fast power-up rings as the bias comes
+leaves VRECT 9 to 12 mV off its level (ask_settle), and at ff RANGE 1 cut and loop cycle
+0.41 to 0.46 V peak to peak after it (ask_ripple, ask_settle up to 151 mV); a fast power-up rings as the bias comes
 ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met at 3.52 to 3.59 V, over
 its 3.30 V stretch. The real-number model's guard was rewritten as the three statements and
 is fitted from the guard's block deck: model_agreement is met at tt, ss and ff RANGE 0 (0.04 to
