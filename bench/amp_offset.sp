@@ -25,7 +25,7 @@ Rpar pg 0 1
 
 .control
 save v(vrect) i(vsense) v(xdut.vfb) v(vref) v(pg)
-* largest step 0.5 us: at 1 us the power-up stopped the solver at tt, RANGE 0, 0 C (189 us, the cut as a level)
+* largest step 0.5 us: at 1 us a power-up stopped the solver (tt, RANGE 0, 0 C)
 tran 1u 2m 0 0.5u
 let dvec = v(xdut.vfb) - v(vref)
 meas tran dv avg dvec from=1.5m to=2m

@@ -11,7 +11,7 @@ function: the whole limiter on transistors through the function sequence of the 
 * and VRECT above 3.30 V at any time is a miss. misses = checks failed.
 * While the limiter limits in the slow steps (from EN's edge until the source falls past the
 * limit's level in step 5) the deck also prints vfb_deficit_mv, the largest VREF - VFB, and cuts,
-* the number of SW falls (the main shunt's source switch opening). The slow world never cuts.
+* the number of SW falls (the main shunt's source switch opening); review R39 asks for none.
 .include ../netlist/vistaglimiter.spice
 .include tb_front.inc
 

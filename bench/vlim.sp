@@ -28,7 +28,7 @@ Rpar pvnom 0 1
 
 .control
 save v(vrect) i(vsense) v(pvnom)
-* largest step 1 us: at 2 us a mismatch sample (tt, RANGE 1, sample 24) stopped the solver in its power-up with the cut as a level
+* largest step 1 us: at 2 us a mismatch sample stopped the solver (design note 104)
 tran 1u 2m 0 1u
 meas tran vavg avg v(vrect) from=1.5m to=2m
 meas tran vpp pp v(vrect) from=1.5m to=2m

@@ -146,7 +146,7 @@ which name the run that made them.
      - rows ask_dip and ask_over at every level, both ranges, every corner, 0 and 70 C; the ask run
    * - R32 the field drop falls to 0.95 V
      - high
-     - as R31: a cut holds as long as VRECT is under the threshold; FRZ expires after ~25 us of cut, and the integrator then takes the gate down
+     - as R31: a cut holds as long as VRECT is under the threshold; FRZ expires after 40 to 70 us of cut (25 us planned, design note 105), and the integrator then takes the gate down
      - rows field_drop_vmin, field_drop_recovery, regain_peak; bench field_step (a fall to a level still above the limit)
    * - R33 a locked row (model_agreement) stands in signoff/pending
      - high
@@ -170,7 +170,7 @@ which name the run that made them.
      - the area table in doc/layout.md
    * - R38 a duty-cycle accumulator cannot tell a burst from a cycle
      - high
-     - none used: FRZ = cut and a freeze timer TF, charged only while cut (~25 us) and cleared only by a release that lasts ~1.5 us (RL); a cut after a shorter release continues the same timer
+     - none used: FRZ = cut and a freeze timer TF, charged only while cut (planned 25 us, measured 40 to 70 us) and cleared only by a release that lasts long enough (planned 1.5 us, measured 3.1 to 4.7 us: not yet under a 3 us data-0 high, design note 105) (RL); a cut after a shorter release continues the same timer
      - row ask_hold (16 data-0 symbols, PW 0.525 Tari, Tari 25 us, 5 mA level)
    * - R39 eps sits inside the loop's own tracking error
      - high

@@ -7,7 +7,7 @@ XMT CST IBN VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1 ; main tail 5 nA: gm1 ~70 nS
 XFZ CS FRZ CST VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; tail off while the guard holds (FRZ): the integrator keeps its charge through a pulse
 XMTA CSA IBN VRECT VRECT sg13_hv_pmos w=4u l=8u ng=1 ; adaptive sense tail 20 nA: 10 nA gave half the excess at 40 mV and twice S's delay (slew at tt 88 V/ms, now 237)
 XMTF CSTF IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ng=1 ; pull-down sense tail 2.5 nA
-XFZF CSF FRZ CSTF VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; held too while the guard holds (R41: alone it tripped within a 12.5 us low)
+XFZF CSF FRZ CSTF VRECT sg13_hv_pmos w=1u l=0.5u ng=1 ; held while frozen (R41)
 XMP2 NP2 IBN VRECT VRECT sg13_hv_pmos w=20u l=8u ng=2 ; stage-2 pull-up 100 nA
 XSW OUT VREF NP2 VRECT sg13_hv_pmos w=1u l=2u ng=1 ; headroom gate: passes the pull-up only above VRECT ~2.05 V (VREF + VSG), so OUT stays low while stage 1 or the bias is starting; 0.1 nA at 1.7 V
 
@@ -73,20 +73,19 @@ XFCL F FRZ VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; F low while frozen
 
 * ---- downward adaptive current, the mirror of the upward one: the excess I(B) - 1.25 I(A) of
 * a sense pair whose tail is a replica of the shunt (gate on OUT), into N1, so OUT follows a
-* falling source with a few mV at VFB (R39); nothing at rest (OUT at 0), held while frozen
-XRO RO OUT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; replica, the shunt's L and 1/240 of its W: 21 uA at 5 mA (l 20 um: VT too high, off under 0.4 mA)
-XFZD RS FRZ VRECT VRECT sg13_hv_pmos w=4u l=0.5u ng=1 ; replica and tail off while frozen (on, the replica drained a held ASK low at 28 uA)
+* falling source (VFB 11 to 18 mV low from 5 to 0.4 mA, note 87); nothing at rest, held while frozen
+XRO RO OUT VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; replica, the shunt's L, 1/240: 21 uA at 5 mA (note 87)
+XFZD RS FRZ VRECT VRECT sg13_hv_pmos w=4u l=0.5u ng=1 ; replica off while frozen (note 89)
 XPRO RO RO RS VRECT sg13_hv_pmos w=10u l=1u ng=1 ; its diode
 XPDT CSD RO RS VRECT sg13_hv_pmos w=1u l=1u ng=1 ; sense tail, 1/10 of the replica: 2 uA at 5 mA, 40 nA at 0.1 mA
 XDA NDA VREF CSD CSD sg13_hv_pmos w=10u l=2u ng=2 ; A side, the main pair's unit
 XDB D VFB CSD CSD sg13_hv_pmos w=10u l=2u ng=2 ; B side
 XNDA NDA NDA VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; diode, I(A)
-XND D NDA VSS VSS sg13_hv_nmos w=2.5u l=4u ng=1 ; 1.25 I(A) out of D: onset n UT ln 1.25 ~ 8 mV under balance (ln 1.5 left VFB 20 mV low at 5.7 mA/ms)
+XND D NDA VSS VSS sg13_hv_nmos w=2.5u l=4u ng=1 ; 1.25 I(A): onset ~8 mV under balance (note 87)
 XNDD D D VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; excess diode
 XNDM ND2 D VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 1 x the excess
 XPD2 ND2 ND2 VRECT VRECT sg13_hv_pmos w=2u l=1u ng=1
-XPDL NDL IBN VRECT VRECT sg13_hv_pmos w=8u l=8u ng=1 ; at most 40 nA: a slow fall's need (34 nA at 50 uA),
-* not a fast one's (2 uA in the 0.1 us before a cut moved the held gate 33 mV)
+XPDL NDL IBN VRECT VRECT sg13_hv_pmos w=8u l=8u ng=1 ; at most 40 nA: a slow fall's need (note 90)
 XPDN N1 ND2 NDL VRECT sg13_hv_pmos w=2u l=1u ng=1 ; into N1: OUT falls at I / Cc
 
 * ---- disable

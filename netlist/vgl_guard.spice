@@ -2,8 +2,9 @@
 * of the shunt (GG) once VFB > VREF + delta. Cut: a comparison of the present level, no latch:
 * SW low (main shunt's source open) while ENB is high (EN low or bias not ready) or while
 * VFB < VREF - eps; the comparator is biased by a replica of the main shunt (gate on GSH).
-* FRZ holds the amplifier's integrator from a cut's start for ~25 us of cut time, renewed only
-* after a release of ~1.5 us. Standby below the limit: under 20 nA (guard_iq), copies of IBN.
+* FRZ holds the amplifier's integrator from a cut's start for a set cut time, renewed only
+* after a long enough release (planned 25 us and 1.5 us; measured 52 to 61 us and 4.2 to
+* 4.7 us at tt, design note 105). Standby below the limit: under 20 nA (guard_iq).
 .subckt vgl_guard VRECT VSS VREF VFB GSH EN ENB IBN GG SW FRZ
 * ---- slope sense: CD turns a rise of VRECT into a current through XMQ
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us
@@ -12,7 +13,7 @@ XQF DF VSS Q VSS sg13_hv_nmos w=2u l=0.5u ; fall path: past ~0.7 V of fall, Q at
 XPF DF DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; fall diode
 XPFC GFD DF VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; 1 x the fall
 XNFD GFD GFD VSS VSS sg13_hv_nmos w=2u l=0.5u
-XGD GG GFD VSS VSS sg13_hv_nmos w=2u l=0.5u ; empties GG as VRECT falls: with no bias yet, GG set in a 1 us power-up's overshoot held VRECT at 1.45 V for 18 us
+XGD GG GFD VSS VSS sg13_hv_nmos w=2u l=0.5u ; a fall empties GG (note 91)
 * ---- up path: the rise current steered by VFB against VREF; GG integrates 2 (I_B - I_A):
 * gain 2 CD / C_GG, about 7 V per V, so GG reaches its 5 mA level within ~0.3 V of the rise
 XMQT T Q VSS VSS sg13_hv_nmos w=2u l=0.5u ; tail = rise current
@@ -21,7 +22,7 @@ XP1B DB VFB T VSS sg13_hv_nmos w=4u l=1u ; VFB side, half the width: delta ~25 m
 XMPA DA DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPD DB DB VRECT VRECT sg13_hv_pmos w=2u l=0.5u
 XMPG GGP DB VRECT VRECT sg13_hv_pmos w=4u l=0.5u ; 2 I_B into GG
-XGPH GG VREF GGP VRECT sg13_hv_pmos w=4u l=0.5u ; only above VRECT ~2 V (VREF + VSG), where the pair has headroom: below it the VFB side took the rise and GG held VRECT near 1.5 V after a 1 us power-up
+XGPH GG VREF GGP VRECT sg13_hv_pmos w=4u l=0.5u ; only above VRECT ~2 V, where the pair has headroom (note 91)
 XMPS DS DA VRECT VRECT sg13_hv_pmos w=2u l=0.5u ; I_A into a sink of its own
 XDS DS DS VSS VSS sg13_hv_nmos w=2u l=0.5u
 XGS GG DS VSS VSS sg13_hv_nmos w=4u l=0.5u ; 2 I_A out of GG: GG rises only where I_B > I_A
@@ -34,24 +35,24 @@ XEBN ENBN ENB VSS VSS sg13_hv_nmos w=0.5u l=4u
 XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L, as XEBP
 XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=4u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
-XGH GG C GHS VSS sg13_hv_nmos w=0.5u l=4u ; GG emptied under the comparator's threshold (a GG left from a return drained the next gap); weak (~1 uA), so that a fast rise's up path wins over a late release (at w 1 um, l 0.45 um it held GG at 0 as the bias came ready in a 1 us power-up: 3.73 V)
+XGH GG C GHS VSS sg13_hv_nmos w=0.5u l=4u ; GG emptied under the threshold; ~1 uA, under the up path's drive (note 94)
 XGHE GHS ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
 * ---- comparator: VFB against VREF - eps, tail = replica of the main shunt + a floor
-XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, W/L 1/960 of the shunt's, ~4 uA at 5 mA (1/4800 cut 0.3 us late on the extraction, and its late release rang with GG at 1 MHz)
+XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, 1/960: ~4 uA at 5 mA (1/4800 too slow, note 93)
 XPRD RP RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; replica diode
 XPRT CT RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; tail, 1 x the replica
 XPFL CT IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; floor 2.5 nA: decides at rest and on the way up
-XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units (units of 4/1 um cut no sooner, and released later on a 0.5 uA replica)
+XCA1 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VREF side, three units
 XCA2 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
 XCA3 CA VREF CT VRECT sg13_hv_pmos w=10u l=2u ng=2
-XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps = n UT ln 3 ~ 40 mV at VFB in weak inversion; on the replica's uA it grows (about 65 mV at the 1 mA gate, 105 mV at 5 mA: the model's guard deck, tt)
+XCB C VFB CT VRECT sg13_hv_pmos w=10u l=2u ng=2 ; VFB side, one unit: eps ~40 mV in weak inversion, 65 and 105 mV at 1 and 5 mA (note 105)
 XCNA CA CA VSS VSS sg13_hv_nmos w=1u l=2u ; load diode
 XCNB C CA VSS VSS sg13_hv_nmos w=1u l=2u ; C = I_B - I_A: high under the threshold
 * second stage: D2 high (released) unless C is high; rail to rail, no current at rest but the floor
-XCCC C VSS cap_cmim w=3u l=3u ; 14 fF on C, D2 and NS: bare, the slow crossing at the end of a falling source stopped the solver (function, tt, extracted)
-XCL VSS VSS C VRECT sg13_hv_pmos w=1u l=0.45u ; C held under ~1.1 V (body on VRECT; on its own well it held C at 0.35 V at 70 C, D2 sat midway and the NAND drew 7.5 uA): from its 2 V the release lagged VFB by 0.2 us on the extraction, and the stale cut cycled with GG at 1 MHz
+XCCC C VSS cap_cmim w=3u l=3u ; 14 fF on C, D2, NS: bare, a slow crossing stopped the solver (note 88)
+XCL VSS VSS C VRECT sg13_hv_pmos w=1u l=0.45u ; C under ~1.1 V: a faster release; body on VRECT (note 93)
 XC2 D2 C VSS VSS sg13_hv_nmos w=2u l=0.45u
-XC2L D2 RP VRECT VRECT sg13_hv_pmos w=0.5u l=2u ; pull-up, 1/4 of the replica: it flows to VSS while cut (1 x drained 4 uA more in each low)
+XC2L D2 RP VRECT VRECT sg13_hv_pmos w=0.5u l=2u ; pull-up, 1/4 of the replica: flows to VSS while cut
 XC2F D2 IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; and the floor
 XCC2 D2 VSS cap_cmim w=3u l=3u
 * ---- SW = D2 and ENBN, driving the shunt's 120 um source switch (about 0.3 pF) in ns; NS = cut
@@ -62,21 +63,21 @@ XNBN NSN ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XCNS NS VSS cap_cmim w=3u l=3u
 XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
 XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
-XCN SW GSH cap_cmim w=4.2u l=4.2u ; 26 fF: SW's swing of VRECT offsets the main shunt's source (GSH - VT) through its Cgs, so GSH keeps its level at a cut and a release (without it GSH fell 0.3 V at each release, with 53 fF it rose 0.25 V)
-* ---- release timer RL: charged while released, cleared by a cut; past VT (~1.5 us) it clears TF
+XCN SW GSH cap_cmim w=4.2u l=4.2u ; 26 fF: offsets the shunt's Cgs at a cut and a release (note 90)
+* ---- release timer RL: charged while released, cleared by a cut; past VT it clears TF
 XRC1 RLS IBN VRECT VRECT sg13_hv_pmos w=3u l=8u ; 15 nA
 XRC2 RL NS RLS VRECT sg13_hv_pmos w=0.5u l=0.45u
 XRR RL NS VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCRL RL VSS cap_cmim w=3u l=3u ; 14 fF
-* ---- freeze timer TF: cut time since the last such release; ~25 us to TFB's trip
+* ---- freeze timer TF: cut time since the last such release, to TFB's trip
 XTC1 TFS IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; 2.5 nA
 XTC2 TF SW TFS VRECT sg13_hv_pmos w=0.5u l=0.45u ; only while cut
 XTR TF RL VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XCTF TF VSS cap_cmim w=5u l=5u ; 37 fF
-XTE TF ENBN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u ; TF high (no FRZ) until biased: left floating with EN low, TFB's inverter drew 1.2 to 2.8 uA (function check 1)
+XTE TF ENBN VRECT VRECT sg13_hv_pmos w=0.5u l=0.45u ; TF high (no FRZ) until biased (note 92)
 XTIP TFB TF VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TF moves slowly
 XTIN TFB TF VSS VSS sg13_hv_nmos w=0.5u l=4u
-XCTB TFB VSS cap_cmim w=3u l=3u ; 14 fF on TFB and FRZB: bare, FRZ's first expiry in a power-up (VRECT 1.3 V) stopped the solver (loop, tt, 10 uA, RANGE 1, 0 C)
+XCTB TFB VSS cap_cmim w=3u l=3u ; 14 fF on TFB, FRZB: bare, FRZ's expiry in a power-up stopped the solver
 * ---- FRZ = NS and TFB
 XFAP FRZB NS VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XFBP FRZB TFB VRECT VRECT sg13_hv_pmos w=1u l=0.45u

@@ -33,10 +33,11 @@ things, each on the present level, with no latch:
   go while its gate keeps its level, and takes its current back when VRECT returns over the
   threshold, whatever came before.
 - **FRZ.** The amplifier's integrator (its tail, its fast pull-down and its downward adaptive
-  current) holds from a cut's start for about 25 us of cut time; only a release of about
-  1.5 us renews it, so a data-0 burst holds the gate through every low, while a field that
-  stays low, or a cut that keeps coming back after short releases, lets the integrator take
-  the gate down.
+  current) holds from a cut's start for a set cut time; only a long enough release renews
+  it, so the lows of a data-0 burst are held, while a field that stays low, or a cut that
+  keeps coming back after short releases, lets the integrator take the gate down. Planned
+  25 us and 1.5 us; measured 52 to 61 us and 4.2 to 4.7 us at tt (design note 105), so a
+  3 us data-0 high does not renew it yet.
 The amplifier gained a downward adaptive current (a replica of the shunt as its tail, at most
 40 nA), so a source falling at the specification's 6.5 mA/ms is followed with VFB 11 to 18 mV
 low from 5 mA to 0.4 mA (tt, schematic); under about 0.1 mA the deficit grows past eps, and the

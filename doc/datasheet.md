@@ -62,7 +62,7 @@ of 0.1 to 0.35 V/us). vgl_guard handles them; the precise loop keeps the settled
 | VRECT rising above the limit (VFB over VREF by about 25 mV), VRECT over ~2 V | its 1 pF sense capacitor's current, steered by VFB against VREF, charges GG, the gate of a 60 um guard section of the shunt, so the guard section takes the source's current within a few hundred mV of the rise; a fall of VRECT empties GG, and it leaks back to the loop in about 30 us once the amplifier runs |
 | VFB under VREF by eps (about 40 mV at VFB near rest, growing with the replica's current: about 65 mV at the 1 mA level and 105 mV at 5 mA, tt, from the model's guard deck) | the cut: a comparator biased by a 1/960 replica of the main shunt opens a switch in the main shunt's source; the shunt stops while its gate keeps its level, and GG is cleared. No latch: the cut lasts exactly as long as VRECT is under the threshold |
 | VRECT back over the threshold | the switch closes and the main shunt returns at the current it carried before the pulse |
-| the cut's first ~25 us of cut time | the amplifier's integrator holds (FRZ): its tail, its fast pull-down and its downward adaptive current are off. Only a release that lasts ~1.5 us renews the freeze, so every low of a data-0 burst is held, while a field that stays low, or cuts that keep returning after short releases (a fall to a lower level above the limit), let the integrator take the gate down |
+| the cut's first 40 to 70 us of cut time (52 to 61 us at tt; 25 us planned) | the amplifier's integrator holds (FRZ): its tail, its fast pull-down and its downward adaptive current are off. Only a release that lasts 3.1 to 4.7 us (1 to 2 us planned, so a 3 us data-0 high does not yet renew it) renews the freeze, so every low of a data-0 burst is held, while a field that stays low, or cuts that keep returning after short releases (a fall to a lower level above the limit), let the integrator take the gate down |
 | EN low, or the bias not ready | the cut is forced; EN low also clears GG: no shunt current, guard included |
 | power-up | the up path needs no standby bias: the sense capacitor's current is its bias from the first microsecond (tguard_us in the power-up bench) |
 

@@ -778,3 +778,13 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     longer applied (XMPG's drain is GGP since XGPH): regenerated; on a copy it gives 10.5 V
     at the 1 us power-up (tt, 0 C). The CPU time, 275 minutes, is 2.3 times the 120-minute
     bound; the ask bench's ff RANGE 1 runs and field_step take most of it.
+105. **The guard's thresholds and timers as its block deck measures them** (the model bench's
+    guard deck, `signoff sim signoff/vistaglimiter.toml model --corner tt,ss,ff` at 5c5c52b,
+    the guard's devices as at bce318e; ff RANGE 1 stopped before its guard figures). eps at VFB:
+    65 to 66 mV at the 1 mA level and 104 to 105 mV at 5 mA (tt), 59 and 96 mV (ff), 75 to 76 and
+    117 to 118 mV (ss), against the 40 mV of the 3:1 pair in weak inversion: on the replica's
+    uA the pair is out of weak inversion, so the cut comes later the more the shunt carries.
+    The freeze lasts 52 to 61 us (tt), 40 us (ff), 60 to 70 us (ss) of cut time, and a release
+    must last 4.2 to 4.7 us (tt; 3.1 at ff, 4.2 to 4.7 at ss) to renew it, against the plan's
+    25 us and 1 to 2 us: a data-0 high of about 3 us (Tari 6.25 us) does not renew FRZ, part of
+    ask_hold's miss. Not mended; the timers' currents (XTC1, XRC1) set them.
