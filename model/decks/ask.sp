@@ -28,7 +28,8 @@ xrg vr rg_in rng 0 tb_drv
 
 .control
 save v(vrect) i(vsense)
-tran 0.1u 1.7m 0 1u
+* largest step 0.5 us: at 1 us the power-up stopped the solver (ff, RANGE 1)
+tran 0.1u 1.7m 0 0.5u
 meas tran vset_v avg v(vrect) from=1.4m to=1.5m
 meas tran vpp pp v(vrect) from=1.4m to=1.5m
 meas tran ilim avg i(vsense) from=1.4m to=1.5m

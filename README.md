@@ -62,10 +62,10 @@ leaves VRECT 9 to 12 mV off its level (ask_settle), and at ff RANGE 1 cut and lo
 0.41 to 0.46 V peak to peak after it (ask_ripple, ask_settle up to 151 mV); a fast power-up rings as the bias comes
 ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met at 3.52 to 3.59 V, over
 its 3.30 V stretch. The real-number model's guard was rewritten as the three statements and
-is fitted from the guard's block deck: model_agreement is met at tt, ss and ff RANGE 0 (0.04 to
-0.16 mV), but ff RANGE 1 is not measured (the transistors' own ASK deck stops the solver there),
-and model_peak (174 to 211 mV) and model_ask (71 mV) miss, so the model rows, the locked
-model_agreement among them, and the model fault stand open. CI is over its 120 CPU-minute bound on this guard (design note 95). The
+is fitted from the guard's block deck: model_agreement (0.038 to 0.157 mV), model_vlim and
+model_gap are met at every corner, but model_peak (117 to 211 mV) and model_ask (71 to 89 mV)
+miss, and the model fault is not caught (under the slipped divider the transistors' ASK deck
+stops the solver, so its row is not measured). CI is over its 120 CPU-minute bound on this guard (design note 95). The
 datasheet's two fast-event plots are not redrawn and `make records` was not rerun with the
 guard. The cut's comparator has no planted slip yet (fault_guard_cut_slip). fault_logic is not
 applicable (the specification asks for no logic). The production trim (issues 13 and 14) is

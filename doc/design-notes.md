@@ -788,3 +788,11 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     must last 4.2 to 4.7 us (tt; 3.1 at ff, 4.2 to 4.7 at ss) to renew it, against the plan's
     25 us and 1 to 2 us: a data-0 high of about 3 us (Tari 6.25 us) does not renew FRZ, part of
     ask_hold's miss. Not mended; the timers' currents (XTC1, XRC1) set them.
+106. **The model bench's ASK deck stopped the solver at ff RANGE 1**, in its power-up at
+    154 us ('timestep too small', node vr), so model_agreement, the locked row, was not
+    measured there (clean-clone CI of 060a32d). Fix: the deck's largest step is 0.5 us. With
+    it, signoff sim of the model bench at tt, ss and ff: model_agreement 0.038 to 0.157 mV,
+    model_vlim 0.001 to 0.147 mV, model_gap 0.50 to 1.12 mV, all met; model_peak 117 to 211 mV
+    and model_ask 71 to 89 mV still missed. With the divider slipped (div_tap_slip on a copy,
+    tt, RANGE 1) the same deck still stops, so the fault's row is not measured and the fault is
+    not caught.
