@@ -796,3 +796,9 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     and model_ask 71 to 89 mV still missed. With the divider slipped (div_tap_slip on a copy,
     tt, RANGE 1) the same deck still stops, so the fault's row is not measured and the fault is
     not caught.
+107. **The clean-clone CI of 25f84fb failed on the planted guard fault again** (exit 2 after
+    3326 s, faults ERROR): ea92a54 shortened the comment on XGPH, the line after XMPG, and
+    tests/faults/guard_mirror_slip.patch carried the old comment as context, so `patch` refused
+    it. Regenerated against the netlist as it stands (a dry run of each of the four patches on
+    a copy of the tree applies). Cause, twice now: a comment edit beside a planted fault's
+    line; each patch's context is checked with a dry run whenever its netlist changes.
