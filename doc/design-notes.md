@@ -802,3 +802,54 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     it. Regenerated against the netlist as it stands (a dry run of each of the four patches on
     a copy of the tree applies). Cause, twice now: a comment edit beside a planted fault's
     line; each patch's context is checked with a dry run whenever its netlist changes.
+108. **The cut came late because its nets ran on the block's spines; the freeze rule of the
+    plan, and a comparator biased at power-up** (vgl_guard; scratch decks on the guard block
+    extracted by `signoff run signoff/vgl_guard.toml`, tt 27 C unless said, and `signoff sim`
+    of powerup, field_step and ask on the whole extracted limiter, tt). The layout script put
+    the comparator's devices in rows by kind, so C, CA, CT, TF and RL each rose to an M4 spine
+    across the block: 75 fF of wiring on C (14 fF drawn), 71 fF on TF, 68 fF on RL. That was
+    the gap between the schematic and the extraction: the freeze timer 28 us on the schematic
+    and 58 us extracted, a release of 4 us not renewing it, and the cut 86 ns after VFB
+    crossed VREF at the 4 mA gate (a 5 V/us fall: 0.43 V). Fixes: (1) GUARD_ROWS places the
+    comparator with everything on C, CA and CT in one row and each timer with its nodes in
+    one row (C 21.7 fF, TF 22 fF, RL 15.8 fF of wiring; the block 149.5 x 177.7 um, DRC clean
+    and LVS matched, guard_iq met). (2) The pair's units 40u/0.5u ng=8, the same gate area as
+    10u/2u (VFB's load unchanged: 40u/1u, twice the area, lowered the divider's fast ratio and
+    a 1 us power-up peaked 0.1 V higher, 3.69 V): the threshold 43 mV under VREF at the 4 mA
+    gate, 39 at 0.7 mA, 64 at 1 uA (slow ramps), and the cut 54 ns after VFB crosses VREF at
+    2 V/us. (3) The plan's rule that a cut after a short release gets no freeze: a release
+    shorter than tfree now charges TF by 50 nA times its length (XTS0 to XTS2), so a cut-release
+    cycle ends its freeze within 4 cycles of 0.3 us releases (9 of 0.1 us), while the one short
+    release in a 5 mA ASK edge (the source still gives 1 to 2 mA while VOC falls, so the first
+    cut releases once, about 0.1 us) leaves the freeze on. A first try set TF fully on any short
+    release: the second cut of each 5 mA low then had no freeze, ask_dip 665 to 686 mV and
+    ask_hold 137 mV (tt, RANGE 1, 0 C). (4) The timers resized on the extracted block: XRC1
+    100 nA and XTC1 3 nA give tfrz 32 us and tfree 1 to 1.5 us at tt (ss 0 C 47 us, 1.5 to 2 us;
+    ff 70 C 18 us, 0.5 to 1 us), against the longest legal low (13 us) and the shortest data-0
+    high (3 us). (5) XC2L, D2's pull-up, at 1 x the replica (1/4 before): put back to 1/4 to save its 3 uA
+    through a 5 mA low, the 1 and 10 us power-ups peaked 3.60 to 3.71 V at tt (a full signoff
+    run, stopped); at 1 x, 3.42 to 3.54 V. (6) XRPG, a replica of
+    the guard section (gate GG) beside XRP: in a 10 us power-up the bias comes ready while GG
+    carries the source and GSH is still low, the comparator ran on its 2.5 nA floor and released
+    0.17 us late at 4 V/us, and VRECT peaked 3.69 V at tt 70 C (powerup_peak, a met row); with
+    XRPG 3.47 to 3.52 V. (7) In vgl_amp the downward adaptive current's cap XPDL 100 nA (40 nA
+    before): with FRZ ended, a field_step cycle lasted 106 us and 234 cuts on 40 nA, 22 us on
+    200 nA; 200 nA took the 10 us power-up at tt 70 C to 3.63 V (the gate pulled down during the
+    handover), 100 nA to 3.51 V, 40 nA to 3.45 V (the whole extracted limiter with XPDL's
+    fingers edited, tt). The release timer read from SW, not from VFB: the model bench's fit
+    found tfree under 0.46 us with XRC1 at 100 nA (the scratch deck had timed VFB's release,
+    which the comparator follows 0.3 to 0.6 us late at a low gate), so XRC1 is 40 nA: the fit
+    gives 0.84 us at tt. The model's freeze gains the short release's weight, kset = 16.7
+    (XTS0 over XTC1, from the netlist), and the fit takes a hysteresis found less than 1 mV
+    below 0 as 0 (the pair has about 0.5 mV at the 5 mA gate; -0.37 mV at tt RANGE 0 stopped
+    the fit). (8) XGHG: XGH clears GG under the threshold only once the loop drives the main
+    gate (GSH over about 0.5 V). At ss 0 C the bias comes ready about 16 us into a fast power-up
+    and the amplifier takes the gate 5 us later; in between the comparator, now biased by
+    XRPG, cleared GG each time VRECT fell under the threshold and the up path charged it again
+    on the rise, a relaxation at about 1 MHz between 2.6 and 3.66 V (powerup_peak 3.66 V at
+    1 us, 3.60 V at 10 us; ring 0.69 to 1.19 V). With XGHG: 3.22 and 3.23 V, ring 97 and 206 mV
+    (signoff sim powerup at ss, tt and ff: highest 3.55 V, tt 70 C, 1 us; powerup_settle at
+    most 1.13 mV). Not mended here: the cycle itself (field_step at tt RANGE 0: 110 cuts in
+    34 us, 90% of the run's 36,000 time points and 4.7 CPU-minutes), and what the guard draws
+    from VRECT through a long cut at 5 mA (its replica, diode, tail and D2's pull-up, about
+    12 uA: some 150 mV over a 13 us low, most of ask_dip at the 5 mA level).
