@@ -803,8 +803,10 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     a copy of the tree applies). Cause, twice now: a comment edit beside a planted fault's
     line; each patch's context is checked with a dry run whenever its netlist changes.
 108. **The cut came late because its nets ran on the block's spines; the freeze rule of the
-    plan, and a comparator biased at power-up** (vgl_guard; scratch decks on the guard block
-    extracted by `signoff run signoff/vgl_guard.toml`, tt 27 C unless said, and `signoff sim`
+    plan, and a comparator biased at power-up** (commit b528fb8, in main's history and on
+    the branch guard-rows, undone by the commit after it: see note 109; vgl_guard; scratch
+    decks on the guard block extracted by `signoff run signoff/vgl_guard.toml`, tt 27 C unless
+    said, and `signoff sim`
     of powerup, field_step and ask on the whole extracted limiter, tt). The layout script put
     the comparator's devices in rows by kind, so C, CA, CT, TF and RL each rose to an M4 spine
     across the block: 75 fF of wiring on C (14 fF drawn), 71 fF on TF, 68 fF on RL. That was
@@ -853,3 +855,24 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     34 us, 90% of the run's 36,000 time points and 4.7 CPU-minutes), and what the guard draws
     from VRECT through a long cut at 5 mA (its replica, diode, tail and D2's pull-up, about
     12 uA: some 150 mV over a 13 us low, most of ask_dip at the 5 mA level).
+109. **The change of note 108 stopped the solver in locked rows, so it did not land.** A full
+    `signoff run signoff/vistaglimiter.toml -j 8` of b528fb8 (its spec part, 2357 s; the faults
+    were stopped unread) measured most of what note 108 aimed at: ask_over_1m 223 to 287 mV
+    and ask_ripple 1.1 to 6.6 mV at every point run (431 to 687 and up to 458 on main),
+    field_step_dip 223 to 235 mV (tt both ranges, ss 0 C, ff 70 C; 415 to 422 on main),
+    model_ask 22 to 33 mV at tt, ss and ff (signoff sim of the model bench), powerup_settle at
+    most 1.13 mV and powerup_peak at most 3.55 V over the three corners, powerup_ring down to
+    7 to 269 mV (848 on main); ask_dip 376 to 482 mV, ask_hold 60 to 93 mV and ask_settle 9.0
+    to 11.7 mV still missed. But ngspice stopped with 'timestep too small' (node vr, the
+    storage front's node) in 2 of 36 loop runs (10 uA, RANGE 0: tt 0 C at 0.50 ms, ss 70 C at
+    0.47 ms), in function at tt RANGE 1 and at tt RANGE 0 0 C (6.57 ms, the end of step 5,
+    where the slow world cuts), and in 2 of 12 ask runs (tt RANGE 1 0 C at 9.22 ms, ss RANGE 0
+    0 C), so phase_margin, function and function_tt, locked rows, were not measured. A largest
+    step of 0.5 us in the ask deck stopped sooner (6.68 ms at ss RANGE 0 0 C). Cause, as far as
+    read: the comparator's nets on local tracks are 3 to 4 times lighter, and a slow crossing
+    of the threshold toggles the cut faster than the solver can follow (note 88 found the same
+    on bare nodes). With the guard's 14 fF caps at 55 fF (C, D2, NS, TFB, FRZB, RL: the loop
+    run's extracted netlist edited) the 10 uA loop run at tt 0 C ran through; that would give
+    back part of the faster cut and lengthen tfree, and was not tried further. main keeps the
+    guard of 25f84fb; b528fb8 (branch guard-rows) carries the change for the next attempt.
+
