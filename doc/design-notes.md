@@ -803,8 +803,8 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     a copy of the tree applies). Cause, twice now: a comment edit beside a planted fault's
     line; each patch's context is checked with a dry run whenever its netlist changes.
 108. **The cut came late because its nets ran on the block's spines; the freeze rule of the
-    plan, and a comparator biased at power-up** (commit b528fb8, in main's history and on
-    the branch guard-rows, undone by the commit after it: see note 109; vgl_guard; scratch
+    plan, and a comparator biased at power-up** (commit b528fb8, in main's history; undone
+    by the commit after it (note 109) and landed with note 110's changes; vgl_guard; scratch
     decks on the guard block extracted by `signoff run signoff/vgl_guard.toml`, tt 27 C unless
     said, and `signoff sim`
     of powerup, field_step and ask on the whole extracted limiter, tt). The layout script put
@@ -814,7 +814,7 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     and 58 us extracted, a release of 4 us not renewing it, and the cut 86 ns after VFB
     crossed VREF at the 4 mA gate (a 5 V/us fall: 0.43 V). Fixes: (1) GUARD_ROWS places the
     comparator with everything on C, CA and CT in one row and each timer with its nodes in
-    one row (C 21.7 fF, TF 22 fF, RL 15.8 fF of wiring; the block 149.5 x 177.7 um, DRC clean
+    one row (C 21.7 fF, TF 22 fF, RL 15.8 fF of wiring; the block 155.7 x 166.5 um, DRC clean
     and LVS matched, guard_iq met). (2) The pair's units 40u/0.5u ng=8, the same gate area as
     10u/2u (VFB's load unchanged: 40u/1u, twice the area, lowered the divider's fast ratio and
     a 1 us power-up peaked 0.1 V higher, 3.69 V): the threshold 43 mV under VREF at the 4 mA
@@ -858,7 +858,8 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
 109. **The change of note 108 stopped the solver in locked rows, so it did not land.** A full
     `signoff run signoff/vistaglimiter.toml -j 8` of b528fb8 (its spec part, 2357 s; the faults
     were stopped unread) measured most of what note 108 aimed at: ask_over_1m 223 to 287 mV
-    and ask_ripple 1.1 to 6.6 mV at every point run (431 to 687 and up to 458 on main),
+    and ask_ripple 1.1 to 6.6 mV in the ten of twelve ask runs that ran through (431 to 687
+    and up to 458 on main),
     field_step_dip 223 to 235 mV (tt both ranges, ss 0 C, ff 70 C; 415 to 422 on main),
     model_ask 22 to 33 mV at tt, ss and ff (signoff sim of the model bench), powerup_settle at
     most 1.13 mV and powerup_peak at most 3.55 V over the three corners, powerup_ring down to
@@ -875,4 +876,41 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     run's extracted netlist edited) the 10 uA loop run at tt 0 C ran through; that would give
     back part of the faster cut and lengthen tfree, and was not tried further. main keeps the
     guard of 25f84fb; b528fb8 (branch guard-rows) carries the change for the next attempt.
-
+110. **The solver stops of note 109 were three events; two are mended, and note 108's guard
+    lands** (vgl_guard, bench/function.sp; the stopped runs' own netlists rerun outside
+    signoff from shortly before each stop with every node saved, and short decks that reach
+    the same event: the function's step 5 from the 5 mA level, the ask bench's 5 mA burst at
+    Tari 6.25 us after a power-up). (1) The loop run at 10 uA, RANGE 0, tt 0 C stopped at
+    0.507 ms as FRZ expired in the power-up's cut at VRECT 1.29 V: at bias-ready (VRECT
+    1.21 V) the comparator, with no headroom yet, released for 13 us, that release cleared TF,
+    and the cut that followed froze the amplifier until tfrz. Tries on that netlist moved the
+    stop or passed one perturbed copy and stopped another (1 to 20 fF more on TF, TFB or FRZB;
+    FRZ's pull-down at l 4 um; 1 GOhm on the amplifier's replica source RS, which floats 0.1 V
+    over VRECT while frozen, or on the shunt's source SS, -0.11 V while cut; itl4 50, vntol
+    1e-7, maxord 3; trtol 7 stopped sooner); a largest step of 0.2 us ran six copies through
+    at 2.8 times the CPU time. Fix: TF is cleared only while H is high, VRECT over VREF + VSG
+    (about 1.8 V; XHP and XHN, 1 nA from XNL), through XTRH in series with XTR, so a power-up's
+    cut carries no freeze. (2) The function run at ss RANGE 0 0 C stopped at 6.571 ms, the slow
+    world's one cut at the end of step 5: C rises 0.08 V/us toward D2's threshold on 1.5 to
+    2 us steps, and the cut's chain (D2, NS, SW, FRZ) flips inside one step. On the short deck
+    4 of 8 copies perturbed by 0.5 to 5 fF stopped on 2 us steps, none on 0.5 us, so the
+    function deck's largest step is 0.5 us. (3) Not mended: the ask run at tt RANGE 1 0 C stops
+    at 9.2186 ms, 0.1 us into the return of a 5 mA low at Tari 6.25 us, cut and frozen, in
+    every copy (100 fF more on TF, a 40 mV knee in the front, a largest step of 0.5 us over the
+    whole run, itl4 100: the same instant; trtol 7 over the whole run: the next low, 9.2249 ms);
+    on the short deck a largest step of 0.1 us, trtol 7, reltol 1e-3, abstol 1e-10 and
+    trapezoidal integration ran through. abstol 1e-10 in the ask
+    deck then stopped all twelve ask runs of a full signoff run in their power-ups (0.09 to
+    0.38 ms; nA bias currents), so the deck keeps the header's tolerances and that run's rows
+    are not measured (signoff/pending). Trapezoidal integration for the whole top, tried first
+    on b528fb8's netlist, ran the loop and function copies through but stopped 9 of 36 loop
+    runs and 12 of 14 function runs of a full run, so the top keeps gear. The six 14 fF caps
+    of the guard's logic nodes at 55 fF (C, D2, NS, RL, TFB, FRZB; with them alone the 10 uA
+    loop run still stopped, the function runs at tt RANGE 1 and tt RANGE 0 0 C ran through),
+    with (1) and (2), ran all 36 loop runs (80.3 to 93.7 deg) and all 14 function runs
+    (misses 0) through in a full signoff run, and met model_agreement, model_vlim, model_gap and
+    model_ask (35.8 to 41.3 mV); but the comparator's second stage, slower on 55 fF, took the
+    10 us power-up at ss 0 C to 3.79 V and rang 1.5 V (powerup_peak: 3.64 to 3.66 V at ss
+    70 C, 3.61 V at tt 70 C), as D2's weaker pull-up did in note 108 (5). So C, D2 and NS are
+    back at 14 fF; RL, TFB and FRZB keep 55 fF, with XRC1 80 nA into RL's larger cap for the
+    same tfree.
