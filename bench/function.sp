@@ -44,9 +44,7 @@ Rpar pvnom 0 1
 
 .control
 save v(vrect) i(vsense) v(pvnom) v(vref) v(xdut.vfb) v(xdut.sw)
-* largest step 0.5 us: on 2 us steps the slow world's cut at the end of step 5 stopped the
-* solver in 4 of 8 perturbed copies, on 0.5 us in none (design note 110)
-tran 1u 10.5m 0 0.5u
+tran 1u 10.5m 0 2u
 let vn = v(pvnom)[0]
 let misses = 0
 meas tran c1 avg i(vsense) from=0.8m to=1.0m

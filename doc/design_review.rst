@@ -146,7 +146,7 @@ which name the run that made them.
      - rows ask_dip and ask_over at every level, both ranges, every corner, 0 and 70 C; the ask run
    * - R32 the field drop falls to 0.95 V
      - high
-     - as R31: a cut holds as long as VRECT is under the threshold; FRZ expires after tfrz of cut (22 to 39 us over the corners, the model bench's fit in the signoff run of this landing; 25 us planned), and the integrator then takes the gate down
+     - as R31: a cut holds as long as VRECT is under the threshold; FRZ expires after 40 to 70 us of cut (25 us planned, design note 105), and the integrator then takes the gate down
      - rows field_drop_vmin, field_drop_recovery, regain_peak; bench field_step (a fall to a level still above the limit)
    * - R33 a locked row (model_agreement) stands in signoff/pending
      - high
@@ -158,27 +158,27 @@ which name the run that made them.
      - the CI run; the README's bench times
    * - R35 the up path rings as it hands back
      - medium
-     - GG is emptied by the fall current (class B fall diode) and cleared under the comparator's threshold once biased and once the loop drives the main gate (XGHG: before that, clearing GG against the up path oscillated at ss 0 C, design note 108), so it no longer holds through a fall
+     - GG is emptied by the fall current (class B fall diode) and cleared under the comparator's threshold once biased, so it no longer holds through a fall
      - row powerup_ring (peak to peak 30 to 60 us after the first crossing of the limit - 50 mV, at most 50 mV)
    * - R36 the guard's schematic stops the solver
      - medium
-     - no latch; 14 fF on the comparator's output C, its second stage D2 and NS, 55 fF on RL, TFB and FRZB (a bare C stopped the solver on the slow crossing at the end of the function bench's step 5; 55 fF on C, D2 and NS slowed the power-up's handover, design notes 88 and 110); no hysteresis (it stopped the solver the same way); TF cleared only over VRECT ~1.8 V, so a power-up's cut carries no freeze whose expiry stopped the loop bench; the function deck's largest step 0.5 us and the ask deck's current tolerance 100 pA, each for an event that stopped the solver (design note 110)
-     - the block configurations and the loop, function and ask benches in CI
+     - no latch; 14 fF on the comparator's output C, its second stage D2 and NS (a bare C stopped the solver on the slow crossing at the end of the function bench's step 5, design notes); no hysteresis (it stopped the solver the same way)
+     - the block configurations and the function bench in CI
    * - R37 the guard's box is 2.3 times the seed paper's whole limiter
      - low
      - none in this step (the area step follows the trim); the redrawn guard's area is in signoff's figures
      - the area table in doc/layout.md
    * - R38 a duty-cycle accumulator cannot tell a burst from a cycle
      - high
-     - none used: FRZ = cut and a freeze timer TF, charged at 3 nA while cut and cleared only by a release of at least tfree (RL); a shorter release charges TF by 50 nA times its length, so a cut-release cycle ends its freeze within a few cycles while the one short release of a 5 mA ASK edge does not (design note 108). With the timers' nets on local tracks: tfrz 22 to 39 us and tfree 0.57 to 1.13 us over the corners (the model bench's fit in the signoff run of this landing; 58 us and over 4 us when the nets ran on spines, design note 105)
+     - none used: FRZ = cut and a freeze timer TF, charged only while cut (planned 25 us, measured 40 to 70 us) and cleared only by a release that lasts long enough (planned 1.5 us, measured 3.1 to 4.7 us: not yet under a 3 us data-0 high, design note 105) (RL); a cut after a shorter release continues the same timer
      - row ask_hold (16 data-0 symbols, PW 0.525 Tari, Tari 25 us, 5 mA level)
    * - R39 eps sits inside the loop's own tracking error
      - high
-     - a downward adaptive current in vgl_amp (sense pair on a replica of the shunt, onset ~8 mV, at most 100 nA into stage 1's output since design note 108, 40 nA before) and eps ~40 mV at VFB (3:1 pair of W/L 80: 39 to 43 mV from the 1 to the 5 mA gate on slow ramps); step 5 of the function bench keeps VFB 11 to 18 mV low and cuts only as the source passes the limit's level
+     - a downward adaptive current in vgl_amp (sense pair on a replica of the shunt, onset ~8 mV, at most 40 nA into stage 1's output) and eps ~40 mV at VFB (3:1 pair); step 5 of the function bench keeps VFB 11 to 18 mV low and cuts only as the source passes the limit's level
      - the function bench's printed VFB deficit and cuts; field_step's VRECT 1 ms after the step
    * - R40 the slope sense cannot bias a fast level comparator
      - high
-     - the comparator's tail is a replica of the main shunt (gate on GSH, 1/960) and of its guard section (gate on GG, biased while GG carries a power-up) plus a 2.5 nA floor from IBN; FRZ keeps GSH, so the bias holds through a cut; the comparator's nets on local tracks (C 22 fF of wiring, 75 fF on spines): the cut 54 ns after VFB crossed VREF at 2 V/us at the 4 mA gate (design note 108)
+     - the comparator's tail is a replica of the main shunt (gate on GSH, ~1/4800) plus a 2.5 nA floor from IBN; FRZ keeps GSH, so the bias holds through a cut
      - field_step at ss 0 C and ff 70 C; ask_dip at 5 mA
    * - R41 the fast pull-down is not frozen
      - high

@@ -489,22 +489,20 @@ def vgl_amp(layout):
     return blk
 
 
-# vgl_guard, bottom up: the slope sense's capacitor and the leak; the slope sense's and the up
-# path's NMOS; their PMOS and the enables; the comparator in one row with everything on C, CA and
-# CT, so that those nets stay on short local tracks (on spines, C carried 75 fF and the cut came
-# late, design note 108); the second stage, the NAND and the SW driver; the release and freeze
-# timers with everything on RL and TF; the FRZ gate
-GUARD_ROWS = [["XCD", "XNL", "XGL", "XGLS", "XPL", "XHP", "XHN"],
-              ["XMQ", "XQF", "XNFD", "XGD", "XMQT", "XP1A", "XP1B", "XDS", "XGS", "XGC"],
-              ["XPF", "XPFC", "XMPA", "XMPD", "XMPG", "XGPH", "XMPS", "XEBP", "XEBN", "XEIP",
-               "XEIN"],
-              ["XPRT", "XPFL", "XCA1", "XCA2", "XCA3", "XCB", "XCNA", "XCNB", "XCL", "XCCC", "XC2",
-               "XGH", "XGHE", "XGHG"],
-              ["XRP", "XRPG", "XPRD", "XC2L", "XC2F", "XCC2", "XNAP", "XNBP", "XNAN", "XNBN", "XCNS",
-               "XSWP", "XSWN", "XCN"],
-              ["XRC1", "XRC2", "XRR", "XCRL", "XRIP", "XRIN", "XRDP", "XRDN"],
-              ["XTS1", "XTS2", "XTS0", "XTC1", "XTC2", "XTR", "XTRH", "XCTF", "XTE", "XTIP", "XTIN"],
-              ["XCTB", "XFAP", "XFBP", "XFAN", "XFBN", "XCFB", "XI7P", "XI7N"]]
+# vgl_guard, bottom up: the MIM capacitors together, the leak mirror's long-L NMOS beside them;
+# the slope sense's NMOS with the up path's pair XP1A/XP1B side by side; the timer's sink and the
+# enables, then the PMOS with the fall path's pair XP2A/XP2B side by side; the IBN copies
+# (l 20 um); then the logic: inverters, the NOR latch, the SW driver and the FRZ gate (of the
+# row orders tried, this one gave the smallest box: 17,600 against 18,500 to 21,700 um2)
+GUARD_ROWS = [["XCD", "XCVB", "XCTM", "XNL", "XGL", "XHL"],
+              ["XMQ", "XMQT", "XP1A", "XP1B", "XMF", "XRB1", "XRB2", "XMQH", "XMQR", "XDG", "XGD"],
+              ["XNTM", "XSTM", "XNPV", "XGC", "XMPF", "XMPT", "XP2A", "XP2B", "XMPA", "XMPD",
+               "XMPG", "XMPS", "XMPV"],
+              ["XPB", "XPL", "XPR", "XPTM"],
+              ["XEIP", "XEIN", "XI1P", "XI1N", "XI2P", "XI2N", "XI3P", "XI3N", "XI5P", "XI5N",
+               "XI4P", "XI4N"],
+              ["XL1A", "XL1B", "XL1C", "XL1D", "XL2A", "XL2B", "XL2C", "XL2D"],
+              ["XNAP", "XNBP", "XNAN", "XNBN", "XSWP", "XSWN", "XF1A", "XF1B", "XF1C", "XF1D"]]
 
 
 def vgl_guard(layout):

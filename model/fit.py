@@ -549,10 +549,6 @@ FREEZE_HOLD = 150e-6     # s: the long cut, past the freeze
 RELEASES = tuple(0.25e-6 * k for k in range(1, 8)) + tuple(0.5e-6 * k for k in range(4, 17)) + (10e-6, 12e-6, 15e-6)
                          # s: VFB's releases after it, in turn
 RELEASE_CUT = 3e-6       # s: VFB's cut after each
-HYS_NOISE = 1e-3         # V: a hysteresis found below 0 by less than this is 0 (the pair of W/L 80 has next
-                         # to none at the 5 mA gate: 0.5 mV on slow ramps, design note 108); more fails
-KSET = 10.0 / 0.6         # a short release's weight in cut time: vgl_guard's XTS0 over XTC1 (both IBN
-                         # copies at L 8 um), taken from the netlist, not fitted
 SENSE_SWING = 0.8        # V: VRECT's slow swing under vnom in the slope sense's and the up path's events
 SLOW = 1e4               # V/s: its slow edges
 UP_STEP = 0.5            # V: the fast rises above vnom
@@ -694,11 +690,6 @@ def freeze(holds, frz, long_cut, releases):
     raise Failed(f"no release up to {1e6 * max(short, default=0):.2f} us renewed FRZ")
 
 
-def hysteresis(found):
-    """The comparator's hysteresis as found, or 0 where it is below 0 by less than HYS_NOISE."""
-    return 0.0 if -HYS_NOISE <= found < 0 else found
-
-
 def pulldown(t, gsh, start, stop):
     """The gate's fall rate (V/s, positive) from start to stop: the slope of a straight line
     fitted to GSH there."""
@@ -776,7 +767,6 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
             p["eps_" + name] = -at(t, e, went - p["qcut"] / (current + p["ifloor"]))
             p["hys_" + name] = at(t, e, back - p["qrel"] / (current + p["ifloor"])) + p["eps_" + name]
     for name in ("g1", "g5"):
-        p["hys_" + name] = hysteresis(p["hys_" + name])
         if not p["eps_" + name] > 0 or p["hys_" + name] < 0:
             raise Failed(f"the comparator cuts at VFB - VREF = {-1e3 * p['eps_' + name]:.2f} mV, releases "
                          f"{1e3 * p['hys_' + name]:.2f} mV above at {name}: not a cut below VREF")
@@ -785,7 +775,6 @@ def guard(t, v, vfb, gg, sw, frz, ibn, gsh, ig, q, ev, drain, amp=(0.0, 0.0), pa
     # the freeze
     frozen = intervals(t, frz, v, ev["i_off"], t[-1])
     p["tfrz"], p["tfree"] = freeze(holds, frozen, ev["fz"], RELEASES)
-    p["kset"] = KSET
     long_cut = next(h for h in holds if abs(h[0] - ev["fz"]) < 5e-6)
     vos, wu = amp
     p["pd"] = max(pulldown(t, gsh, long_cut[0] + p["tfrz"] + 1e-6, long_cut[1] - 0.5e-6) - wu * vos, 0.0)
@@ -854,7 +843,7 @@ def release(fall):
 
 GUARD_PAR = (("GEPS1", "eps_g1"), ("GHYS1", "hys_g1"), ("GIREP1", "irep_g1"), ("GEPS5", "eps_g5"),
              ("GHYS5", "hys_g5"), ("GIREP5", "irep_g5"), ("GQCUT", "qcut"), ("GQREL", "qrel"), ("GIFL", "ifloor"),
-             ("GNREP", "nrep"), ("GTFRZ", "tfrz"), ("GTREL", "tfree"), ("GKSET", "kset"), ("GPD", "pd"), ("GKON", "kon"), ("GTON", "ton"),
+             ("GNREP", "nrep"), ("GTFRZ", "tfrz"), ("GTREL", "tfree"), ("GPD", "pd"), ("GKON", "kon"), ("GTON", "ton"),
              ("GC", "c"), ("GK", "k"), ("GA", "a"), ("GB", "b"), ("GKUP", "kup"), ("GDUP", "dup"), ("GSUP", "sup"), ("GLEAK", "leak"))
 
 

@@ -54,7 +54,6 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real ifloor, nrep;                // A: its bias floor; the main shunt's current over its replica's
   // its freeze (freeze(), pulldown())
   real tfrz, tfree;                 // s: FRZ's share of the cut time; the release that renews it
-  real kset;                        // a release shorter than tfree counts kset times its length as cut time
   real pd;                          // V/s: the gate's defined fall while cut and not frozen
   real kon, ton;                    // V, s: the main gate's dip (a rise if negative) as the switch
                                     // closes, and its decay time
@@ -249,7 +248,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0; nsh = 0;
     rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; fcap = -1; dgs = 0; dds = 0;
     ratio[0] = -1; ratio[1] = -1; vos = 1e9;
-    eps1 = 1e9; hys1 = -1; irep1 = -1; eps5 = 1e9; hys5 = -1; irep5 = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; kset = -1; pd = -1;
+    eps1 = 1e9; hys1 = -1; irep1 = -1; eps5 = 1e9; hys5 = -1; irep5 = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; pd = -1;
     kon = 1e9; ton = -1; kc = -1; k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1;
     if (!$value$plusargs("par=%s", path)) $fatal(1, "model: no +par=FILE");
     fd = $fopen(path, "r");
@@ -290,7 +289,6 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           "GNREP":  got = $fscanf(fd, "%g", nrep);
           "GTFRZ":  got = $fscanf(fd, "%g", tfrz);
           "GTREL":  got = $fscanf(fd, "%g", tfree);
-          "GKSET":  got = $fscanf(fd, "%g", kset);
           "GPD":    got = $fscanf(fd, "%g", pd);
           "GKON":   got = $fscanf(fd, "%g", kon);
           "GTON":   got = $fscanf(fd, "%g", ton);
@@ -320,7 +318,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 || fcap < 0 ||
         vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2)
       $fatal(1, "model: a parameter is missing from %0s", path);
-    if (eps1 > 1 || hys1 < 0 || eps5 > 1 || hys5 < 0 || irep1 <= 0 || irep5 <= irep1 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || kset < 0 || pd < 0 ||
+    if (eps1 > 1 || hys1 < 0 || eps5 > 1 || hys5 < 0 || irep1 <= 0 || irep5 <= irep1 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || pd < 0 ||
         kon > 1 || ton <= 0 || kc <= 0 || k0 <= 0 || ka <= 0 || kb <= 0 || kup <= 0 || dup > 1 || sup <= 0 || leak < 0)
       $fatal(1, "model: a guard parameter is missing from %0s", path);
     if (iq_v[0] != 0.0) $fatal(1, "model: the IQ table must start at 0 V");
@@ -390,10 +388,9 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     else off = held(now - DT, now);
 
     // FREEZE: FRZ while cut, until the cut time since the last release of tfree or more
-    // reaches tfrz; each shorter release adds kset times its length
+    // reaches tfrz
     if (off < 1.0) free_for = free_for + (1.0 - off) * DT;
     if (free_for >= tfree) held_for = 0.0;
-    else if (off < 1.0) held_for = held_for + kset * (1.0 - off) * DT;
     if (cut) free_for = 0.0;
     held_for = held_for + off * DT;
     frz = cut && held_for < tfrz;

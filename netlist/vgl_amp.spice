@@ -85,7 +85,7 @@ XND D NDA VSS VSS sg13_hv_nmos w=2.5u l=4u ng=1 ; 1.25 I(A): onset ~8 mV under b
 XNDD D D VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; excess diode
 XNDM ND2 D VSS VSS sg13_hv_nmos w=2u l=4u ng=1 ; 1 x the excess
 XPD2 ND2 ND2 VRECT VRECT sg13_hv_pmos w=2u l=1u ng=1
-XPDL NDL IBN VRECT VRECT sg13_hv_pmos w=20u l=8u ng=2 ; at most 100 nA: a cut-release cycle ends as the gate falls 0.33 V in ~20 us (40 nA too slow, 200 nA: a 10 us power-up 3.63 V, note 108)
+XPDL NDL IBN VRECT VRECT sg13_hv_pmos w=8u l=8u ng=1 ; at most 40 nA: a slow fall's need (note 90)
 XPDN N1 ND2 NDL VRECT sg13_hv_pmos w=2u l=1u ng=1 ; into N1: OUT falls at I / Cc
 
 * ---- disable

@@ -345,7 +345,7 @@ def test_intervals_known():
 
 GUARD_P = {"eps_g1": 0.02, "hys_g1": 0.004, "irep_g1": 2e-7, "eps_g5": 0.05, "hys_g5": 0.008, "irep_g5": 6.9e-7,
            "qcut": 30e-15, "qrel": 50e-15, "ifloor": 3e-9, "nrep": 5000.0,
-           "tfrz": 25e-6, "tfree": 1.6e-6, "kset": fit.KSET, "pd": 1e3,
+           "tfrz": 25e-6, "tfree": 1.6e-6, "pd": 1e3,
            "c": 0.94, "k": 1.0, "a": 0.03, "b": 0.03, "kup": 5.0, "dup": 0.01, "sup": 0.03, "leak": 28000.0}
 UP_P = dict(GUARD_P, c=1.0, k=2800.0, a=0.036, b=0.0259, kup=20.0, sup=0.036)   # a slope sense with a standby
 
@@ -501,8 +501,6 @@ def synthetic_guard_deck(p, vnom=3.0, dt=5e-9, vos=0.0, wu=1e4):
             free_for += dt
             if free_for >= p["tfree"]:
                 held_for = 0.0
-            else:
-                held_for += p["kset"] * dt
         else:
             free_for = 0.0
             held_for += dt
@@ -665,20 +663,3 @@ def test_model_up_path_steps_as_fit_does(guard_run):
     late = t > 25e-6                                                     # the leak once the amplifier runs
     assert np.max(np.abs(mine[1:][late] - gg[late])) < 1e-6
     assert gg.max() > 0.1 and gg[run["cut"].astype(bool)].max() == 0.0   # it rose, and never while cut
-
-
-def test_hysteresis_taken_as_found_or_zero_within_noise():
-    assert fit.hysteresis(3e-3) == 3e-3 and fit.hysteresis(0.0) == 0.0
-    assert fit.hysteresis(-0.5e-3) == 0.0
-    assert fit.hysteresis(-2e-3) == -2e-3          # left below 0, so guard() fails on it
-
-
-def test_model_short_releases_run_the_freeze_out(guard_run):
-    run, table = guard_run
-    t, frz, cut = run["t"], run["frz"].astype(bool), run["cut"].astype(bool)
-    # a fresh freeze in the first cut after the long release; five cuts of 3 us (15 us, under
-    # tfrz) with releases of about 0.9 us (under tfree) between: without kset FRZ would hold in each
-    first = (t > 240.5e-6) & (t < 242.5e-6)
-    last = (t > 257e-6) & (t < 259e-6)
-    assert cut[first].all() and frz[first].all()
-    assert cut[last].all() and not frz[last].any()

@@ -14,8 +14,7 @@ module guard_tb;
   endfunction
 
   // RANGE 1, VFB = 0.4 VRECT: at rest at 3.0 V; a 50 us cut from 100 us; cuts at 151.3 and
-  // 159.2 us after VFB's releases of 1.1 and 4 us; a rise of 0.6 V at 1 V/us at 200 us; from
-  // 240 us a cut-release cycle (cycle())
+  // 159.2 us after VFB's releases of 1.1 and 4 us; a rise of 0.6 V at 1 V/us at 200 us
   function real level(input real tt);
     level = tt < 150e-6 ? ramp(tt, 100e-6, 3.0, 100.2e-6, 2.8)
           : tt < 151.3e-6 ? ramp(tt, 150e-6, 2.8, 150.2e-6, 3.0)
@@ -23,21 +22,12 @@ module guard_tb;
           : tt < 159.2e-6 ? ramp(tt, 155e-6, 2.8, 155.2e-6, 3.0)
           : tt < 165e-6 ? ramp(tt, 159.2e-6, 3.0, 159.4e-6, 2.8)
           : tt < 200e-6 ? ramp(tt, 165e-6, 2.8, 165.2e-6, 3.0)
-          : tt < 215e-6 ? ramp(tt, 200e-6, 3.0, 200.6e-6, 3.6)
-          : tt < 240e-6 ? ramp(tt, 215e-6, 3.6, 215.6e-6, 3.0)
-          : cycle(tt - 240e-6);
-  endfunction
-
-  // from 240 us, after a long release: five cuts of 3 us with VFB's releases of 1.1 us between
-  function real cycle(input real tt);
-    real phase;
-    phase = tt - 4.1e-6 * $floor(tt / 4.1e-6);
-    cycle = tt >= 20.5e-6 ? 3.0 : phase < 3e-6 ? ramp(phase, 0, 3.0, 0.2e-6, 2.8) : ramp(phase, 3e-6, 2.8, 3.2e-6, 3.0);
+          : ramp(tt, 200e-6, 3.0, 200.6e-6, 3.6);
   endfunction
 
   initial begin
     t = 0;
-    while (t < 265e-6) begin
+    while (t < 215e-6) begin
       vrect = level(t);
       if ((t >= 40e-6 && t < 40e-6 + DT) || (t >= 149e-6 && t < 149e-6 + DT)) dut.g = 1.0;
       tick = 1; #(DT * 0.5e9) tick = 0; #(DT * 0.5e9);

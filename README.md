@@ -26,26 +26,23 @@ things, each on the present level, with no latch:
   about 25 mV) a rise drives a guard section of the shunt (GG); a fall empties GG, and it
   leaks back to the precise loop once the amplifier runs.
 - **The cut.** SW, a switch in the main shunt's source, opens while EN is low or the bias is
-  not ready, or while VFB is under VREF by eps (43 and 46 mV at VFB at the 1 and the 5 mA
-  gate at tt, 38 to 55 mV over the corners: the model bench's fit in the signoff run of this landing),
-  compared by a 3:1 pair whose tail is a small replica of the main shunt (gate on its gate)
-  and of its guard section, so it is biased at the 5 mA level (it cuts 54 ns after VFB
-  crosses VREF at 2 V/us, block deck at tt, design note 108) and on a 2.5 nA floor at rest. The shunt lets go while its gate
-  keeps its level, and takes its current back when VRECT returns over the threshold,
-  whatever came before.
+  not ready, or while VFB is under VREF by eps (about 40 mV at VFB near rest, 65 mV at the
+  1 mA level and 105 mV at 5 mA, tt, from the model's guard deck), compared by a pair whose
+  tail is a small replica of the main shunt (gate on its gate), so it is biased at the 5 mA
+  level (it cuts about 0.2 us after VFB passes eps at 5 V/us) and on a 2.5 nA floor at rest. The shunt lets
+  go while its gate keeps its level, and takes its current back when VRECT returns over the
+  threshold, whatever came before.
 - **FRZ.** The amplifier's integrator (its tail, its fast pull-down and its downward adaptive
-  current) holds from a cut's start for a set cut time (tfrz, 29 and 34 us at tt, 22 to 39 us over the corners); a release of
-  at least tfree (0.84 and 1.08 us of SW release at tt, 0.57 to 1.13 us) renews it, so the lows of a data-0 burst are
-  held, while a field that stays low lets the integrator take the gate down. A shorter
-  release runs the timer out in proportion to its length, so cuts that keep coming back after
-  short releases (a fall to a lower level above the limit) end their freeze within a few
-  cycles, while the one short release in a 5 mA ASK edge does not.
+  current) holds from a cut's start for a set cut time; only a long enough release renews
+  it, so the lows of a data-0 burst are held, while a field that stays low, or a cut that
+  keeps coming back after short releases, lets the integrator take the gate down. Planned
+  25 us and 1.5 us; measured 52 to 61 us and 4.2 to 4.7 us at tt (design note 105), so a
+  3 us data-0 high does not renew it yet.
 The amplifier gained a downward adaptive current (a replica of the shunt as its tail, at most
-100 nA), so a source falling at the specification's 6.5 mA/ms is followed with VFB 11 to 18 mV
-low from 5 mA to 0.4 mA (tt, schematic, with 40 nA); under about 0.1 mA the deficit grows past
-eps, and the function bench counts one cut in 5 of its 14 runs near the end of step 5 (full
-run on deb20c9). The guard's standby is under guard_iq's 20 nA (signoff run of
-vgl_guard.toml, this landing).
+40 nA), so a source falling at the specification's 6.5 mA/ms is followed with VFB 11 to 18 mV
+low from 5 mA to 0.4 mA (tt, schematic); under about 0.1 mA the deficit grows past eps, and the
+function bench counts one cut in 5 of its 14 runs near the end of step 5 (full run on deb20c9). The guard's standby is 7.7
+to 8.8 nA (guard_iq, signoff run of vgl_guard.toml at a9318f8).
 
 The state of this landing: the whole limiter is drawn by one KLayout script
 (`layout/vistaglimiter.py`, the kit's PCells), DRC clean and LVS matched cell by cell and as a
@@ -72,7 +69,11 @@ stops the solver, so its row is not measured). CI is over its 120 CPU-minute bou
 datasheet's two fast-event plots are not redrawn and `make records` was not rerun with the
 guard. The cut's comparator has no planted slip yet (fault_guard_cut_slip). fault_logic is not
 applicable (the specification asks for no logic). The production trim (issues 13 and 14) is
-not begun.
+not begun. A next step for the guard, the comparator and its timers drawn on
+local tracks with a faster pair and the plan's freeze rule (design note 108), met ask_over_1m,
+ask_ripple, field_step_dip and model_ask in a full signoff run, but stopped the solver in
+locked rows (loop, function), so it did not land (design note 109; commit b528fb8 in main's
+history).
 
 ![the top layout](doc/layout.png)
 

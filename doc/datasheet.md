@@ -60,9 +60,9 @@ of 0.1 to 0.35 V/us). vgl_guard handles them; the precise loop keeps the settled
 | event | what the guard does |
 |---|---|
 | VRECT rising above the limit (VFB over VREF by about 25 mV), VRECT over ~2 V | its 1 pF sense capacitor's current, steered by VFB against VREF, charges GG, the gate of a 60 um guard section of the shunt, so the guard section takes the source's current within a few hundred mV of the rise; a fall of VRECT empties GG, and it leaks back to the loop in about 30 us once the amplifier runs |
-| VFB under VREF by eps (43 and 46 mV at VFB at the 1 and the 5 mA gate at tt, 38 to 55 mV over the corners: the model bench's fit in the signoff run of this landing) | the cut: a 3:1 comparator biased by a 1/960 replica of the main shunt and of its guard section opens a switch in the main shunt's source, 54 ns after VFB crosses VREF at 2 V/us at the 4 mA gate (block deck at tt, design note 108); the shunt stops while its gate keeps its level, and GG is cleared. No latch: the cut lasts exactly as long as VRECT is under the threshold |
+| VFB under VREF by eps (about 40 mV at VFB near rest, growing with the replica's current: about 65 mV at the 1 mA level and 105 mV at 5 mA, tt, from the model's guard deck) | the cut: a comparator biased by a 1/960 replica of the main shunt opens a switch in the main shunt's source; the shunt stops while its gate keeps its level, and GG is cleared. No latch: the cut lasts exactly as long as VRECT is under the threshold |
 | VRECT back over the threshold | the switch closes and the main shunt returns at the current it carried before the pulse |
-| the cut's first tfrz of cut time (29 and 34 us at tt, 22 to 39 us over the corners, the model bench's fit in the signoff run of this landing; 25 us planned) | the amplifier's integrator holds (FRZ): its tail, its fast pull-down and its downward adaptive current are off. A release of at least tfree (0.84 and 1.08 us of SW release at tt, 0.57 to 1.13 us over the corners, under a 3 us data-0 high) renews the freeze, so every low of a data-0 burst is held, while a field that stays low lets the integrator take the gate down. A shorter release runs the timer out by about 17 times its length, so cuts that keep returning after short releases (a fall to a lower level above the limit) end their freeze within a few cycles, while the one short release of a 5 mA ASK edge does not |
+| the cut's first 40 to 70 us of cut time (52 to 61 us at tt; 25 us planned) | the amplifier's integrator holds (FRZ): its tail, its fast pull-down and its downward adaptive current are off. Only a release that lasts 3.1 to 4.7 us (1 to 2 us planned, so a 3 us data-0 high does not yet renew it) renews the freeze, so every low of a data-0 burst is held, while a field that stays low, or cuts that keep returning after short releases (a fall to a lower level above the limit), let the integrator take the gate down |
 | EN low, or the bias not ready | the cut is forced; EN low also clears GG: no shunt current, guard included |
 | power-up | the up path needs no standby bias: the sense capacitor's current is its bias from the first microsecond (tguard_us in the power-up bench) |
 
@@ -221,11 +221,9 @@ its parameters from a file that the model bench writes at each corner and RANGE:
   three statements. The cut: SW low while ENB is high, or once VFB - VREF has stayed under
   -eps (released above -eps + hys) for the comparator's delay, the charge qcut (qrel) at its
   bias ID(GSH)/nrep + ifloor, counted from VFB's crossing; eps and hys are read at the 1 and
-  5 mA gates and taken linear in the replica's current between (the comparator's replica of the
-  guard section, gate GG, is not in the model). FRZ: while cut, until the cut time since the
-  last release of at least tfree reaches tfrz, a shorter release counting kset times its length
-  (kset = 16.7, the ratio of vgl_guard's two timer currents, from the netlist, not fitted); cut
-  and not frozen, the gate also falls at pd. The up path: the slope sense's node dq/dt = c dV/dt - k (exp(q/a) - exp(-q/b))
+  5 mA gates and taken linear in the replica's current between. FRZ: while cut, until the cut time
+  since the last release of at least tfree reaches tfrz; cut and not frozen, the gate also
+  falls at pd. The up path: the slope sense's node dq/dt = c dV/dt - k (exp(q/a) - exp(-q/b))
   (c the sense capacitor's share of the node's capacitance), its rise current exponential in
   q, charges GG at kup (rise (2 fB - 1) - fall / 2) less its leak, fB the VFB side's share
   of the up pair; GG is cleared while cut. The replica's current is part of

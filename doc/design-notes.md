@@ -804,7 +804,7 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     line; each patch's context is checked with a dry run whenever its netlist changes.
 108. **The cut came late because its nets ran on the block's spines; the freeze rule of the
     plan, and a comparator biased at power-up** (commit b528fb8, in main's history; undone
-    by the commit after it (note 109) and landed with note 110's changes; vgl_guard; scratch
+    by the commit after it (note 109), tried again with note 110's changes; vgl_guard; scratch
     decks on the guard block extracted by `signoff run signoff/vgl_guard.toml`, tt 27 C unless
     said, and `signoff sim`
     of powerup, field_step and ask on the whole extracted limiter, tt). The layout script put
@@ -876,8 +876,9 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     run's extracted netlist edited) the 10 uA loop run at tt 0 C ran through; that would give
     back part of the faster cut and lengthen tfree, and was not tried further. main keeps the
     guard of 25f84fb; b528fb8 (branch guard-rows) carries the change for the next attempt.
-110. **The solver stops of note 109 were three events; two are mended, and note 108's guard
-    lands** (vgl_guard, bench/function.sp; the stopped runs' own netlists rerun outside
+110. **The solver stops of note 109 were three events; two are mended, the third is not, and
+    the guard did not land** (commit 2d45cba, undone by the commit after it; vgl_guard,
+    bench/function.sp; the stopped runs' own netlists rerun outside
     signoff from shortly before each stop with every node saved, and short decks that reach
     the same event: the function's step 5 from the 5 mA level, the ask bench's 5 mA burst at
     Tari 6.25 us after a power-up). (1) The loop run at 10 uA, RANGE 0, tt 0 C stopped at
@@ -914,3 +915,10 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     70 C, 3.61 V at tt 70 C), as D2's weaker pull-up did in note 108 (5). So C, D2 and NS are
     back at 14 fF; RL, TFB and FRZB keep 55 fF, with XRC1 80 nA into RL's larger cap for the
     same tfree.
+    With C, D2 and NS back at 14 fF, signoff sim of powerup (24 runs) and function (14 runs)
+    on the extraction: powerup_peak 3.13 to 3.54 V, ring 6.9 to 226 mV, every function run
+    through with no miss. Not landed, for want of a full signoff run of that netlist in this
+    session (the ask bench, with its one known stop at tt RANGE 1 0 C, the loop bench and the
+    faults were not run on it, and signoff/pending's rows would have to be rewritten from such
+    a run: a row met there and still listed fails signoff). main keeps the guard of 25f84fb;
+    2d45cba carries the change for the next attempt.
