@@ -204,3 +204,7 @@ which name the run that made them.
      - medium
      - the start-up bench times both the core current and IBN into their bands
      - row startup
+   * - Issue 23: just under the limit the gates after the cut's comparator draw tens of uA
+     - high
+     - open: limiting those gates met both rows but broke the model's fit at ff (design note 111)
+     - rows under_iq and hold_10u

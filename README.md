@@ -3,8 +3,12 @@
 A reference-referred shunt voltage limiter for the rectified supply VRECT of a passive UHF
 RFID tag, in IHP SG13G2 on sg13_hv devices. It holds VRECT at 2.50 V (RANGE = 0) or 3.00 V
 (RANGE = 1), set by a ratio of identical rhigh units and the tag's 1.200 V bandgap rather than by
-threshold voltages: VLIM = VREF x 25/n, n = 12 or 10. Below the limit it draws only its bias,
-divider and amplifier currents (a few hundred nA); disabled (EN = 0) it draws no shunt current.
+threshold voltages: VLIM = VREF x 25/n, n = 12 or 10. At 0.9 times the limit it draws only its
+bias, divider and amplifier currents (a few hundred nA, row iq); disabled (EN = 0) it draws no
+shunt current. Within about 110 mV under the limit it does not yet draw almost nothing: there the
+guard's cut comparator rests near its threshold and the gates after it conduct from VRECT, up to
+51.2 uA on average with VRECT cycling 454 mV (rows under_iq and hold_10u, signoff sim at tt, ss
+and ff on b20b2d1; design note 111).
 
 ```
  VRECT ──┬──────────────┬──────────────────────────┬───────────────┬──────────────┐
@@ -59,7 +63,10 @@ after VFB passes eps at 5 V/us, so the lows still dip too far (ask_dip 0.49 to 1
 field_step's dips 0.37 to 0.47 V) and the 1 mA returns overshoot (ask_over_1m 0.43 to
 0.68 V); the held gate drifts through a data-0 burst (ask_hold 56 to 98 mV); the 10 uA burst
 leaves VRECT 9 to 12 mV off its level (ask_settle), and at ff RANGE 1 cut and loop cycle
-0.41 to 0.46 V peak to peak after it (ask_ripple, ask_settle up to 151 mV); a fast power-up rings as the bias comes
+0.41 to 0.46 V peak to peak after it (ask_ripple, ask_settle up to 151 mV). That cycle, and the
+current drawn just under the limit (under_iq, hold_10u), come from the gates after the cut's
+comparator; a guard with those gates limited met all three (branch crowbar-limit) but did not
+land, because the model's guard then cycles at ff (design note 111). A fast power-up rings as the bias comes
 ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met at 3.52 to 3.59 V, over
 its 3.30 V stretch. The real-number model's guard was rewritten as the three statements and
 is fitted from the guard's block deck: model_agreement (0.038 to 0.157 mV), model_vlim and

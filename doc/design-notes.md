@@ -876,6 +876,7 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     run's extracted netlist edited) the 10 uA loop run at tt 0 C ran through; that would give
     back part of the faster cut and lengthen tfree, and was not tried further. main keeps the
     guard of 25f84fb; b528fb8 (branch guard-rows) carries the change for the next attempt.
+
 110. **The solver stops of note 109 were three events; two are mended, the third is not, and
     the guard did not land** (commit 2d45cba, undone by the commit after it; vgl_guard,
     bench/function.sp; the stopped runs' own netlists rerun outside
@@ -902,8 +903,8 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     on the short deck a largest step of 0.1 us, trtol 7, reltol 1e-3, abstol 1e-10 and
     trapezoidal integration ran through. abstol 1e-10 in the ask
     deck then stopped all twelve ask runs of a full signoff run in their power-ups (0.09 to
-    0.38 ms; nA bias currents), so the deck keeps the header's tolerances and that run's rows
-    are not measured (signoff/pending). Trapezoidal integration for the whole top, tried first
+    0.38 ms; nA bias currents), so the deck keeps the header's tolerances, and on 2d45cba's
+    netlist that run's rows would not be measured. Trapezoidal integration for the whole top, tried first
     on b528fb8's netlist, ran the loop and function copies through but stopped 9 of 36 loop
     runs and 12 of 14 function runs of a full run, so the top keeps gear. The six 14 fF caps
     of the guard's logic nodes at 55 fF (C, D2, NS, RL, TFB, FRZB; with them alone the 10 uA
@@ -922,3 +923,68 @@ All on the schematic at tt, RANGE 1, from power-up, unless said (design decks ru
     faults were not run on it, and signoff/pending's rows would have to be rewritten from such
     a run: a row met there and still listed fails signoff). main keeps the guard of 25f84fb;
     2d45cba carries the change for the next attempt.
+
+## Just under the limit (issue 23)
+
+All figures are from `signoff sim` or `signoff run` on the whole extracted limiter, with the
+commit or branch named.
+
+111. **Just under the limit the gates after the cut's comparator draw tens of uA; a mend that
+    bounds them did not land, because the model's guard then misses at ff.** D2, the
+    comparator's second stage, is pulled up by a few nA, so with VFB near VREF - eps it rests
+    at mid-rail. The NAND on D2 (XNAP, XNAN) and, where NS rests at mid-rail too, the switch
+    driver (XSWP, XSWN) then conduct from VRECT. Through the source's 2 kOhm that current is a
+    second shunt 60 to 110 mV under the limit: a weak source is held there, and a stronger one
+    relaxes through it. The benches hold10u and under show it (rows hold_10u and under_iq, both
+    ranges, tt, ss and ff at 0 and 70 C). On b20b2d1, under_iq was over 1.0 uA in 30 of the 46
+    runs that ran through: 4 of 12 at 30 mV under the limit, 8 of 11 at 50 mV, 12 of 12 at
+    70 mV and 6 of 11 at 90 mV. The worst was 51.2 uA, with VRECT cycling 454 mV (ff RANGE 1
+    0 C, 30 mV under), and at 90 mV under it was still 11.9 uA (ss RANGE 1 70 C). Two runs
+    stopped the solver (tt RANGE 1 0 C at 50 mV under, ss RANGE 0 0 C at 90 mV under).
+    hold_10u was 429 and 384 mV at ff RANGE 1 0 and 70 C, and 0.65 to 20.1 mV at the other ten
+    points. The same current is the cause of ask_ripple at ff RANGE 1, which pending had put
+    down to a late release: with the gates bounded it was met at every point. Attempts, each on
+    vgl_guard alone:
+    1. The release side of each gate limited (NS's pull-down by an NMOS on GSH and an 8 nA floor,
+       the driver's pull-up by a PMOS on RP and a 20 nA floor). under_iq was 0.31 to 0.46 uA at
+       tt, but at bias-ready in a power-up the release ran on the floors with GSH near 0 V. SW
+       stayed open while the amplifier raised the gate, and powerup_peak was 3.77 V (tt 0 C,
+       1 us ramp) against 3.6 V.
+    2. The cut side of each gate limited, by 4 to 16 times the replica and an 8 to 20 nA floor
+       (XNSR, XNSF on NS; XSWR, XSWF on SW; XFZR, XFZL on FRZB; XI7R, XI7F on FRZ). This alone took
+       the 1 us power-up at ss 70 C to 3.72 V (3.52 V on b20b2d1, the same deck): the bias-ready
+       trade between the cut and GG ran differently. With NS's 14 fF to VRECT it was 3.73 V. With
+       XRPG and XGHG as in note 108 (the comparator also biased by the guard section's replica;
+       GG cleared only once GSH is over ~0.5 V) it was 3.16 V. In a full `signoff run` of that
+       netlist (branch crowbar-limit, commit ce22939), under_iq was 0.25 to 0.63 uA and hold_10u
+       at most 20.1 mV at every point. powerup_peak was 3.05 to 3.29 V (its 3.3 V stretch met),
+       and powerup_settle (at most 4.1 mV) and ask_ripple (1.1 to 6.0 mV) were met at every
+       point. phase_margin (79.2 deg at least), function (no miss, no solver stop), vlim,
+       mismatch, iq (368.6 nA) and peak were met. ask_dip (520 to 685 mV), ask_hold (59 to
+       215 mV) and field_step's dips (475 to 492 mV) missed by more than on b20b2d1. But the
+       model bench failed at every corner: at GSH 0 V, SW falls on its 8 nA floor, so the guard
+       deck's off event (a 40 us cut) showed no cut, and the locked model_agreement was not
+       measured. A slow sweep of VRECT (48 mV/ms, forced, tt, both ranges, outside CI) drew
+       0.35 to 0.38 uA on average. Its peak, 9 to 15 uA within 1 us as the cut releases (2.6 to
+       3.7 pC), is the switch's gate charge; b20b2d1 drew 169 to 432 uA there.
+    3. As 2, with the driver limited on its release side instead (a PMOS on RP, 8 x the
+       replica, and a 20 nA floor), so SW is held low by a plain NMOS. The model bench then ran,
+       and at tt met model_agreement (0.07 mV), model_vlim and model_gap. At ff the refitted
+       model cycles 399 mV in its own vlim stimulus, so model_agreement is missed there. Three
+       function runs (ss RANGE 0 and 1, tt RANGE 0, 0 C) stopped the solver at 6.57 ms, the
+       slow world's cut, on the deck's 2 us steps. A larger release limiter (64 um), a 50 nA
+       floor on NS, and 100 or 200 nA on the driver each left the model cycling at ff.
+    4. As 2, with an 8 x larger driver floor (100 nA). powerup_settle was 267 mV (ss 0 C, 1 us)
+       and the off event still showed no cut at ff RANGE 1. On attempt 2's netlist with the
+       model deck's off event lengthened to 150 us, the fit ran at every corner, but the model
+       cycled at ff again (model_vlim not measured at both ranges).
+    Analysis: in the model's vlim stimulus, the power-up's cut releases on the comparator's
+    floor-fitted delay with the gate already raised. The new fits give a lower floor (17 to
+    38 nA at ff against 49 nA on b20b2d1), so the release comes later and the gate is about
+    40 mV higher (attempt 3's fit at ff RANGE 0). The shunt then pulls VRECT under the
+    threshold, and cut and release cycle, with the integrator winding the gate up during each
+    unfrozen cut. Putting the floor back to b20b2d1's fit removes the cycle on attempt 3's fit
+    and on attempt 2's with the longer off event (the vlim stimulus in Icarus, ff RANGE 0, one
+    parameter changed), so the model's power-up handover at ff was already marginal. Next: the model's handover (the release at bias-ready, and the gate's windup
+    while cut and not frozen) made robust to these fits, and then attempt 2 or 3 in a full run.
+    main keeps b20b2d1's guard.
