@@ -208,3 +208,7 @@ which name the run that made them.
      - high
      - open: limiting those gates met both rows but broke the model's fit at ff (design note 111)
      - rows under_iq and hold_10u
+   * - Stop 24: the CI of cf67130 did not finish within its 7200 s
+     - high
+     - open: powerup's largest step 0.5 us (half its CPU); looser solver settings in ask, field_step and loop stopped power-ups (design note 112)
+     - ci_cpu_minutes in signoff/pending

@@ -67,12 +67,14 @@ leaves VRECT 9 to 12 mV off its level (ask_settle), and at ff RANGE 1 cut and lo
 current drawn just under the limit (under_iq, hold_10u), come from the gates after the cut's
 comparator; a guard with those gates limited met all three (branch crowbar-limit) but did not
 land, because the model's guard then cycles at ff (design note 111). A fast power-up rings as the bias comes
-ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met at 3.52 to 3.59 V, over
-its 3.30 V stretch. The real-number model's guard was rewritten as the three statements and
+ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met (at most 3.590 V, ff 0 C,
+1 us ramp, signoff sim of powerup with its 0.5 us largest step), over its 3.30 V stretch. The real-number model's guard was rewritten as the three statements and
 is fitted from the guard's block deck: model_agreement (0.038 to 0.157 mV), model_vlim and
 model_gap are met at every corner, but model_peak (117 to 211 mV) and model_ask (71 to 89 mV)
 miss, and the model fault is not caught (under the slipped divider the transistors' ASK deck
-stops the solver, so its row is not measured). CI is over its 120 CPU-minute bound on this guard (design note 95). The
+stops the solver, so its row is not measured). CI is over its 120 CPU-minute bound on this guard (design notes 95
+and 112): the CI of cf67130 did not finish within its 7200 s; powerup's largest step is now
+0.5 us (half its time), and looser solver settings elsewhere stopped the solver in power-ups. The
 datasheet's two fast-event plots are not redrawn and `make records` was not rerun with the
 guard. The cut's comparator has no planted slip yet (fault_guard_cut_slip). fault_logic is not
 applicable (the specification asks for no logic). The production trim (issues 13 and 14) is

@@ -988,3 +988,43 @@ commit or branch named.
     parameter changed), so the model's power-up handover at ff was already marginal. Next: the model's handover (the release at bias-ready, and the gate's windup
     while cut and not frozen) made robust to these fits, and then attempt 2 or 3 in a full run.
     main keeps b20b2d1's guard.
+
+## CI time again (stop 24)
+
+112. **The clean-clone CI of cf67130 did not finish within its 7200 s.** It had reached the
+    end of vistaglimiter's run (its last lines were that run's notes and goals); the CI of
+    b20b2d1, without the benches hold10u and under (60 runs), had taken 4136 s. Each bench's
+    CPU time at tt (user time of `signoff sim ... --corner tt` on b20b2d1's netlist, this
+    machine, with other runs sharing its 8 cores, so above a lone run's): ask 4517 s for 4
+    runs (15 to 23 minutes a run), field_step 3584 s for 4, model 976 s for 2 (the guard's
+    block deck 5 minutes of each), powerup 967 s for 8, under 871 s for 16, function 812 s for
+    6, loop 685 s for 12, loadreg 361 s, vlim 252 s for 6 (no samples), regain 114 s, startup
+    112 s, hold10u 95 s for 4, peak 80 s, drop 68 s, slew 48 s. A powerup run alone (tt, 70 C,
+    1 us) made 22098 iterations on 7707 steps, of which its 50 ns largest step alone asks 6020;
+    74% of its time is the devices' evaluation, 17% the matrix's factoring. What was tried:
+    1. powerup's largest step 0.5 us in place of 50 ns. CPU at tt, ss and ff 534, 583 and
+       296 s against 967, 1204 and 665 s. At all 24 points the peaks moved by at most 4.8 mV
+       (3.0356 to 3.5899 V against 3.0356 to 3.5896 V), the ripples by at most 0.15 mV and
+       the ring by at most 11 mV (837 against 848 mV, tt 70 C, 1 us); the same points miss
+       each row. Kept: it also halves the guard's planted fault, which reruns these 24 runs.
+    2. reltol 1e-3 in the ask deck: 8.7 against 15.3 minutes (tt RANGE 1 70 C), but at ss 0 C
+       RANGE 0 and 1 stopped the solver at 0.20 and 0.18 ms, in the power-up; with trtol 7 as
+       well, tt stopped at 0.17 ms. Not kept.
+    3. trtol 7 (the default) in the ask deck: 10.9 minutes at tt RANGE 1 70 C; ss RANGE 0 at 0
+       and 70 C stopped at 0.24 and 0.22 ms, ff RANGE 1 0 C at 0.17 ms, ff RANGE 1 70 C at
+       2.45 ms (the first 10 uA burst). Not kept.
+    4. trtol 7 in the field_step deck: at ff three of four runs stopped at 0.13 to 0.14 ms.
+       Not kept.
+    5. The loop deck's largest step 5 us in place of 1 us: 27 against 50 s for one transient
+       (tt, 1 mA, RANGE 1, 70 C, the same window values to seven digits) and the same phase
+       margins at all 12 tt points to 0.001 deg, but 2 of the 12 ss runs stopped the solver
+       (one at 10 uA, RANGE 1, 0 C, at 0.465 ms). Not kept.
+    6. The model's guard deck with a largest step of 2 us in place of 0.5 us: 5.1 against
+       5.0 minutes (tt, RANGE 1); its steps are set by its events. Not kept.
+    7. KLU in place of Sparse 1.3: half the factoring time (8% of a powerup run), but another
+       trajectory (ring 51 against 848 mV, tt 70 C, 1 us). Not tried further.
+    Cause: every looser setting stopped some run in the power-up, 0.13 to 0.25 ms into the
+    ramp, where the bias starts; the steps that cost are the guard's cut-release chatter in the
+    1 and 5 mA bursts and after field_step's fall (104 to 134 cuts at tt). A guard that does
+    not chatter (issue 17) and gates that do not conduct at mid-rail (issue 23, note 111) are
+    the cure, not a setting. With item 1 alone make test is still over its 120 CPU-minutes.
