@@ -74,7 +74,9 @@ model_gap are met at every corner, but model_peak (117 to 211 mV) and model_ask 
 miss, and the model fault is not caught (under the slipped divider the transistors' ASK deck
 stops the solver, so its row is not measured). CI is over its 120 CPU-minute bound on this guard (design notes 95
 and 112): the CI of cf67130 did not finish within its 7200 s; powerup's largest step is now
-0.5 us (half its time), and looser solver settings elsewhere stopped the solver in power-ups. The
+0.5 us (half its time), and looser solver settings elsewhere stopped the solver in power-ups;
+a clean-clone CI of 83873f7 on an 8-core machine still took 7398 s, its ask runs 45% of the
+decks' time. The
 datasheet's two fast-event plots are not redrawn and `make records` was not rerun with the
 guard. The cut's comparator has no planted slip yet (fault_guard_cut_slip). fault_logic is not
 applicable (the specification asks for no logic). The production trim (issues 13 and 14) is
