@@ -31,7 +31,7 @@ xrg vr rg_in rng 0 tb_drv
 
 .control
 save v(vrect) v(en) v(xdut.gg)
-* largest step 0.5 us: half the time of 50 ns; peaks within 5 mV, ripples within 0.15 mV (design note 112)
+* largest step 0.5 us: half the time of 50 ns, peaks within 5 mV (design note 112)
 tran 10n $&tend 0 0.5u
 let vmax_v = 1e6
 let ripple_mv = 1e6

@@ -68,7 +68,8 @@ current drawn just under the limit (under_iq, hold_10u), come from the gates aft
 comparator; a guard with those gates limited met all three (branch crowbar-limit) but did not
 land, because the model's guard then cycles at ff (design note 111). A fast power-up rings as the bias comes
 ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met (at most 3.590 V, ff 0 C,
-1 us ramp, signoff sim of powerup with its 0.5 us largest step), over its 3.30 V stretch. The real-number model's guard was rewritten as the three statements and
+1 us ramp, clean-clone CI of 83873f7), over its 3.30 V stretch. The real-number model's
+guard was rewritten as the three statements and
 is fitted from the guard's block deck: model_agreement (0.038 to 0.157 mV), model_vlim and
 model_gap are met at every corner, but model_peak (117 to 211 mV) and model_ask (71 to 89 mV)
 miss, and the model fault is not caught (under the slipped divider the transistors' ASK deck

@@ -1006,7 +1006,8 @@ commit or branch named.
        296 s against 967, 1204 and 665 s. At all 24 points the peaks moved by at most 4.8 mV
        (3.0356 to 3.5899 V against 3.0356 to 3.5896 V), the ripples by at most 0.15 mV and
        the ring by at most 11 mV (837 against 848 mV, tt 70 C, 1 us); the same points miss
-       each row. Kept: it also halves the guard's planted fault, which reruns these 24 runs.
+       each row. Kept: it also shortens the guard's planted fault, which reruns these 24 runs (that fault's
+       runs were not timed with the old step).
     2. reltol 1e-3 in the ask deck: 8.7 against 15.3 minutes (tt RANGE 1 70 C), but at ss 0 C
        RANGE 0 and 1 stopped the solver at 0.20 and 0.18 ms, in the power-up; with trtol 7 as
        well, tt stopped at 0.17 ms. Not kept.
@@ -1026,8 +1027,8 @@ commit or branch named.
     8. The clean-clone CI of 83873f7 (this machine, make test, -j 8, empty HOME) exited 0 after
        7398 s, over the 7200 s, with 45256 s of user CPU time. Its faults took 1914 s, the last
        of them guard_mirror_slip, whose 24 powerup runs on its 2 cores run with the up path
-       dead (VRECT to 10.5 V). Its spec part took 5216 s, and its decks 37408 s in all (tools/bench_times.py): ask 16726 s for 12
-       runs (858 to 2487 s; the longest two at ff RANGE 1, where VRECT cycles after the 10 uA
+       dead (VRECT to 10.5 V). Its spec part took 5216 s, and its decks 37408 s in all
+       (tools/bench_times.py): ask 16726 s for 12 runs (858 to 2487 s; the longest two at ff RANGE 1, where VRECT cycles after the 10 uA
        bursts, 2368 and 2487 s), field_step 3734 s for 4, under 3357 s for 48, model 3316 s
        for 6, vlim 2166, loop 2062, function 1773, powerup 1120, slew 1053, hold10u 537, regain
        515, startup 370, loadreg 351, drop 241, peak 62, iq 25. signoff starts the runs in the
@@ -1036,11 +1037,11 @@ commit or branch named.
        cores. With the ask and field-step rows first among the project's rows, the part would
        still take the decks' 37408 s over 8 cores, 78 minutes: at most 9 minutes less. Not done.
     9. This machine's speed changes through the day: the same powerup deck (tt, 70 C, 1 us, the
-       50 ns step) took 57.8 s of analysis at 05:35 with six other runs beside it and 99.3 s at
-       08:02 with two, so the times in this note hold for their own hour only.
+       50 ns step) took 57.8 s of analysis at 05:35 and 99.3 s at 08:02, with fewer other runs
+       beside it at the later time, so the times in this note hold for their own hour only.
     Cause: every looser setting stopped some run in the power-up, 0.13 to 0.25 ms into the
-    ramp, where the bias starts; the steps that cost are the guard's cut-release chatter in the
-    1 and 5 mA bursts and after field_step's fall (104 to 134 cuts at tt). A guard that does
+    ramp, where the bias starts; the steps that cost lie in the guard's cut-release chatter in
+    the 1 and 5 mA bursts (76% of an ask run's steps in those five bursts, tt RANGE 1 70 C, with reltol 1e-3) and after field_step's fall (104 to 134 cuts at tt). A guard that does
     not chatter (issue 17) and gates that do not conduct at mid-rail (issue 23, note 111) are
     the cure, not a setting: the ask runs are 45% of the decks' time, and its two longest and
     under's slowest runs are the cycle of note 111. With item 1 alone make test is still over
