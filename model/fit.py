@@ -209,15 +209,31 @@ def bias(t, v, enb, ibn, ib, ia, ish, ig=None, t_rise=1e-6, t_hold=301e-6, t_dow
     return max(release - t_up, 0.0), vwork, table
 
 
-def step_rate(t, out, start, stop, rising, level):
-    """dOUT/dt after a step at start, as the model's gate needs it: the mean rate from start to
-    OUT passing level (the rise from OUT low to the shunt's conduction, the fall from 1.2 V to
-    its cut-off, delays included), or over the whole window if OUT doesn't get there."""
+def step_rate(t, out, start, stop, rising, level, tz=0.0):
+    """The integrator's rate after a step at start, as the model's gate needs it: OUT's move
+    from start to OUT passing level (the rise from OUT low to the shunt's conduction, the fall
+    from 1.2 V to its cut-off, delays included), or over the whole window if OUT doesn't get
+    there, over that time plus tz (the gate leads the integrator by tz times its rate)."""
     begin = at(t, out, start)
     reached = crossing(t, out, level, rising, start=start, stop=stop)
     if reached is not None and reached > start:
-        return (level - begin) / (reached - start)
-    return (at(t, out, stop) - begin) / (stop - start)
+        return (level - begin) / (reached - start + tz)
+    return (at(t, out, stop) - begin) / (stop - start + tz)
+
+
+def lead(t, out, nz, n1, start=100e-6, step=10e-9):
+    """tz of OUT = NZ + tz d(NZ - N1)/dt on the amp deck: the compensation's Rz times Cc (NZ
+    its node between them, N1 stage 2's input), least squares on an even grid from start."""
+    t = np.asarray(t, float)
+    grid = np.arange(start, t[-1], step)
+    if len(grid) < 3:
+        raise Failed("the amp deck is too short to read the zero")
+    o, z, n = (np.interp(grid, t, np.asarray(y, float)) for y in (out, nz, n1))
+    rate = np.gradient(z - n, grid)
+    tz = float(np.sum((o - z) * rate) / np.sum(rate * rate)) if np.any(rate) else 0.0
+    if not tz > 0:
+        raise Failed(f"OUT leads NZ by {tz:g} s times Cc's rate: no compensation zero to read")
+    return tz
 
 
 RISES = ((3e-3, 100e-6), (10e-3, 150e-6), (40e-3, 60e-6), (150e-3, 30e-6))
@@ -271,36 +287,35 @@ def amp_schedule(vnom, vg1=0.85):
     return ph, tgt, vst, now, phases
 
 
-def falling_boost(t, out, e, wu, start, stop):
-    """The downward adaptive current's rate on one fall step of error -e (e > 0): OUT's mean
-    fall from the step over BOOST_SPAN or its first BOOST_DROP, whichever comes first, less the
-    integrator's own wu e; never below zero."""
+def falling_boost(t, out, e, wu, start, stop, tz=0.0):
+    """The downward adaptive current's rate on one fall step of error -e (e > 0): OUT's fall
+    from the step over BOOST_SPAN or its first BOOST_DROP, whichever comes first, over that time
+    plus tz (the gate's lead), less the integrator's own wu e; never below zero."""
     begin = at(t, out, start)
     end = min(stop, start + BOOST_SPAN)
     reached = crossing(t, out, begin - BOOST_DROP, False, start=start, stop=end)
     span = (reached if reached is not None and reached > start else end) - start
-    return max((begin - at(t, out, start + span)) / span - wu * e, 0.0)
+    return max((begin - at(t, out, start + span)) / (span + tz) - wu * e, 0.0)
 
 
-def trip(t, out, e, wu, start, stop, boost=0.0):
+def trip(t, out, e, wu, start, stop, boost=0.0, tz=0.0):
     """(1/T, collapse rate) of the fast pull-down on one fall step of error -e (e > 0), OUT
     from about 1.2 V: it trips once OUT is TRIP_DROP under the line of the integrator's own
-    fall with its falling boost, wu e + boost, and then collapses; T is the time from the step
-    to the trip, the collapse rate the mean rate from there to FALL_TO beyond that line's.
-    (0, 0) if it doesn't trip within the window, or falls no faster than the line after."""
+    fall with its falling boost, wu e + boost (OUT tz times that ahead of it), and then
+    collapses; T is the time from the step to the trip, the collapse rate the mean rate from
+    there to FALL_TO beyond that line's (the collapse's own lead is in OUT by then). (0, 0) if
+    it doesn't trip within the window, or falls no faster than the line after."""
     t, out = np.asarray(t, float), np.asarray(out, float)
     begin = at(t, out, start)
-    below = out - (begin - (wu * e + boost) * (t - start))
+    line = wu * e + boost
+    below = out - (begin - line * (t - start + tz))
     tripped = crossing(t, below, -TRIP_DROP, False, start=start, stop=stop)
     if tripped is None or tripped <= start:
         return 0.0, 0.0
     level = at(t, out, tripped)
     reached = crossing(t, out, FALL_TO, False, start=tripped, stop=stop)
-    if reached is not None and reached > tripped:
-        rate = (level - FALL_TO) / (reached - tripped)
-    else:
-        rate = (level - at(t, out, stop)) / (stop - tripped)
-    rate -= wu * e + boost
+    end = reached if reached is not None and reached > tripped else stop
+    rate = (level - at(t, out, end)) / (end - tripped) - line
     if rate <= 0:                    # the boost grew, no faster after the drop: no trip
         return 0.0, 0.0
     return 1 / (tripped - start), rate
@@ -317,13 +332,14 @@ def boost_cap(fall, e, boost, current):
     return (full if boost >= 0.9 * full else boost) / current
 
 
-def amplifier(t, out, err, phases, drain=None):
+def amplifier(t, out, err, phases, drain=None, tz=0.0):
     """(vos, wu, rise table, fall table, cap) from the amp deck: vos the mean error at balance;
     wu 1/tau of OUT's answer to the target's 4 mV step (the loop OUT -> VFB has gain 1, so
-    dOUT/dt = wu (VFB - VREF - vos) gives tau = 1/wu); each rise step's rate less wu e as the
-    rising boost; each fall step's falling boost and its trip of the fast pull-down (1/T and
-    its collapse rate); the boost's cap per ampere from the step at the 1 mA gate (boost_cap),
-    drain giving the main shunt's current at a gate voltage."""
+    dOUT/dt = wu (VFB - VREF - vos) gives tau = 1/wu; the gate's lead moves it by wu tz, under
+    0.1%); each rise step's rate less wu e as the rising boost; each fall step's falling boost
+    and its trip of the fast pull-down (1/T and its collapse rate); the boost's cap per ampere
+    from the step at the 1 mA gate (boost_cap), drain giving the main shunt's current at a gate
+    voltage. Every rate is the integrator's, OUT leading it by tz times it (lead())."""
     b0, b1 = phases["balance"]
     vos = window_mean(t, err, b0, b1)
     w0, w1 = phases["wu"]
@@ -337,7 +353,7 @@ def amplifier(t, out, err, phases, drain=None):
     rise = []
     for _, start, stop in phases["rise"]:
         e = window_mean(t, err, start + 1e-6, stop) - vos
-        rate = step_rate(t, out, start, stop, True, RISE_TO)
+        rate = step_rate(t, out, start, stop, True, RISE_TO, tz)
         if e <= 0:
             raise Failed(f"a rise step gave error {e:g} V")
         rise.append((e, max(rate - wu * e, 0.0)))
@@ -346,8 +362,8 @@ def amplifier(t, out, err, phases, drain=None):
         e = vos - window_mean(t, err, start + 1e-6, stop)
         if e <= 0 or at(t, out, start) < 1.0:
             raise Failed(f"a fall step gave error {-e:g} V from OUT at {at(t, out, start):g} V")
-        boost = falling_boost(t, out, e, wu, start, stop)
-        fall.append((e, boost) + trip(t, out, e, wu, start, stop, boost))
+        boost = falling_boost(t, out, e, wu, start, stop, tz)
+        fall.append((e, boost) + trip(t, out, e, wu, start, stop, boost, tz))
     if not any(row[2] > 0 for row in fall):
         raise Failed("the fast pull-down never tripped, not even at the largest fall step")
     cap = 0.0
@@ -356,7 +372,7 @@ def amplifier(t, out, err, phases, drain=None):
         e = vos - window_mean(t, err, start + 1e-6, stop)
         if e <= 0:
             raise Failed(f"the cap step gave error {-e:g} V")
-        cap = boost_cap(fall, e, falling_boost(t, out, e, wu, start, stop), drain(at(t, out, start)))
+        cap = boost_cap(fall, e, falling_boost(t, out, e, wu, start, stop, tz), drain(at(t, out, start)))
     return vos, wu, rise, fall, cap
 
 
@@ -851,7 +867,7 @@ def write_par(path, head, p):
     lines = [f"# {line}" for line in head]
     lines += [f"RATIO0 {p['ratio'][0]:.9g}", f"RATIO1 {p['ratio'][1]:.9g}", f"RDIV {p['rdiv']:.6g}",
               f"VOS {p['vos']:.6g}", f"WU {p['wu']:.6g}", f"VWORK {p['vwork']:.6g}",
-              f"TSTART {p['tstart']:.6g}", f"TREL {release(p['fall']):.6g}", f"FCAP {p['fcap']:.6g}"]
+              f"TSTART {p['tstart']:.6g}", f"TREL {release(p['fall']):.6g}", f"FCAP {p['fcap']:.6g}", f"TZ {p['tz']:.6g}"]
     lines += [f"RISE {e:.6g} {b:.6g}" for e, b in p["rise"]]
     lines += [f"FALL {e:.6g} {b:.6g} {r:.6g} {c:.6g}" for e, b, r, c in p["fall"]]
     lines += [f"IQ {v:.4g} {ib:.6g} {ia:.6g}" for v, ib, ia in p["iq"]]
@@ -952,8 +968,9 @@ def main():
     ph, tgt, vst, tstop, phases = amp_schedule(vnom, vg1)
     body = deck("amp").replace("@ph@", pwl(ph)).replace("@tgt@", pwl(tgt)).replace("@vst@", pwl(vst))
     spice("amp", body.replace("@tstop@", f"{tstop:.9g}"), {"vnom": vnom}, where)
-    a = read_table(os.path.join(where, "amp.dat"), ["t", "out", "err", "ph"])
-    p["vos"], p["wu"], p["rise"], p["fall"], p["fcap"] = amplifier(a["t"], a["out"], a["err"], phases, drain)
+    a = read_table(os.path.join(where, "amp.dat"), ["t", "out", "err", "ph", "nz", "n1"])
+    p["tz"] = lead(a["t"], a["out"], a["nz"], a["n1"])
+    p["vos"], p["wu"], p["rise"], p["fall"], p["fcap"] = amplifier(a["t"], a["out"], a["err"], phases, drain, p["tz"])
     vr, fb, ph, tgt, tstop, events = guard_schedule(vnom, {"off": -1.0, "g1": vg1, "g5": vg5}, p["ratio"][rng])
     body = deck("guard")
     for name, points in (("vr", vr), ("fb", fb), ("ph", ph), ("tgt", tgt)):
@@ -969,7 +986,7 @@ def main():
 
     # 3-4. the model and the transistors on the same stimuli
     shown = {"ratio": p["ratio"][rng], "rdiv_mohm": p["rdiv"] / 1e6, "vos_mv": p["vos"] * 1e3,
-             "gbw_khz": p["wu"] / 2 / math.pi / 1e3, "vwork_v": p["vwork"], "tstart_us": p["tstart"] * 1e6,
+             "gbw_khz": p["wu"] / 2 / math.pi / 1e3, "tz_us": p["tz"] * 1e6, "vwork_v": p["vwork"], "tstart_us": p["tstart"] * 1e6,
              "fcap": p["fcap"], "guard_eps1_mv": p["guard"]["eps_g1"] * 1e3, "guard_hys1_mv": p["guard"]["hys_g1"] * 1e3,
              "guard_eps5_mv": p["guard"]["eps_g5"] * 1e3, "guard_hys5_mv": p["guard"]["hys_g5"] * 1e3,
              "guard_qcut_fc": p["guard"]["qcut"] * 1e15, "guard_qrel_fc": p["guard"]["qrel"] * 1e15,

@@ -5,8 +5,8 @@
 // Its parameters come from block simulations at one corner (model/fit.py writes the file
 // named by +par=...): the divider's ratio and resistance, the bias's working VRECT and start-up
 // time, each block's supply current against VRECT, the amplifier's offset, unity-gain rate,
-// adaptive boosts and fast pull-down trip, the shunt's drain current over VGS and VDS with the
-// guard section's share of it, and the guard's cut, freeze and up path.
+// adaptive boosts, fast pull-down trip and compensation zero, the shunt's drain current over
+// VGS and VDS with the guard section's share of it, and the guard's cut, freeze and up path.
 module vistaglimiter #(parameter real DT = 20e-9) (
   input  wire tick,        // the limiter steps on its rising edge, the node on its falling edge
   input  real vrect,       // V
@@ -38,6 +38,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real tstart;                      // s, from VRECT reaching vwork (or EN rising) to the amplifier's release
   real trel;                        // s, the fast pull-down's trip node empties in this
   real fcap;                        // 1/(s Ohm): the falling boost's cap per ampere of shunt current (V/s per A)
+  real tz;                          // s: Rz Cc, the gate leads the integrator by tz times its rate
   integer nrise, nfall, niq, ngs, nds, nsh;
   real rise_e [0:NMAX-1], rise_b [0:NMAX-1];   // error (V) -> adaptive boost of dVG/dt (V/s)
   real fall_e [0:NMAX-1], fall_b [0:NMAX-1], fall_r [0:NMAX-1], fall_c [0:NMAX-1];
@@ -67,7 +68,8 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   real last_change;                 // s, SW's last change
 
   // ---- state
-  real g;                           // the gate
+  real g;                           // V, the integrator: Cc's plate on the gate's side (NZ)
+  real gate;                        // V, the gate: g + tz dg/dt, through the zero's Rz
   real t_ready;                     // s: the restarting bias releases the amplifier then
   reg  bias_ok;
   real now, vlast;
@@ -246,7 +248,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     reg [8*32-1:0] name;
     real a, b, c, d;
     nrise = 0; nfall = 0; niq = 0; ngs = 0; nds = 0; nsh = 0;
-    rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; fcap = -1; dgs = 0; dds = 0;
+    rdiv = -1; wu = -1; tstart = -1; vwork = -1; trel = -1; fcap = -1; tz = -1; dgs = 0; dds = 0;
     ratio[0] = -1; ratio[1] = -1; vos = 1e9;
     eps1 = 1e9; hys1 = -1; irep1 = -1; eps5 = 1e9; hys5 = -1; irep5 = -1; qcut = -1; qrel = -1; ifloor = -1; nrep = -1; tfrz = -1; tfree = -1; pd = -1;
     kon = 1e9; ton = -1; kc = -1; k0 = -1; ka = -1; kb = -1; kup = -1; dup = 1e9; sup = -1; leak = -1;
@@ -269,6 +271,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
           "TSTART": got = $fscanf(fd, "%g", tstart);
           "TREL":   got = $fscanf(fd, "%g", trel);
           "FCAP":   got = $fscanf(fd, "%g", fcap);
+          "TZ":     got = $fscanf(fd, "%g", tz);
           "RISE":   begin got = $fscanf(fd, "%g %g", a, b); rise_e[nrise] = a; rise_b[nrise] = b; nrise = nrise + 1; end
           "FALL":   begin
                       got = $fscanf(fd, "%g %g %g %g", a, b, c, d);
@@ -315,7 +318,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       end
     end
     $fclose(fd);
-    if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 || fcap < 0 ||
+    if (ratio[0] <= 0 || ratio[1] <= 0 || rdiv <= 0 || wu <= 0 || vwork <= 0 || tstart < 0 || trel <= 0 || fcap < 0 || tz <= 0 ||
         vos > 1 || nrise < 1 || nfall < 1 || niq < 2 || ngs < 2 || dgs <= 0 || dds <= 0 || nsh < 2)
       $fatal(1, "model: a parameter is missing from %0s", path);
     if (eps1 > 1 || hys1 < 0 || eps5 > 1 || hys5 < 0 || irep1 <= 0 || irep5 <= irep1 || qcut <= 0 || qrel <= 0 || ifloor <= 0 || nrep <= 0 || tfrz <= 0 || tfree <= 0 || pd < 0 ||
@@ -335,7 +338,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   end
 
   initial begin
-    g = 0.0; vg = 0.0; bias_ok = 1'b0; t_ready = -1.0; now = 0.0; vlast = 0.0; ptrip = 0.0;
+    g = 0.0; gate = 0.0; vg = 0.0; bias_ok = 1'b0; t_ready = -1.0; now = 0.0; vlast = 0.0; ptrip = 0.0;
     q = 0.0; gq = 0.0; vgg = 0.0; cut = 1'b0; frz = 1'b0; hp = 0; nhist = 0; dip = 0.0; was_cut = 1'b0;
     deciding = 1'b0; charge = 0.0; held_for = 0.0; free_for = 0.0;
     e_at = 1e9; up = 0.0; last_change = -1.0;
@@ -343,7 +346,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
   end
 
   always @(posedge tick) begin : step
-    real err, rate, tr, i_d, g_ds, i_g, g_g, off, irep, e0, e1, level, from, bias, need, flip, fall, f;
+    real err, rate, tr, i_d, g_ds, i_g, g_g, off, irep, e0, e1, level, from, bias, need, flip, fall, f, g0;
     now = now + DT;
     // the bias: lost below its working VRECT or with EN low; released tstart after it returns
     if (!en || vrect < vwork) begin
@@ -359,7 +362,7 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     // comparator, biased by the replica, ID(GSH) / nrep, and its floor, has moved qcut (qrel)
     // since VFB passed the level. VRECT ran from vlast (at now - 2 DT) to vrect (at now - DT).
     i_d = 0.0; g_ds = 0.0;
-    if (vrect > 0.0) shunt(g, vrect, i_d, g_ds);
+    if (vrect > 0.0) shunt(gate, vrect, i_d, g_ds);
     irep = i_d / nrep;
     if (!bias_ok) begin
       if (!cut) mark(now - DT, 1'b1);
@@ -403,7 +406,9 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     // currents' boosts, the rising one above VREF, the falling one below (capped by fcap times
     // the shunt's current, which its replica copies); below, the fast pull-down's trip node
     // charges at 1/T(-e) and, once tripped, takes the gate down at its collapse rate. FRZ holds
-    // all of it; cut and not frozen, the gate also falls at pd
+    // all of it; cut and not frozen, the gate also falls at pd. The gate is the integrator
+    // plus the zero's Rz times Cc's current: VG = g + tz dg/dt; ENB's clamp holds it at 0 V,
+    // and the integrator then empties through Rz, dg/dt = -g / tz
     err = ratio[range_sel] * vrect - vref - vos;
     if (!frz) begin
       tr = err < 0.0 ? on_grid(-err, 1) : 0.0;
@@ -411,9 +416,8 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       if (ptrip < 0.0) ptrip = 0.0;
       if (ptrip > 1.0) ptrip = 1.0;
     end
-    if (!bias_ok)
-      rate = -pull[NE-1];                      // held low: ENB's clamp, or no bias at all
-    else if (frz)
+    g0 = g;
+    if (!bias_ok || frz)
       rate = 0.0;
     else begin
       rate = wu * err;
@@ -425,9 +429,13 @@ module vistaglimiter #(parameter real DT = 20e-9) (
       end
       if (cut) rate = rate - pd;
     end
-    g = g + rate * DT;
+    if (!bias_ok) g = g * $exp(-DT / tz);     // held low: ENB's clamp, or no bias at all
+    else g = g + rate * DT;
     if (g < 0.0) g = 0.0;
     if (g > vrect) g = (vrect > 0.0) ? vrect : 0.0;
+    gate = bias_ok ? g + tz * (g - g0) / DT : 0.0;
+    if (gate < 0.0) gate = 0.0;
+    if (gate > vrect) gate = (vrect > 0.0) ? vrect : 0.0;
 
     // the shunt: the main devices for the step's share with SW high, their gate dipping by
     // kon as the switch closes again (decaying in ton); the guard section at GG (at GG = 0 its
@@ -436,10 +444,10 @@ module vistaglimiter #(parameter real DT = 20e-9) (
     was_cut = cut;
     dip = dip * $exp(-DT / ton);
     i_d = 0.0; g_ds = 0.0; i_g = 0.0; g_g = 0.0;
-    if (vrect > 0.0) shunt(g - dip, vrect, i_d, g_ds);
+    if (vrect > 0.0) shunt(gate - dip, vrect, i_d, g_ds);
     if (vrect > 0.0 && gq > 0.0) shunt(gq, vrect, i_g, g_g);
     i_d = i_d * (1.0 - off); g_ds = g_ds * (1.0 - off);
-    vg = g; vgg = gq;
+    vg = gate; vgg = gq;
     if (gq > 0.0) begin i_g = share(gq) * i_g; g_g = share(gq) * g_g; end
     id = i_d + i_g; gds = g_ds + g_g;
     iq = iq_of(vrect, en) + irep;

@@ -130,6 +130,19 @@ def test_step_rate_both_directions():
     assert fit.step_rate(t, fall, 0, 100e-6, False, 0.3) == pytest.approx(-2e4 * 1e0, rel=1e-3)
     slow = 1.2 - t * 100.0                              # never reaches 0.3: the window's mean
     assert fit.step_rate(t, slow, 0, 100e-6, False, 0.3) == pytest.approx(-100.0, rel=1e-3)
+    # OUT 2 us ahead of the integrator: the same move in its time plus tz
+    assert fit.step_rate(t, rise, 0, 100e-6, True, 0.9, tz=2e-6) == pytest.approx(0.9 / 21e-6, rel=1e-3)
+
+
+def test_lead_known_and_none():
+    t = np.linspace(0, 400e-6, 40001)
+    x = 0.5 + 0.3 * np.sin(2 * np.pi * t / 50e-6) + np.where(t > 300e-6, 0.2 * (t - 300e-6) / 1e-6, 0)
+    n1 = 0.46 + 0.02 * np.sin(2 * np.pi * t / 7e-6)   # stage 2's input moves NZ, not Cc's charge
+    nz = x + n1
+    out = nz + 2.3e-6 * np.gradient(x, t)
+    assert fit.lead(t, out, nz, n1) == pytest.approx(2.3e-6, rel=1e-3)
+    with pytest.raises(fit.Failed):
+        fit.lead(t, nz, nz, n1)                         # OUT on NZ: no zero
 
 
 def trip_time(e):
@@ -197,6 +210,29 @@ def test_amplifier_known():
             assert rate == pytest.approx(1 / seen, rel=0.02) and collapse == pytest.approx(1e6 * e, rel=0.02)
     # the cap step: 2e7 V/s/A at 1 mA, 20 V/ms against the 93 V/ms that 100 mV asks
     assert cap == pytest.approx(2e7, rel=0.02)
+
+
+def test_amplifier_with_the_gate_ahead_finds_the_integrators_rates():
+    # OUT = G + tz dG/dt: the rates of G, read on OUT with tz, as those read on G alone (the
+    # cap step from the 1 mA gate is a mean over its first 2 us, which the lead's edge blurs)
+    t, g, err, phases = amp_waveforms()
+    out = g.copy()
+    for _, start, stop in phases["rise"] + phases["fall"] + [phases["cap"], (0,) + phases["wu"]]:
+        inside = (t > start + 1e-9) & (t < stop)         # the lead within each step, not on its jumps
+        out[inside] += 0.5e-6 * np.gradient(g[inside], t[inside])
+    plain, led = fit.amplifier(t, g, err, phases, drain), fit.amplifier(t, out, err, phases, drain, 0.5e-6)
+    assert led[1] == pytest.approx(plain[1], rel=0.03)            # a fixed exponential: the lead's jump, wu tz
+    assert [r[1] for r in led[2]] == pytest.approx([r[1] for r in plain[2]], rel=0.05, abs=200)
+    for mine, theirs in zip(led[3], plain[3]):
+        if mine[0] < 1.0:                                # at 1 V the trip comes within the boost's 50 mV
+            assert mine[1] == pytest.approx(theirs[1], rel=0.05, abs=200), mine[0]
+        collapse = 1e6 * mine[0]
+        if trip_time(mine[0]) is not None and 0.5e-6 * collapse < fit.TRIP_DROP:
+            # seen TRIP_DROP under the line sooner by the collapse's own lead (past it, the lead's
+            # step is itself the crossing and part of the read collapse)
+            seen = trip_time(mine[0]) + (fit.TRIP_DROP - 0.5e-6 * collapse) / collapse
+            assert mine[2] == pytest.approx(1 / seen, rel=0.03), mine[0]
+            assert mine[3] == pytest.approx(theirs[3], rel=0.05), mine[0]
 
 
 def test_amplifier_cap_not_seen_keeps_its_bound():
@@ -585,7 +621,7 @@ def model_par(tmp_path, guard, still=False):
          "tstart": 20e-6, "rise": [(0.01, 0.0)] if still else [(0.01, 1e3), (0.04, 4e4)],
          "fall": ([(0.01, 0.0, 0.0, 0.0), (1.4, 0.0, 1e-3, 0.0)] if still
                   else [(0.04, 3e4, 0, 0), (0.1, 9e4, 6e4, 4e5), (0.3, 2.9e5, 1.5e5, 9e5)]),
-         "fcap": 0.0 if still else 2e7,
+         "fcap": 0.0 if still else 2e7, "tz": 2e-6,
          "iq": [(0.05 * k, 40e-9, 100e-9) for k in range(60)], "share": [(0.3 + 0.1 * k, 0.5 + 0.01 * k) for k in range(30)],
          "guard": dict(guard, kon=0.2, ton=0.3e-6), "shunt": fit.shunt_grid(vgs, vds, square_law(vgs, vds))}
     p["iq"][0] = (0.0, 0.0, 0.0)
@@ -596,8 +632,8 @@ def model_par(tmp_path, guard, still=False):
 
 @pytest.fixture(scope="module")
 def guard_run(tmp_path_factory):
-    """The Icarus model on tests/cases/guard_tb.sv: each step's VRECT, gate, GG, cut, FRZ and
-    SW's last change."""
+    """The Icarus model on tests/cases/guard_tb.sv: each step's VRECT, gate, GG, cut, FRZ, SW's
+    last change and the amplifier's integrator."""
     where = tmp_path_factory.mktemp("guard")
     par, table = model_par(where, GUARD_P, still=True)
     vvp = where / "g.vvp"
@@ -605,7 +641,7 @@ def guard_run(tmp_path_factory):
                     os.path.join(HERE, "cases", "guard_tb.sv")], check=True)
     out = subprocess.run(["vvp", "-n", str(vvp), f"+par={par}"], capture_output=True, text=True, check=True).stdout
     rows = np.array([[float(x) for x in line.split()[1:]] for line in out.split("\n") if line.startswith("s ")])
-    return dict(zip(("t", "v", "g", "gg", "cut", "frz", "edge"), rows.T)), table
+    return dict(zip(("t", "v", "g", "gg", "cut", "frz", "edge", "gi"), rows.T)), table
 
 
 def edges_of(run):
@@ -649,6 +685,16 @@ def test_model_freeze_per_cut_and_its_pull_down(guard_run):
     # then a release of about 0.9 us does not renew FRZ, one of about 3.8 us does
     assert not frz[(t > 152e-6) & (t < 155e-6)].any() and run["cut"][(t > 152e-6) & (t < 155e-6)].all()
     assert frz[(t > 160e-6) & (t < 165e-6)].all()
+
+
+def test_model_gate_leads_its_integrator_and_is_clamped_until_the_bias(guard_run):
+    run, table = guard_run
+    t, g, gi = run["t"], run["g"], run["gi"]
+    assert np.all(g[t < 19e-6] == 0.0)                                  # ENB's clamp
+    late = (t > 130e-6) & (t < 148e-6)                                  # cut, not frozen: falling at pd
+    assert np.allclose(g[late], gi[late] - 2e-6 * GUARD_P["pd"], atol=1e-9)
+    held = (t > 110e-6) & (t < 120e-6)                                  # frozen: no current in Rz
+    assert np.allclose(g[held], gi[held], atol=1e-12)
 
 
 def test_model_up_path_steps_as_fit_does(guard_run):

@@ -4,6 +4,7 @@ amp: the amplifier's parameters for the model, vgl_bias feeding vgl_amp, vgl_shu
 * Balance (VOS) at OUT = 0.9 V, then a 4 mV step of tgt (the integrator's time constant
 * 1/wu), then steps of vst from OUT at 1.2 V (falling rates), one from OUT at the 1 mA gate
 * (the falling boost's cap) and steps from OUT low (rising rates).
+* OUT leads Cc's node NZ by Rz Cc times d(NZ - N1)/dt: both are written for the zero's tz.
 
 * bench supply, 0 to vnom in 100 us, through 10 Ohm
 Vsup vs 0 dc 0 pwl(0 0 100u {vnom})
@@ -27,10 +28,10 @@ xshunt vrect out 0 vrect 0 vgl_shunt
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vfb) v(vref) v(ph)
+save v(out) v(vfb) v(vref) v(ph) v(xamp.nz) v(xamp.n1)
 tran 0.1u @tstop@ 0 0.5u
 let err = v(vfb) - v(vref)
-wrdata amp.dat v(out) err v(ph)
+wrdata amp.dat v(out) err v(ph) v(xamp.nz) v(xamp.n1)
 echo "amp_done = 1"
 .endc
 .end

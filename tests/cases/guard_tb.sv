@@ -1,4 +1,4 @@
-// The model's guard on a forced VRECT with its gate set to 1 V at 40 and 149 us: each step's gate, GG, cut, FRZ and SW's last change.
+// The model's guard on a forced VRECT with its integrator set to 1 V at 40 and 149 us: each step's gate, GG, cut, FRZ, SW's last change and the integrator.
 `timescale 1ns/1ps
 module guard_tb;
   localparam real DT = 20e-9;
@@ -31,7 +31,7 @@ module guard_tb;
       vrect = level(t);
       if ((t >= 40e-6 && t < 40e-6 + DT) || (t >= 149e-6 && t < 149e-6 + DT)) dut.g = 1.0;
       tick = 1; #(DT * 0.5e9) tick = 0; #(DT * 0.5e9);
-      $display("s %.17e %.17e %.17e %.17e %0d %0d %.17e", t, vrect, vg, vgg, cut, frz, dut.last_change);
+      $display("s %.17e %.17e %.17e %.17e %0d %0d %.17e %.17e", t, vrect, vg, vgg, cut, frz, dut.last_change, dut.g);
       t = t + DT;
     end
     $finish;

@@ -209,14 +209,17 @@ its parameters from a file that the model bench writes at each corner and RANGE:
   linearised in V;
 - quiescent current: IQ(V) = V/RDIV + IBIAS(V) + I2(V) while EN is high, tables from the bias
   deck's VRECT ramp every 50 mV;
-- the amplifier as an integrator of the VFB error e = ratio x V - VREF - VOS: dVG/dt = wu e
+- the amplifier as an integrator of the VFB error e = ratio x V - VREF - VOS: dG/dt = wu e
   near balance (wu = 2 pi GBW), plus the rising adaptive current's boost when e > 0, a table
   against e measured on vgl_amp with its real bias and shunt as the mean rate from a step to
   the shunt's conduction (to 0.9 V); below balance the falling boost, a table against -e read
   as OUT's first 50 mV (or 2 us) from 1.2 V, capped by fcap times the shunt's current (a fall
   step from the 1 mA gate), and the fast pull-down, whose trip node charges at 1/T(e) and,
   once tripped, takes the gate down at its collapse rate, both read on the same fall steps;
-  FRZ holds all of it;
+  FRZ holds all of it. The gate leads the integrator through the compensation's zero resistor:
+  VG = G + tz dG/dt, tz = Rz Cc read on the same deck as OUT - NZ against Cc's rate
+  d(NZ - N1)/dt, so each step's rate is its move over its time plus tz;
+  ENB's clamp holds VG at 0 V while G empties through Rz;
 - the shunt's ID(VGS, VDS) from its own sweep (log ID interpolated in VGS, linear in VDS),
   the guard section's current a share of it at GG (0.50 in weak inversion to 0.63 where
   the main devices carry 5 mA, at tt), the main devices' gate dipping as their source switch closes again;
