@@ -44,7 +44,8 @@ Rpar pvnom 0 1
 
 .control
 save v(vrect) i(vsense) v(pvnom) v(vref) v(xdut.vfb) v(xdut.sw)
-tran 1u 10.5m 0 2u
+* largest step 0.5 us: on 2 us the slow world's cut stopped the solver (design note 113)
+tran 1u 10.5m 0 0.5u
 let vn = v(pvnom)[0]
 let misses = 0
 meas tran c1 avg i(vsense) from=0.8m to=1.0m

@@ -558,7 +558,8 @@ LEVELS = ("off", "g1", "g5")     # GSH for the delay events: the amplifier low, 
 DELAY_RATE = 0.4e6       # V/s of VFB: the delay events' edges (VRECT 1 V/us at RANGE 1)
 DELAY_DEPTH = 0.3        # V: VFB under VREF in a delay event (at the 5 mA gate eps is over 0.1 V)
 DELAY_OVER = 0.05        # V: VFB over VREF after it, as after a rise past the limit
-DELAY_HOLD = {"off": 40e-6, "g1": 8e-6, "g5": 8e-6}   # s: a delay event's cut (on the floor alone, us)
+DELAY_HOLD = {"off": 100e-6, "g1": 8e-6, "g5": 8e-6}  # s: a delay event's cut (at "off" SW falls on its
+                                                       # driver's 20 nA floor, tens of us)
 DELAY_REST = {"off": 150e-6, "g1": 20e-6, "g5": 20e-6}  # s: after it, for the release, before the gate moves
 LEVEL_RATE, LEVEL_DEPTH = 1e4, 0.3    # V/s, V: the level events' slow edges of VFB
 FREEZE_HOLD = 150e-6     # s: the long cut, past the freeze

@@ -4,7 +4,10 @@
 * VFB < VREF - eps; the comparator is biased by a replica of the main shunt (gate on GSH).
 * FRZ holds the amplifier's integrator from a cut's start for a set cut time, renewed only
 * after a long enough release (planned 25 us and 1.5 us; measured 52 to 61 us and 4.2 to
-* 4.7 us at tt, design note 105). Standby below the limit: under 20 nA (guard_iq).
+* 4.7 us at tt, design note 105). Standby below the limit: under 20 nA (guard_iq). Each gate
+* whose input can rest at mid-rail near the threshold (on D2, NS, FRZB) draws on one side through
+* a limiter, k x the replica plus 8 to 20 nA: bounded there, fast at the shunt's working levels
+* (design note 113).
 .subckt vgl_guard VRECT VSS VREF VFB GSH EN ENB IBN GG SW FRZ
 * ---- slope sense: CD turns a rise of VRECT into a current through XMQ
 XCD VRECT Q cap_cmim w=26u l=26u ; 1 pF: 5 uA at 5 V/us
@@ -36,9 +39,11 @@ XEIP ENI EN VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L, as XEBP
 XEIN ENI EN VSS VSS sg13_hv_nmos w=0.5u l=4u
 XGC GG ENI VSS VSS sg13_hv_nmos w=0.5u l=0.45u ; GG off while disabled (EN low)
 XGH GG C GHS VSS sg13_hv_nmos w=0.5u l=4u ; GG emptied under the threshold; ~1 uA, under the up path's drive (note 94)
-XGHE GHS ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
+XGHE GHS ENBN GHG VSS sg13_hv_nmos w=1u l=0.45u ; only once biased: at power-up GG must guard
+XGHG GHG GSH VSS VSS sg13_hv_nmos w=1u l=0.45u ; and once the loop drives the gate (GSH over ~0.5 V, note 108)
 * ---- comparator: VFB against VREF - eps, tail = replica of the main shunt + a floor
 XRP RP GSH VSS VSS sg13_hv_nmos w=0.5u l=2u ; replica, 1/960: ~4 uA at 5 mA (1/4800 too slow, note 93)
+XRPG RP GG VSS VSS sg13_hv_nmos w=0.5u l=4u ; the guard section's, 1/960: biased while GG carries a power-up (note 108)
 XPRD RP RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; replica diode
 XPRT CT RP VRECT VRECT sg13_hv_pmos w=2u l=2u ; tail, 1 x the replica
 XPFL CT IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; floor 2.5 nA: decides at rest and on the way up
@@ -56,13 +61,18 @@ XC2L D2 RP VRECT VRECT sg13_hv_pmos w=0.5u l=2u ; pull-up, 1/4 of the replica: f
 XC2F D2 IBN VRECT VRECT sg13_hv_pmos w=0.5u l=8u ; and the floor
 XCC2 D2 VSS cap_cmim w=3u l=3u
 * ---- SW = D2 and ENBN, driving the shunt's 120 um source switch (about 0.3 pF) in ns; NS = cut
-XNAP NS D2 VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XNSR NSP RP VRECT VRECT sg13_hv_pmos w=8u l=2u ; NS's cut limiter, 4 x the replica
+XNSF NSP IBN VRECT VRECT sg13_hv_pmos w=2u l=8u ; and 10 nA: D2 resting mid-rail draws no more
+XNAP NS D2 NSP VRECT sg13_hv_pmos w=1u l=0.45u
 XNBP NS ENBN VRECT VRECT sg13_hv_pmos w=1u l=0.45u
 XNAN NS D2 NSN VSS sg13_hv_nmos w=1u l=0.45u
 XNBN NSN ENBN VSS VSS sg13_hv_nmos w=1u l=0.45u
 XCNS NS VSS cap_cmim w=3u l=3u
-XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver
-XSWN SW NS VSS VSS sg13_hv_nmos w=4u l=0.45u
+XSWP SW NS VRECT VRECT sg13_hv_pmos w=8u l=0.45u ; switch driver; the release unlimited (a slow one charged GG)
+XSWN SW NS SWN VSS sg13_hv_nmos w=4u l=0.45u
+XSWR SWN GSH VSS VSS sg13_hv_nmos w=8u l=2u ; driver's cut limiter, 16 x the replica: ~80 uA at 5 mA
+XSWG SWN GG VSS VSS sg13_hv_nmos w=8u l=4u ; and 16 x the guard section's replica
+XSWF SWN NL VSS VSS sg13_hv_nmos w=10u l=8u ; and 20 nA: NS resting mid-rail draws no more
 XCN SW GSH cap_cmim w=4.2u l=4.2u ; 26 fF: offsets the shunt's Cgs at a cut and a release (note 90)
 * ---- release timer RL: charged while released, cleared by a cut; past VT it clears TF
 XRC1 RLS IBN VRECT VRECT sg13_hv_pmos w=3u l=8u ; 15 nA
@@ -79,11 +89,15 @@ XTIP TFB TF VRECT VRECT sg13_hv_pmos w=0.5u l=4u ; long L: TF moves slowly
 XTIN TFB TF VSS VSS sg13_hv_nmos w=0.5u l=4u
 XCTB TFB VSS cap_cmim w=3u l=3u ; 14 fF on TFB, FRZB: bare, FRZ's expiry in a power-up stopped the solver
 * ---- FRZ = NS and TFB
-XFAP FRZB NS VRECT VRECT sg13_hv_pmos w=1u l=0.45u
-XFBP FRZB TFB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
+XFZR FZP RP VRECT VRECT sg13_hv_pmos w=8u l=2u ; FRZB's release limiter, 4 x the replica
+XFZL FZP IBN VRECT VRECT sg13_hv_pmos w=2u l=8u ; and 10 nA; the freeze's onset unlimited (a slow one moved the held gate)
+XFAP FRZB NS FZP VRECT sg13_hv_pmos w=1u l=0.45u
+XFBP FRZB TFB FZP VRECT sg13_hv_pmos w=1u l=0.45u
 XFAN FRZB NS FZN VSS sg13_hv_nmos w=1u l=0.45u
 XFBN FZN TFB VSS VSS sg13_hv_nmos w=1u l=0.45u
 XCFB FRZB VSS cap_cmim w=3u l=3u
 XI7P FRZ FRZB VRECT VRECT sg13_hv_pmos w=1u l=0.45u
-XI7N FRZ FRZB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+XI7N FRZ FRZB F7N VSS sg13_hv_nmos w=0.5u l=0.45u
+XI7R F7N GSH VSS VSS sg13_hv_nmos w=2u l=0.5u ; FRZ's release limiter, 1/60 of the shunt: ~80 uA at 5 mA
+XI7F F7N NL VSS VSS sg13_hv_nmos w=4u l=8u ; and 8 nA
 .ends vgl_guard

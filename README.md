@@ -3,12 +3,11 @@
 A reference-referred shunt voltage limiter for the rectified supply VRECT of a passive UHF
 RFID tag, in IHP SG13G2 on sg13_hv devices. It holds VRECT at 2.50 V (RANGE = 0) or 3.00 V
 (RANGE = 1), set by a ratio of identical rhigh units and the tag's 1.200 V bandgap rather than by
-threshold voltages: VLIM = VREF x 25/n, n = 12 or 10. At 0.9 times the limit it draws only its
-bias, divider and amplifier currents (a few hundred nA, row iq); disabled (EN = 0) it draws no
-shunt current. Within about 110 mV under the limit it does not yet draw almost nothing: there the
-guard's cut comparator rests near its threshold and the gates after it conduct from VRECT, up to
-51.2 uA on average with VRECT cycling 454 mV (rows under_iq and hold_10u, signoff sim at tt, ss
-and ff on b20b2d1; design note 111).
+threshold voltages: VLIM = VREF x 25/n, n = 12 or 10. Below the limit it draws only its bias,
+divider and amplifier currents: a few hundred nA at 0.9 times the limit (row iq), and 0.25 to
+0.63 uA with the source's open-circuit level 30 to 90 mV under the limit (row under_iq, signoff
+sim at tt, ss and ff of this landing's netlist; design notes 111 and 113); disabled (EN = 0) it
+draws no shunt current.
 
 ```
  VRECT ──┬──────────────┬──────────────────────────┬───────────────┬──────────────┐
@@ -56,24 +55,24 @@ simulations of the drawn cells at each corner and is compared with the transisto
 carries the long records (`make records`, doc/records/). The datasheet is
 [doc/datasheet.md](doc/datasheet.md), with its plots in doc/plots/.
 
-What is still open (signoff/pending, which CI prints, says each with its figures and attempts):
-the cut as a level holds a field drop (field_drop_vmin 2.53 to 2.59 V, 0.95 V with the first
-guard) and the 5 mA returns (ask_over_5m 246 to 363 mV), but its comparator cuts about 0.2 us
-after VFB passes eps at 5 V/us, so the lows still dip too far (ask_dip 0.49 to 1.05 V,
-field_step's dips 0.37 to 0.47 V) and the 1 mA returns overshoot (ask_over_1m 0.43 to
-0.68 V); the held gate drifts through a data-0 burst (ask_hold 56 to 98 mV); the 10 uA burst
-leaves VRECT 9 to 12 mV off its level (ask_settle), and at ff RANGE 1 cut and loop cycle
-0.41 to 0.46 V peak to peak after it (ask_ripple, ask_settle up to 151 mV). That cycle, and the
-current drawn just under the limit (under_iq, hold_10u), come from the gates after the cut's
-comparator; a guard with those gates limited met all three (branch crowbar-limit) but did not
-land, because the model's guard then cycles at ff (design note 111). A fast power-up rings as the bias comes
-ready (powerup_ring, powerup_settle at ss 0 C); powerup_peak is met (at most 3.590 V, ff 0 C,
-1 us ramp, clean-clone CI of 83873f7), over its 3.30 V stretch. The real-number model's
-guard was rewritten as the three statements and
-is fitted from the guard's block deck: model_agreement (0.038 to 0.157 mV), model_vlim and
-model_gap are met at every corner, but model_peak (117 to 211 mV) and model_ask (71 to 89 mV)
-miss, and the model fault is not caught (under the slipped divider the transistors' ASK deck
-stops the solver, so its row is not measured). CI is over its 120 CPU-minute bound on this guard (design notes 95
+What is still open (signoff/pending, which CI prints, says each with its figures and attempts;
+figures here from signoff sim at tt, ss and ff of this landing's netlist, extracted):
+the cut as a level holds a field drop (field_drop_vmin 2.44 to 2.52 V, 0.95 V with the first
+guard) and the 5 mA returns (ask_over_5m 335 to 391 mV), but its comparator cuts about 0.2 us
+after VFB passes eps at 5 V/us, so the lows still dip too far (ask_dip 0.56 to 1.13 V,
+field_step's dips 0.48 to 0.50 V) and the 1 mA returns overshoot (ask_over_1m 0.37 to
+0.68 V); the held gate drifts through a data-0 burst (ask_hold 58 to 122 mV); the 10 uA burst
+leaves VRECT 9.1 to 11.7 mV off its level (ask_settle). The gates after the cut's comparator
+draw through limiters (design note 113), so just under the limit the limiter draws almost
+nothing (under_iq, hold_10u) and the cycle after the 10 uA bursts at ff RANGE 1 is gone
+(ask_ripple at most 9.6 mV). A fast power-up rings as the bias comes ready (powerup_ring, 51 to
+422 mV); powerup_settle is met and powerup_peak too (at most 3.379 V, ff 70 C, 1 us ramp), over
+its 3.30 V stretch at tt and ff. The real-number model's guard was rewritten as the three
+statements and is fitted from the guard's block deck, and its gate leads its integrator by the
+amplifier's Rz Cc (design note 114): model_agreement (0.037 to 0.155 mV), model_vlim and
+model_gap are met at every corner, but model_peak (154 to 251 mV) and model_ask (80 to 81 mV)
+miss; the model fault is caught (with the divider slipped the model bench's model_vlim gives
+its sentinel at tt, ss and ff, signoff sim on a patched copy). CI is over its 120 CPU-minute bound on this guard (design notes 95
 and 112): the CI of cf67130 did not finish within its 7200 s; powerup's largest step is now
 0.5 us (half its time), and looser solver settings elsewhere stopped the solver in power-ups;
 a clean-clone CI of 83873f7 on an 8-core machine still took 7398 s, its ask runs 45% of the

@@ -4,10 +4,10 @@ A reference-referred shunt voltage limiter for the rectified supply VRECT of a p
 tag, IHP SG13G2, sg13_hv devices. It holds VRECT at 2.50 V (RANGE = 0) or 3.00 V (RANGE = 1),
 set by a ratio of 25 identical rhigh units against the tag's 1.200 V bandgap:
 VLIM = VREF x 25/n, n = 12 or 10. It is untrimmed. At 0.9 x the limit it draws its divider, bias
-and amplifier currents, about 0.4 uA; disabled, it draws no shunt current. Within about 110 mV
-under the limit it draws more: the guard's cut comparator rests near its threshold and the gates
-after it conduct, up to 51.2 uA on average (row under_iq, signoff sim of the under bench at tt,
-ss and ff on b20b2d1, extracted; design note 111).
+and amplifier currents, about 0.4 uA, and up to the limit no more than 0.63 uA (row under_iq:
+the source's open-circuit level 30 to 90 mV under the limit, signoff sim of the under bench at
+tt, ss and ff of this landing's netlist, extracted; design note 113); disabled, it draws no
+shunt current.
 
 ## Pins
 

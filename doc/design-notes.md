@@ -1046,3 +1046,72 @@ commit or branch named.
     the cure, not a setting: the ask runs are 45% of the decks' time, and its two longest and
     under's slowest runs are the cycle of note 111. With item 1 alone make test is still over
     its 120 CPU-minutes.
+
+## The gates after the cut's comparator bounded (issue 23)
+
+All figures are from `signoff sim` on the whole extracted limiter, on this landing's netlist
+unless a variant is named; the variants were scratch copies of vgl_guard, drawn, extracted and
+run on a short deck outside signoff (the ask bench's data-0 burst at the 5 mA level after a
+power-up, tt RANGE 1 70 C), which gives the highest VRECT after the burst and the held gate's
+largest move (main: 3.318 V and 72 mV).
+
+113. **The gates on D2, NS and FRZB each draw through a limiter on one side, k x the replica
+    plus 8 to 20 nA.** Note 111's cause stands: D2 and NS can rest at mid-rail near the
+    threshold, and every gate that reads them conducts from VRECT. Now NS's pull-up (the cut's
+    side of the NAND on D2) runs from 4 x the replica and 10 nA (XNSR, XNSF); the switch
+    driver's pull-down (the cut) from 1/60 of the main shunt's and of the guard section's
+    current, through NMOS on GSH and GG, and 20 nA on NL (XSWR, XSWG, XSWF); FRZB's pull-up
+    (FRZ's end) from 4 x the replica and 10 nA (XFZR, XFZL); FRZ's pull-down from 1/60 of the
+    main shunt's current and 8 nA (XI7R, XI7F). XRPG (the guard section's replica beside XRP)
+    and XGHG (GG cleared under the threshold only once GSH is over about 0.5 V) are those of
+    note 108. The driver's release, NS's fall and the freeze's onset stay unlimited. Tries on
+    the way:
+    1. Attempt 3 of note 111 (the driver and FRZ limited on the other sides: the release, and
+       the freeze's onset) met hold_10u and under_iq at tt, ss and ff (at most 20.1 mV and
+       0.63 uA), but the 5 mA data-0 burst overshot: ask_over_5m, a met row, 836 mV at tt
+       RANGE 1 70 C, 651 and 970 mV at ff and ss 70 C, ask_hold up to 300 mV. A slower
+       release let VRECT overshoot at each return, the up path charged GG to about 1.4 V
+       (0.16 V on main), and the guard section kept the load while the main gate sank. On the
+       short deck: that netlist 3.900 V and 253 mV; the driver's release limiter at 32 x the
+       replica 3.790 V; without the FRZ limiters 3.686 V; without XGHG 3.900 V; without XRPG
+       3.881 V; the driver limited on its cut side instead 3.485 V and 169 mV, and with the FRZ
+       limiters removed as well 3.334 V and 77 mV; main with NS's limiter alone 3.268 V, with
+       the driver's cut limiter alone 3.311 V. This landing's netlist: 3.375 V and 86 mV.
+    2. The function run at ss RANGE 0 0 C stopped the solver at 6.571 ms, the slow world's
+       cut at the end of step 5, on the deck's 2 us steps (as note 110 (2) found): the deck's
+       largest step is now 0.5 us (all six ss runs through, no miss).
+    3. The model bench's guard deck times the cut with the amplifier low (GSH 0 V), where SW
+       now falls on its driver's 20 nA floor: its 40 us event showed no cut, so that event
+       holds 100 us (model/fit.py, DELAY_HOLD).
+
+    Figures (signoff sim at tt, ss and ff of this netlist, extracted): under_iq 0.25 to
+    0.63 uA and hold_10u at most 19.8 mV at every point (met); ask_ripple at most 9.6 mV (ss
+    RANGE 1 0 C), met, the ff RANGE 1 cycle gone; powerup_settle at most 6.2 mV (met) and
+    powerup_peak at most 3.379 V (ff 70 C, 1 us); ask_over_5m 335 to 391 mV (met); phase_margin
+    79.1 deg at least (tt, ss, ff), function with no miss and no stop, model_agreement 0.037 to 0.155 mV.
+    Worse than on main: ask_dip 559 to 1130 mV (489 to 1178), ask_hold 58 to 122 mV (55 to
+    99), field_step's dips 479 to 495 mV (415 to 422), model_peak 154 to 251 mV (117 to 211).
+    The guard's standby is 7.7 to 8.8 nA (guard_iq, signoff run of vgl_guard.toml). With the divider slipped the model bench
+    now gives model_vlim's sentinel at tt, ss and ff (RANGE 1, a patched copy), where its ASK
+    deck had stopped the solver, so the model fault is caught.
+114. **The model's power-up release cycled on a low comparator floor because its gate had no
+    lead** (model/vistaglimiter.sv, model/fit.py; the model bench at tt, ss and ff on aed18cc's
+    guard, then on this landing's). On the vlim stimulus at ff the transistors' gate GSH rises
+    while cut to 1.10 V at 294.4 us with the amplifier's NZ at 0.53 V: 0.57 V is Rz's drop of
+    the adaptive current. As the release reverses that current, GSH falls to 0.13 V within
+    0.2 us and VRECT dips to 2.332 V for about 0.2 us without a new cut (bench/vlim.sp at ff
+    RANGE 0 with inner nodes saved, outside signoff, extracted netlist of aed18cc). The law
+    OUT - NZ = Rz Cc d(NZ - N1)/dt holds with tz = 2.31 us (residual 6 mV rms over the release
+    against 245 mV rms; 2.308 us and 1.1 mV rms on the amp deck). The model integrated the
+    whole rise: on aed18cc's ff fit with the floor GIFL set to 17 to 30 nA (this landing's
+    guard fits 31 to 32 nA at ff) it released at 301 us with the gate at 0.64 V, VRECT fell
+    under the cut level, and cut and release cycled (498 to 503 mV at RANGE 0, 598 to 601 mV
+    at RANGE 1). The comparator deciding while ENB forces the cut was not the cause: the bias
+    is ready about 124 us before VFB reaches the release level. Fix: VG = G + tz dG/dt, tz
+    read on the amp deck from OUT - NZ against d(NZ - N1)/dt; each fitted rate is its step's
+    move over its time plus tz; the replica and the falling boost's cap see VG; ENB's clamp
+    holds VG at 0 V while G empties through Rz. The vlim stimulus then settles with GIFL from
+    5 to 49 nA at tt, ss and ff, both ranges (Icarus on aed18cc's fits). Not modelled: N1's
+    shift of about +13 mV on fall steps, which partly cancels the lead in the transistors;
+    the falling boost now reads about half its old value (3988 against 10532 V/s at 0.1 V,
+    ff).
