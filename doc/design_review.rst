@@ -206,7 +206,7 @@ which name the run that made them.
      - row startup
    * - Issue 23: just under the limit the gates after the cut's comparator draw tens of uA
      - high
-     - mended: each gate on D2, NS and FRZB draws on one side through k x the replica plus 8 to 20 nA; the model's gate leads its integrator (design notes 111, 113, 114)
+     - mended: the gates on D2, NS and FRZB draw through limiters (design notes 113, 114)
      - rows under_iq and hold_10u
    * - Stop 24: the CI of cf67130 did not finish within its 7200 s
      - high

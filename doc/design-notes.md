@@ -1094,6 +1094,10 @@ largest move (main: 3.318 V and 72 mV).
     The guard's standby is 7.7 to 8.8 nA (guard_iq, signoff run of vgl_guard.toml). With the divider slipped the model bench
     now gives model_vlim's sentinel at tt, ss and ff (RANGE 1, a patched copy), where its ASK
     deck had stopped the solver, so the model fault is caught.
+    The clean-clone CI of 86e94b4 (this machine, make test, -j 8, empty HOME) exited 0 in
+    3630 s with 20341 s of user CPU (7398 s and 45256 s for 83873f7, note 112): its spec part
+    2215 s with every failure on pending and the same figures as the runs above, its faults
+    1294 s, all four caught.
 114. **The model's power-up release cycled on a low comparator floor because its gate had no
     lead** (model/vistaglimiter.sv, model/fit.py; the model bench at tt, ss and ff on aed18cc's
     guard, then on this landing's). On the vlim stimulus at ff the transistors' gate GSH rises
