@@ -1088,16 +1088,18 @@ largest move (main: 3.318 V and 72 mV).
     0.63 uA and hold_10u at most 19.8 mV at every point (met); ask_ripple at most 9.6 mV (ss
     RANGE 1 0 C), met, the ff RANGE 1 cycle gone; powerup_settle at most 6.2 mV (met) and
     powerup_peak at most 3.379 V (ff 70 C, 1 us); ask_over_5m 335 to 391 mV (met); phase_margin
-    79.1 deg at least (tt, ss, ff), function with no miss and no stop, model_agreement 0.037 to 0.155 mV.
+    79.1 deg at least (tt, ss, ff), function with no miss and no stop, model_agreement 0.037
+    to 0.155 mV.
     Worse than on main: ask_dip 559 to 1130 mV (489 to 1178), ask_hold 58 to 122 mV (55 to
     99), field_step's dips 479 to 495 mV (415 to 422), model_peak 154 to 251 mV (117 to 211).
-    The guard's standby is 7.7 to 8.8 nA (guard_iq, signoff run of vgl_guard.toml). With the divider slipped the model bench
-    now gives model_vlim's sentinel at tt, ss and ff (RANGE 1, a patched copy), where its ASK
+    The guard's standby is 7.7 to 8.8 nA (guard_iq, signoff run of vgl_guard.toml). With the
+    divider slipped the model bench now gives model_vlim's sentinel at tt, ss and ff (RANGE 1, a patched copy), where its ASK
     deck had stopped the solver, so the model fault is caught.
     The clean-clone CI of 86e94b4 (this machine, make test, -j 8, empty HOME) exited 0 in
     3630 s with 20341 s of user CPU (7398 s and 45256 s for 83873f7, note 112): its spec part
     2215 s with every failure on pending and the same figures as the runs above, its faults
     1294 s, all four caught.
+
 114. **The model's power-up release cycled on a low comparator floor because its gate had no
     lead** (model/vistaglimiter.sv, model/fit.py; the model bench at tt, ss and ff on aed18cc's
     guard, then on this landing's). On the vlim stimulus at ff the transistors' gate GSH rises
@@ -1107,8 +1109,8 @@ largest move (main: 3.318 V and 72 mV).
     RANGE 0 with inner nodes saved, outside signoff, extracted netlist of aed18cc). The law
     OUT - NZ = Rz Cc d(NZ - N1)/dt holds with tz = 2.31 us (residual 6 mV rms over the release
     against 245 mV rms; 2.308 us and 1.1 mV rms on the amp deck). The model integrated the
-    whole rise: on aed18cc's ff fit with the floor GIFL set to 17 to 30 nA (this landing's
-    guard fits 31 to 32 nA at ff) it released at 301 us with the gate at 0.64 V, VRECT fell
+    whole rise: on aed18cc's ff fit with the floor GIFL set to 17 to 30 nA (the netlist of
+    note 113's item 1 fitted 31 to 32 nA at ff) it released at 301 us with the gate at 0.64 V, VRECT fell
     under the cut level, and cut and release cycled (498 to 503 mV at RANGE 0, 598 to 601 mV
     at RANGE 1). The comparator deciding while ENB forces the cut was not the cause: the bias
     is ready about 124 us before VFB reaches the release level. Fix: VG = G + tz dG/dt, tz
