@@ -7,6 +7,8 @@ import sys
 
 import klayout.db as db
 
+import latchup
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 KLPY = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout", "python")
 sys.path += [KLPY, os.path.join(KLPY, "pycell4klayout-api", "source", "python")]
@@ -141,16 +143,18 @@ class Block:
         self.box("Metal1", gx - 0.18, gy - 0.18, gx + 0.18, gy + 0.18)
         self.via(gx, gy, "Metal1", "Metal2")
         self.terms.append((g, gx, gy, row))
-        # bulk tap beside the gate contact; a long PMOS instead gets a tap strip along its
-        # whole length below it (LU.a: no P+ in a well further than 20 um from a tie); a
-        # PMOS's tap lies in its own well
+        # bulk tap beside the gate contact; a MOS longer than 15 um instead gets a tap strip
+        # along its whole length below it (LU.a, LU.b: no part of a device's active further
+        # than 20 um from a tie); a PMOS's tap lies in its own well
         th = max(1.0, min(wf, 2.0))
-        if pmos and xr - x > 15.0:
-            self.pcell("ntap1", {"w": f"{xr + 2.4 - x:.3f}u", "l": "1u"}, x, y - 1.9)
+        if xr - x > 15.0:
+            self.pcell("ntap1" if pmos else "ptap1", {"w": f"{xr + 2.4 - x:.3f}u", "l": "1u"},
+                       x, y - 1.9)
             self.via(xr + 1.9, y - 1.4, "Metal1", "Metal2")
             self.terms.append((b, xr + 1.9, y - 1.4, row))
-            right = xr + 2.4 + 0.62
-            self.box("NWell", x - 0.62, y - 2.52, right, y + wf + 0.62)
+            right = xr + 2.4 + (0.62 if pmos else 0.0)
+            if pmos:
+                self.box("NWell", x - 0.62, y - 2.52, right, y + wf + 0.62)
         else:
             tx = xr + 1.4
             self.pcell("ntap1" if pmos else "ptap1", {"w": "1u", "l": f"{th:.3f}u"}, tx, y)
@@ -583,6 +587,7 @@ def vistaglimiter(layout):
 def main():
     out = os.path.join(ROOT, "build", "layout")
     os.makedirs(out, exist_ok=True)
+    ok = True
     for name in sys.argv[1:] or ["vgl_bias", "vgl_amp", "vgl_div", "vgl_guard", "vgl_shunt",
                                    "vistaglimiter"]:
         layout = db.Layout()
@@ -591,6 +596,9 @@ def main():
         layout.write(os.path.join(out, f"{name}.gds"))
         box = blk.cell.dbbox()
         print(f"{name}: {box.width():.1f} x {box.height():.1f} um")
+        ok &= latchup.report(name, layout, blk.cell)
+    if not ok:
+        sys.exit(1)
 
 
 if __name__ == "__main__":
