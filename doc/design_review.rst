@@ -208,6 +208,10 @@ which name the run that made them.
      - high
      - mended: the gates on D2, NS and FRZB draw through limiters (design notes 113, 114)
      - rows under_iq and hold_10u
+   * - Issue 28: long NMOS in vgl_amp and vgl_bias (and the top) with parts over 20 um from a substrate tie (LU.b)
+     - high
+     - mended: a MOS over 15 um long gets its tap as a strip along its length (design note 115)
+     - make layout measures LU.b on every part of each cell's N+ Activ and fails on a miss (layout/latchup.py, tests/test_latchup.py)
    * - Stop 24: the CI of cf67130 did not finish within its 7200 s
      - high
      - open: powerup's largest step 0.5 us (half its CPU); looser solver settings in ask, field_step and loop stopped power-ups (design note 112)

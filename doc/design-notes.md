@@ -1121,3 +1121,21 @@ largest move (main: 3.318 V and 72 mV).
     shift of about +13 mV on fall steps, which partly cancels the lead in the transistors;
     the falling boost now reads about half its old value (3988 against 10532 V/s at 0.1 V,
     ff).
+
+## Substrate ties within 20 um of every part of N+ Activ (issue 28)
+
+115. **The far ends of long NMOS lay more than 20 um from any substrate tie** (LU.b of the
+    kit's layout rules, 7.2 Latch-up; layout/vistaglimiter.py). Each NMOS had its ptap beside
+    its gate contact at the right end; the strip along the whole length was drawn for PMOS
+    only. In vgl_bias the left ends of xmn1 and xmn2e (l 24 um, first in the two core rows)
+    lay 26.04 um from a tie, in vgl_amp the left end of XMCL (l 18 um, first in its row) 20.01
+    um, and the top held both (layout/latchup.py on the layout of 8cd34d3). The kit's KLayout deck,
+    which signoff's drc runs, flags only an N+ shape with no tie within 20 um anywhere, so
+    these passed it. Fix: every MOS longer than 15 um gets its tap as a strip along its whole
+    length below it, in the margin over the channel below, with the device and its right edge
+    where they were; `make layout` measures LU.b on each cell and fails on a miss. Largest
+    distance now 12.02 um (vgl_amp and the top). Cell sizes, LVS and DRC of vgl_amp, vgl_bias
+    and the top unchanged (signoff run --only drc,lvs,pex); the kit's full deck on the three
+    flags only density rules, which a block is not judged by. The extraction's wiring
+    capacitance moved by at most 6 fF on a net (vgl_bias's NG, 210 to 216 fF) and by 0.05 fF
+    on OUT and GSH (signoff run --only pex before and after).

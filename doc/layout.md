@@ -11,8 +11,8 @@ is the script's.
   a track); every source, drain, gate and bulk tap rises on Metal2 to its net's track. Nets in
   more than one channel, and the ports, meet on Metal4 spines at the block's right edge, whose
   upper ends carry the port labels. Each MOS has its gate fingers joined by a poly bar with one
-  contact, and its own bulk tap (a PMOS in its own n-well; a PMOS longer than 15 um gets an
-  ntap strip along its length, for the latch-up rule).
+  contact, and its own bulk tap (a PMOS in its own n-well); a MOS longer than 15 um gets its
+  tap as a strip along its whole length below it instead, for the latch-up rules LU.a and LU.b.
 - vgl_amp: the input pair and the sense pairs in two rows as netlisted, ABBA over BAAB with a
   dummy at each end, each unit in its own n-well tied to its pair's source; the fast
   pull-down's sense pair, mirror and pull-down in a row of their own; Cc and Rz at the bottom.
@@ -45,6 +45,14 @@ is the script's.
   GSH and GG 4 um apart at the right, SW at the left. The pins: VRECT and VSS on the shunt's
   TopMetal1 pads (the shunt's source strap is the VSS pin; the other blocks join VSS there,
   not through the shunt's strap), VREF, EN and RANGE labelled on their tracks.
+
+`make layout` also measures LU.b of the kit's layout rules (7.2 Latch-up) on each cell it draws
+(`layout/latchup.py`): the largest distance from any part of N+ Activ outside NWell to a
+substrate tie, which must be at most 20 um; the build fails on a miss. The kit's KLayout deck,
+which signoff's drc runs, flags only an N+ shape that comes within 20 um of no tie anywhere, so
+a long NMOS with its tap at one end passes there whatever its far end's distance. Figures of
+`make layout`, 2026-12-26, layout script of commit 2014224: vgl_amp 12.02 um, vgl_bias 3.90,
+vgl_div 3.01, vgl_guard 10.22, vgl_shunt 6.06, vistaglimiter 12.02.
 
 Each drawn cell has its own configuration of kind analog (signoff/vgl_*.toml,
 signoff/vistaglimiter_top.toml): the kit's DRC, LVS against the netlist, and the extraction
