@@ -66,8 +66,10 @@ field_step's dips 0.48 to 0.50 V) and the 1 mA returns overshoot (ask_over_1m 0.
 0.68 V); the held gate drifts through a data-0 burst (ask_hold 58 to 122 mV); the 10 uA burst
 leaves VRECT 9.1 to 11.7 mV off its level (ask_settle). The gates after the cut's comparator
 draw through limiters (design note 113), so just under the limit the limiter draws almost
-nothing (under_iq, hold_10u) and the cycle after the 10 uA bursts at ff RANGE 1 is gone
-(ask_ripple at most 9.6 mV). A fast power-up rings as the bias comes ready (powerup_ring, 51 to
+nothing (under_iq, hold_10u) and the cycle after the 10 uA bursts at ff RANGE 1 is gone; but
+after the 1 mA burst at Tari 6.25 us the cut-release cycle can run on for about 50 us with the
+field steady, and ask_ripple reads 11.7 mV at tt RANGE 0 0 C (clean-clone CI of 84f32d0; 3.77
+mV there on the layout of 8cd34d3, whose wiring differs by a few fF, design note 116). A fast power-up rings as the bias comes ready (powerup_ring, 51 to
 422 mV); powerup_settle is met and powerup_peak too (at most 3.379 V, ff 70 C, 1 us ramp), over
 its 3.30 V stretch at tt and ff. The real-number model's guard was rewritten as the three
 statements and is fitted from the guard's block deck, and its gate leads its integrator by the

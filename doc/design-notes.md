@@ -1139,3 +1139,17 @@ largest move (main: 3.318 V and 72 mV).
     flags only density rules, which a block is not judged by. The extraction's wiring
     capacitance moved by at most 6 fF on a net (vgl_bias's NG, 210 to 216 fF) and by 0.05 fF
     on OUT and GSH (signoff run --only pex before and after).
+
+116. **ask_ripple missed again at tt RANGE 0 0 C when the LU.b tap strips moved the wiring by
+    a few fF** (the ask bench; clean-clone CI of 84f32d0, then signoff sim at tt RANGE 0 0 C of
+    the same netlist on the layouts of 8cd34d3 and 84f32d0). The 1 mA burst at Tari 6.25 us
+    ends 150 us into its 350 us window. On 8cd34d3's layout the cut-release cycle stopped at
+    about 165 us; on 84f32d0's it went on, VRECT swinging 1.58 to 3.13 V with the field
+    steady, until about 205 us. The loop's return after the cycle, VRECT about 16 mV over its
+    level before the burst and back within about 100 us, then fell in the ripple's window (the
+    last 50 us): 11.69 mV against 3.77 mV. That burst's overshoot and dip read 632 and 956 mV
+    against 663 and 1035 mV; the other bursts' figures moved by at most 0.4 mV.
+    The extraction's only changes were wiring capacitances (at most 6 fF on a net, 0.05 fF on
+    GSH): the cycle's end is that sensitive. Not mended: ask_ripple stands in signoff/pending
+    again; the cycle is the one field_step_dip counts (note 113), and the guard needs it to
+    stop when the field is steady.
