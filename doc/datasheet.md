@@ -51,7 +51,7 @@ conditions from doc/electrical.toml, with the figures of the run named in its fi
 Source column says what the row ran on, as the Netlist column of the full results below.
 
 <!-- electrical characteristics -->
-Run: .ci/run (make test: signoff run of each configuration in signoff/, -j 8) in a clean clone of commit 86e94b4 with an empty HOME, 2026-12-25, 60.5 minutes in all, `signoff/vistaglimiter.toml`.
+Run: .ci/run (make test: signoff run of each configuration in signoff/, -j 8) in a clean clone of commit 8e55e40 with an empty HOME, 2026-12-26, 112.7 minutes in all, `signoff/vistaglimiter.toml`.
 
 Min and max are taken over every corner, condition and sample that the row runs, typ at the tt corner at 27 C (where a row has no such run, the cell says what it shows). Limits are the row's own.
 
@@ -64,39 +64,39 @@ Min and max are taken over every corner, condition and sample that the row runs,
 | Quiescent current into VRECT | VRECT 2.70 V (0.9 x the limit), RANGE 1, tt, 27 C | 368.62 | 368.62 | 368.62 | at most 1000 | nA | extracted |
 | Quiescent current into VRECT, stretch limit | VRECT 2.70 V (0.9 x the limit), RANGE 1, tt, 27 C | 368.62 | 368.62 | 368.62 | at most 500 (stretch) | nA | extracted |
 | Current into VRECT just under the limit | source's open-circuit level 30, 50, 70 and 90 mV under the limit, from power-up, both ranges, tt, ss, ff, 0 and 70 C | 0.24593 | 0.31286 to 0.45554 (tt at 0 and 70 C) | 0.62502 | at most 1 | uA | extracted |
-| VRECT held at the 10 uA level, distance from VLIM | source ramped from zero in 0.5 ms to the 10 uA level, last 0.2 ms of 1 ms, both ranges, tt, ss, ff, 0 and 70 C | 0.662 | 2.905 to 19.787 (tt at 0 and 70 C) | 19.787 | at most 50 | mV | extracted |
-| Loop phase margin | 10 uA, 1 mA and 5 mA shunt, both ranges, tt, ss, ff, 0 and 70 C | 79.1 | 80.75 to 90.876 (tt at 0 and 70 C) | 91.12 | at least 45 | deg | extracted |
-| Shunt-gate rising slew | OUT 0.2 to 0.8 V after VFB steps from 50 mV below VREF to 40 mV above balance, VRECT 3.0 V, tt, ss, ff, 0 and 70 C | 98.071 | 143.54 to 163.58 (tt at 0 and 70 C) | 258.06 | at least 40 | V/ms | extracted |
-| Shunt-gate rising slew, mismatch | the same step, 30 fixed-seed mismatch samples, tt, 27 C | 130.12 | 130.12 to 175.59 | 175.59 | at least 40 | V/ms | extracted |
-| Bias start-up time to 90% of its settled current | VRECT ramps of 1 us, 10 us, 100 us and 1 ms, and EN rising, tt, ss, ff, 0 and 70 C | 20.027 | 23.438 to 32.346 (tt at 0 and 70 C) | 38.813 | at most 100 | us | extracted |
+| VRECT held at the 10 uA level, distance from VLIM | source ramped from zero in 0.5 ms to the 10 uA level, last 0.2 ms of 1 ms, both ranges, tt, ss, ff, 0 and 70 C | 0.662 | 2.904 to 19.787 (tt at 0 and 70 C) | 19.787 | at most 50 | mV | extracted |
+| Loop phase margin | 10 uA, 1 mA and 5 mA shunt, both ranges, tt, ss, ff, 0 and 70 C | 79.121 | 80.766 to 90.911 (tt at 0 and 70 C) | 91.166 | at least 45 | deg | extracted |
+| Shunt-gate rising slew | OUT 0.2 to 0.8 V after VFB steps from 50 mV below VREF to 40 mV above balance, VRECT 3.0 V, tt, ss, ff, 0 and 70 C | 97.991 | 143.44 to 163.49 (tt at 0 and 70 C) | 258.06 | at least 40 | V/ms | extracted |
+| Shunt-gate rising slew, mismatch | the same step, 30 fixed-seed mismatch samples, tt, 27 C | 130.09 | 130.09 to 175.54 | 175.54 | at least 40 | V/ms | extracted |
+| Bias start-up time to 90% of its settled current | VRECT ramps of 1 us, 10 us, 100 us and 1 ms, and EN rising, tt, ss, ff, 0 and 70 C | 20.008 | 23.599 to 32.596 (tt at 0 and 70 C) | 39.01 | at most 100 | us | extracted |
 | Peak VRECT at power-up | source ramped over 1 ms from zero to the 5 mA level, RANGE 1, ss, 0 and 70 C | 3.1218 | none (ss at 0 and 70 C only) | 3.1433 | at most 3.3 | V | extracted |
-| Peak VRECT at a fast power-up | source from zero to the 5 mA level in 1, 10, 100 and 300 us, EN from the POR driver, RANGE 1, tt, ss, ff, 0 and 70 C | 3.0426 | 3.0594 to 3.3125 (tt at 0 and 70 C) | 3.3788 | at most 3.6 | V | extracted |
-| Peak VRECT at a fast power-up (stretch: the HV oxide's 3.3 V) | as powerup_peak | 3.0426 | 3.0594 to 3.3125 (tt at 0 and 70 C) | 3.3788 | at most 3.3 (stretch) | V | extracted |
-| VRECT ripple after a fast power-up, peak to peak | the same power-up, then 300 us held, over its last 100 us | 0.0056779 | 0.029246 to 0.59826 (tt at 0 and 70 C) | 6.157 | at most 10 | mV | extracted |
-| VRECT ringing after a fast power-up, peak to peak | the same power-up, from 30 to 60 us after VRECT first reaches the limit - 50 mV | 6.8067 | 16.901 to 289.52 (tt at 0 and 70 C) | 422.5 | at most 50 | mV | extracted |
-| Lowest VRECT after a field drop | source falls in 2 us from the 5 mA level to the 2.70 V level, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 2.4394 | 2.4889 | 2.52 | at least 1.5 | V | extracted |
-| Recovery time after a field drop | the same drop, until VRECT stays within 50 mV of 2.70 V with the shunt off | 56.56 | 72.42 | 81.173 | at most 100 | us | extracted |
+| Peak VRECT at a fast power-up | source from zero to the 5 mA level in 1, 10, 100 and 300 us, EN from the POR driver, RANGE 1, tt, ss, ff, 0 and 70 C | 3.0427 | 3.0592 to 3.3126 (tt at 0 and 70 C) | 3.3788 | at most 3.6 | V | extracted |
+| Peak VRECT at a fast power-up (stretch: the HV oxide's 3.3 V) | as powerup_peak | 3.0427 | 3.0592 to 3.3126 (tt at 0 and 70 C) | 3.3788 | at most 3.3 (stretch) | V | extracted |
+| VRECT ripple after a fast power-up, peak to peak | the same power-up, then 300 us held, over its last 100 us | 0.0056655 | 0.029072 to 0.60358 (tt at 0 and 70 C) | 6.2177 | at most 10 | mV | extracted |
+| VRECT ringing after a fast power-up, peak to peak | the same power-up, from 30 to 60 us after VRECT first reaches the limit - 50 mV | 6.8579 | 16.813 to 290 (tt at 0 and 70 C) | 422.31 | at most 50 | mV | extracted |
+| Lowest VRECT after a field drop | source falls in 2 us from the 5 mA level to the 2.70 V level, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 2.4394 | 2.4889 | 2.5199 | at least 1.5 | V | extracted |
+| Recovery time after a field drop | the same drop, until VRECT stays within 50 mV of 2.70 V with the shunt off | 56.572 | 72.436 | 81.188 | at most 100 | us | extracted |
 | Peak VRECT as the field comes back slowly after a drop | the same drop, then the source back at 0.52 mA/ms (1 mV/us open-circuit) to the 5 mA level, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 3.0477 | 3.0553 | 3.0608 | at most 3.3 | V | extracted |
-| Dip below the limit after a field step down | source falls in 2 us from the 5 mA level to the 1 mA level, storage front, both ranges, tt, 27 C | 478.54 | 478.54 to 489.03 | 489.03 | at most 300 | mV | extracted |
-| Dip below the limit after a field step down | the same step, RANGE 1, ss, 0 C | 492.09 | none (ss at 0 C only) | 492.09 | at most 300 | mV | extracted |
-| Dip below the limit after a field step down | the same step, RANGE 1, ff, 70 C | 495.15 | none (ff at 70 C only) | 495.15 | at most 300 | mV | extracted |
+| Dip below the limit after a field step down | source falls in 2 us from the 5 mA level to the 1 mA level, storage front, both ranges, tt, 27 C | 478.56 | 478.56 to 489.04 | 489.04 | at most 300 | mV | extracted |
+| Dip below the limit after a field step down | the same step, RANGE 1, ss, 0 C | 492.1 | none (ss at 0 C only) | 492.1 | at most 300 | mV | extracted |
+| Dip below the limit after a field step down | the same step, RANGE 1, ff, 70 C | 495.17 | none (ff at 70 C only) | 495.17 | at most 300 | mV | extracted |
 | VRECT 1 ms after a field step down, against its settled level | the same step, mean over 0.98 to 1.0 ms after it against the mean over the 20 us before it, both ranges, tt, 27 C | 0.229 | 0.229 to 0.304 | 0.304 | at most 10 | mV | extracted |
 | VRECT 1 ms after a field step down, against its settled level | the same step and means, RANGE 1, ss, 0 C | 0.4 | none (ss at 0 C only) | 0.4 | at most 10 | mV | extracted |
 | VRECT 1 ms after a field step down, against its settled level | the same step and means, RANGE 1, ff, 70 C | 0.009 | none (ff at 70 C only) | 0.009 | at most 10 | mV | extracted |
-| Overshoot above the limit in an ASK burst, 10 uA level | Gen-2 100% ASK burst on the storage front, Tari 25 and 6.25 us, both ranges, tt, ss, ff, 0 and 70 C | 14.918 | 16.517 to 17.366 (tt at 0 and 70 C) | 18.573 | at most 300 | mV | extracted |
-| Overshoot above the limit in an ASK burst, 1 mA level | as ask_over_10u, at the 1 mA level | 366.02 | 373.64 to 662.6 (tt at 0 and 70 C) | 682.62 | at most 300 | mV | extracted |
-| Overshoot above the limit in an ASK burst, 5 mA level | as ask_over_10u, at the 5 mA level, with the data-0 burst of ask_hold | 335.06 | 336.57 to 389.4 (tt at 0 and 70 C) | 391.06 | at most 600 | mV | extracted |
-| Dip below the pre-burst level in an ASK pulse | the seven bursts of ask_over (three levels, two Tari, and the data-0 burst), the tag load's own droop (2 uA over the pulse) added back | 558.59 | 615.66 to 1040.5 (tt at 0 and 70 C) | 1129.9 | at most 300 | mV | extracted |
+| Overshoot above the limit in an ASK burst, 10 uA level | Gen-2 100% ASK burst on the storage front, Tari 25 and 6.25 us, both ranges, tt, ss, ff, 0 and 70 C | 14.917 | 16.516 to 17.365 (tt at 0 and 70 C) | 18.572 | at most 300 | mV | extracted |
+| Overshoot above the limit in an ASK burst, 1 mA level | as ask_over_10u, at the 1 mA level | 366.16 | 373.74 to 631.57 (tt at 0 and 70 C) | 686.88 | at most 300 | mV | extracted |
+| Overshoot above the limit in an ASK burst, 5 mA level | as ask_over_10u, at the 5 mA level, with the data-0 burst of ask_hold | 335.32 | 336.27 to 389.1 (tt at 0 and 70 C) | 390.96 | at most 600 | mV | extracted |
+| Dip below the pre-burst level in an ASK pulse | the seven bursts of ask_over (three levels, two Tari, and the data-0 burst), the tag load's own droop (2 uA over the pulse) added back | 558.36 | 615.63 to 1031.3 (tt at 0 and 70 C) | 1131 | at most 300 | mV | extracted |
 | VRECT against its pre-burst level after an ASK burst | the seven bursts, mean of the last 20 us of the 200 us after each | 9.054 | 11.115 to 11.738 (tt at 0 and 70 C) | 11.738 | at most 10 | mV | extracted |
-| VRECT ripple after an ASK burst, peak to peak | the seven bursts, over the last 50 us of the 200 us after each | 1.0708 | 1.0708 to 3.7663 (tt at 0 and 70 C) | 9.6227 | at most 10 | mV | extracted |
-| Main shunt gate held through a data-0 burst | 16 data-0 symbols, lows of 0.525 Tari, Tari 25 us, 5 mA level, storage front, GSH at each low's end against its pre-burst mean, both ranges, tt, ss, ff, 0 and 70 C | 58.467 | 74.877 to 93.02 (tt at 0 and 70 C) | 122.06 | at most 10 | mV | extracted |
+| VRECT ripple after an ASK burst, peak to peak | the seven bursts, over the last 50 us of the 200 us after each | 1.0708 | 1.0708 to 11.689 (tt at 0 and 70 C) | 11.689 | at most 10 | mV | extracted |
+| Main shunt gate held through a data-0 burst | 16 data-0 symbols, lows of 0.525 Tari, Tari 25 us, 5 mA level, storage front, GSH at each low's end against its pre-burst mean, both ranges, tt, ss, ff, 0 and 70 C | 58.475 | 74.874 to 92.992 (tt at 0 and 70 C) | 122.04 | at most 10 | mV | extracted |
 | Missed checks of the function sequence | whole limiter on transistors, both ranges, tt, 27 C | 0 | 0 | 0 | at most 0 |  | extracted |
 | Missed checks of the function sequence | whole limiter on transistors, both ranges, tt, ss, ff, 0 and 70 C | 0 | 0 (tt at 0 and 70 C) | 0 | at most 0 |  | extracted |
 | Model's limiting voltage error, VRECT - VLIM | 1 mA shunt, both ranges, tt 27 C, ss 70 C, ff 0 C | 0.001 | 0.021 to 0.032 | 0.147 | -50 to 50 | mV | model, extracted |
 | Model against transistors, limiting voltage, absolute difference | 1 mA shunt, both ranges, same corner, tt 27 C, ss 70 C, ff 0 C | 0.037 | 0.054 to 0.069 | 0.155 | at most 10 | mV | model, extracted |
-| Model against transistors, peak VRECT, absolute difference | the 1 ms power-up ramp, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 154.02 | 247.02 | 250.95 | at most 50 | mV | model, extracted |
-| Model against transistors, lowest VRECT in a field gap, absolute difference | 2 us fall and 2 us gap from the 5 mA level, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 0.09075 | 0.73234 | 0.82214 | at most 50 | mV | model, extracted |
-| Model against transistors, highest VRECT after one ASK pulse, absolute difference | one 12.5 us 100% ASK pulse at the 1 mA level on the storage front, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 79.919 | 79.919 | 81.374 | at most 50 | mV | model, extracted |
+| Model against transistors, peak VRECT, absolute difference | the 1 ms power-up ramp, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 154.01 | 247.02 | 250.94 | at most 50 | mV | model, extracted |
+| Model against transistors, lowest VRECT in a field gap, absolute difference | 2 us fall and 2 us gap from the 5 mA level, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 0.10272 | 0.72856 | 0.82464 | at most 50 | mV | model, extracted |
+| Model against transistors, highest VRECT after one ASK pulse, absolute difference | one 12.5 us 100% ASK pulse at the 1 mA level on the storage front, RANGE 1, tt 27 C, ss 70 C, ff 0 C | 79.889 | 79.889 | 81.119 | at most 50 | mV | model, extracted |
 <!-- end of electrical characteristics -->
 
 ## Fast field events: the guard
@@ -143,19 +143,19 @@ extraction, since the configuration lists every cell with its layout. No row her
 schematic.
 
 <!-- results: generated by tools/results_table.py from signoff's spec/table.md; do not edit -->
-Run: .ci/run (make test: signoff run of each configuration in signoff/, -j 8) in a clean clone of commit 86e94b4 with an empty HOME, 2026-12-25, 60.5 minutes in all.
+Run: .ci/run (make test: signoff run of each configuration in signoff/, -j 8) in a clean clone of commit 8e55e40 with an empty HOME, 2026-12-26, 112.7 minutes in all.
 
 `signoff/vgl_amp.toml`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
-| Amplifier's systematic offset VFB - VREF at balance, 1 mA shunt, referred to VRECT (x 25/n), both ranges, 0 and 70 C (project row, the budget's systematic term) | at least -10, at most 10 | 0.080473 | mV | ff range=1 temp=70 | -0.051191 | 0.080473 | met | extracted |
+| Amplifier's systematic offset VFB - VREF at balance, 1 mA shunt, referred to VRECT (x 25/n), both ranges, 0 and 70 C (project row, the budget's systematic term) | at least -10, at most 10 | 0.08047 | mV | ff range=1 temp=70 | -0.051193 | 0.08047 | met | extracted |
 
 Each bench's deck in that run, from its writing to its log's last write (tools/bench_times.py):
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| amp_offset | 12 | 243 | 31 |
+| amp_offset | 12 | 370 | 39 |
 
 `signoff/vgl_bias.toml`
 
@@ -167,7 +167,7 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| bias_ibn | 12 | 40 | 5 |
+| bias_ibn | 12 | 47 | 6 |
 
 `signoff/vgl_div.toml`
 
@@ -179,7 +179,7 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| div_ratio | 6 | 23 | 6 |
+| div_ratio | 6 | 35 | 8 |
 
 `signoff/vgl_guard.toml`
 
@@ -191,7 +191,7 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| guard_blk | 3 | 8 | 3 |
+| guard_blk | 3 | 11 | 4 |
 
 `signoff/vgl_shunt.toml`
 
@@ -203,7 +203,7 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| shunt_vgs | 3 | 40 | 14 |
+| shunt_vgs | 3 | 68 | 24 |
 
 `signoff/vistaglimiter.toml`
 
@@ -213,37 +213,37 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 | Limiting-voltage spread at 1 mA, RANGE 1, fixed seeds: sigma at most 10 mV, so 3 sigma at most 30 mV (schematic) | at most 10 | 4.5413 | mV | tt range=1, sigma of 30 samples | 4.5413 | 4.5413 | met | extracted |
 | Change of VRECT from 100 uA to 5 mA shunt, both ranges, slow corner, 70 C (extracted) | at most 60 | 0.015 | mV | ss range=1 temp=70 | 0.011 | 0.015 | met | extracted |
 | Quiescent current into VRECT at 2.70 V (0.9 times the limit), RANGE 1, typical corner, 27 C (schematic) | at most 1000 | 368.62 | nA | tt range=1 temp=27 | 368.62 | 368.62 | met | extracted |
-| Loop phase margin at 10 uA, 1 mA and 5 mA shunt, both ranges, 0 and 70 C (extracted) | at least 45 | 79.1 | deg | ff ishunt=0.001 range=0 temp=70 | 79.1 | 91.12 | met | extracted |
+| Loop phase margin at 10 uA, 1 mA and 5 mA shunt, both ranges, 0 and 70 C (extracted) | at least 45 | 79.121 | deg | ff ishunt=0.001 range=0 temp=70 | 79.121 | 91.166 | met | extracted |
 | Peak VRECT at RANGE 1, source ramped over 1 ms from zero to the 5 mA-shunt level, slow corner, 0 and 70 C (extracted) | at most 3.3 | 3.1433 | V | ss range=1 temp=0 | 3.1218 | 3.1433 | met | extracted |
 | Quiescent current at most 500 nA, as the row iq | at most 500 | 368.62 | nA | tt range=1 temp=27 | 368.62 | 368.62 | met (stretch) | extracted |
 | Limiting-voltage spread: sigma at most 6.667 mV, so 3 sigma at most 20 mV, as the row mismatch | at most 6.667 | 4.5413 | mV | tt range=1, sigma of 30 samples | 4.5413 | 4.5413 | met (stretch) | extracted |
 | The whole limiter on transistors through the function sequence, both ranges: missed checks, typical corner | at most 0 | 0 |  | tt range=0 | 0 | 0 | met | extracted |
 | The whole limiter on transistors through the function sequence, both ranges, 0 and 70 C: missed checks, every corner | at most 0 | 0 |  | tt range=0 temp=0 | 0 | 0 | met | extracted |
-| Bias reference start-up after VRECT ramps of 1 us to 1 ms, and after EN rises: time to 90% of its settled current | at most 100 | 38.813 | us | ss temp=0 tramp=1e-06 | 20.027 | 38.813 | met | extracted |
+| Bias reference start-up after VRECT ramps of 1 us to 1 ms, and after EN rises: time to 90% of its settled current | at most 100 | 39.01 | us | ss temp=0 tramp=1e-06 | 20.008 | 39.01 | met | extracted |
 | Real-number model against the transistors: limiting voltage at 1 mA, same corner, both ranges, absolute difference | at most 10 | 0.155 | mV | ss range=1 | 0.037 | 0.155 | met | model, extracted |
-| Lowest VRECT after the source falls in 2 us from the 5 mA level to the 2.70 V level, RANGE 1 (project row) | at least 1.5 | 2.4394 | V | ss range=1 | 2.4394 | 2.52 | met | extracted |
-| Time from that fall until VRECT stays within 50 mV of 2.70 V with the shunt off, RANGE 1 (project row) | at most 100 | 81.173 | us | ss range=1 | 56.56 | 81.173 | met | extracted |
+| Lowest VRECT after the source falls in 2 us from the 5 mA level to the 2.70 V level, RANGE 1 (project row) | at least 1.5 | 2.4394 | V | ss range=1 | 2.4394 | 2.5199 | met | extracted |
+| Time from that fall until VRECT stays within 50 mV of 2.70 V with the shunt off, RANGE 1 (project row) | at most 100 | 81.188 | us | ss range=1 | 56.572 | 81.188 | met | extracted |
 | Highest VRECT as the source climbs back at 0.52 mA/ms (1 mV/us open-circuit) to the 5 mA level after the drop bench's fall, RANGE 1 (project row, the peak row's limit: the guard's cut must not outlast the fall) | at most 3.3 | 3.0608 | V | ss range=1 | 3.0477 | 3.0608 | met | extracted |
 | The model's own limiting voltage at 1 mA, minus 2.50 V (RANGE 0) or 3.00 V (RANGE 1), each corner (project row, the window of vlim) | at least -50, at most 50 | 0.147 | mV | ss range=1 | 0.001 | 0.147 | met | model, extracted |
-| Model against transistors: peak VRECT of the peak row's ramp, RANGE 1, each corner, absolute difference (project row) | at most 50 | 250.95 | mV | ss range=1 | 154.02 | 250.95 | missed | model, extracted |
-| Model against transistors: lowest VRECT of one field gap from the 5 mA level (2 us fall, 2 us gap), RANGE 1, each corner, absolute difference (project row) | at most 50 | 0.82214 | mV | ff range=1 | 0.09075 | 0.82214 | met | model, extracted |
-| Model against transistors: highest VRECT after one 100% ASK pulse of 12.5 us at the 1 mA level on the storage front, RANGE 1, each corner, absolute difference (project row) | at most 50 | 81.374 | mV | ss range=1 | 79.919 | 81.374 | missed | model, extracted |
-| Shunt-gate rising slew, OUT from 0.2 to 0.8 V, after VFB steps from 50 mV below VREF to 40 mV above the amplifier's balance, VRECT 3.0 V, 0 and 70 C (project row) | at least 40 | 98.071 | V/ms | ss temp=70 | 98.071 | 258.06 | met | extracted |
-| The same slew in each of 30 fixed-seed mismatch samples, typical corner; every sample must hold (project row) | at least 40 | 130.12 | V/ms | tt sample 21 | 130.12 | 175.59 | met | extracted |
-| Highest VRECT as the source rises from 0 to the 5 mA level in 1, 10, 100 or 300 us on the storage front, EN from the POR driver, RANGE 1: the HV oxide's 3.3 V + 10% (project row) | at most 3.6 | 3.3788 | V | ff range=1 temp=70 tramp=1e-06 | 3.0426 | 3.3788 | met | extracted |
-| As powerup_peak, at most the HV oxide's 3.3 V (project row) | at most 3.3 | 3.3788 | V | ff range=1 temp=70 tramp=1e-06 | 3.0426 | 3.3788 | missed (stretch) | extracted |
-| VRECT peak to peak over the last 100 us of the 300 us held after each power-up of powerup_peak: no limit cycle (review R22) (project row) | at most 10 | 6.157 | mV | ss range=1 temp=0 tramp=1e-06 | 0.0056779 | 6.157 | met | extracted |
-| VRECT peak to peak from 30 to 60 us after it first reaches the limit - 50 mV, in each power-up of powerup_peak: the up path hands back to the loop without ringing (review R35) (project row) | at most 50 | 422.5 | mV | ss range=1 temp=0 tramp=1e-06 | 6.8067 | 422.5 | missed | extracted |
-| Highest VRECT above the limit in a Gen-2 100% ASK burst (Tari 25 and 6.25 us) and the 200 us after it, at the 10 uA level, storage front, both ranges (project row) | at most 300 | 18.573 | mV | ff range=0 temp=0 | 14.918 | 18.573 | met | extracted |
-| As ask_over_10u, at the 1 mA level (project row) | at most 300 | 682.62 | mV | ss range=1 temp=0 | 366.02 | 682.62 | missed | extracted |
-| As ask_over_10u, at the 5 mA level, the data-0 burst of ask_hold included (project row) | at most 600 | 391.06 | mV | ff range=0 temp=70 | 335.06 | 391.06 | met | extracted |
-| Lowest VRECT below the pre-burst level in any of the seven bursts, the tag load's own droop over the pulse added back (project row) | at most 300 | 1129.9 | mV | ss range=1 temp=0 | 558.59 | 1129.9 | missed | extracted |
+| Model against transistors: peak VRECT of the peak row's ramp, RANGE 1, each corner, absolute difference (project row) | at most 50 | 250.94 | mV | ss range=1 | 154.01 | 250.94 | missed | model, extracted |
+| Model against transistors: lowest VRECT of one field gap from the 5 mA level (2 us fall, 2 us gap), RANGE 1, each corner, absolute difference (project row) | at most 50 | 0.82464 | mV | ff range=1 | 0.10272 | 0.82464 | met | model, extracted |
+| Model against transistors: highest VRECT after one 100% ASK pulse of 12.5 us at the 1 mA level on the storage front, RANGE 1, each corner, absolute difference (project row) | at most 50 | 81.119 | mV | ss range=1 | 79.889 | 81.119 | missed | model, extracted |
+| Shunt-gate rising slew, OUT from 0.2 to 0.8 V, after VFB steps from 50 mV below VREF to 40 mV above the amplifier's balance, VRECT 3.0 V, 0 and 70 C (project row) | at least 40 | 97.991 | V/ms | ss temp=70 | 97.991 | 258.06 | met | extracted |
+| The same slew in each of 30 fixed-seed mismatch samples, typical corner; every sample must hold (project row) | at least 40 | 130.09 | V/ms | tt sample 21 | 130.09 | 175.54 | met | extracted |
+| Highest VRECT as the source rises from 0 to the 5 mA level in 1, 10, 100 or 300 us on the storage front, EN from the POR driver, RANGE 1: the HV oxide's 3.3 V + 10% (project row) | at most 3.6 | 3.3788 | V | ff range=1 temp=70 tramp=1e-06 | 3.0427 | 3.3788 | met | extracted |
+| As powerup_peak, at most the HV oxide's 3.3 V (project row) | at most 3.3 | 3.3788 | V | ff range=1 temp=70 tramp=1e-06 | 3.0427 | 3.3788 | missed (stretch) | extracted |
+| VRECT peak to peak over the last 100 us of the 300 us held after each power-up of powerup_peak: no limit cycle (review R22) (project row) | at most 10 | 6.2177 | mV | ss range=1 temp=0 tramp=1e-06 | 0.0056655 | 6.2177 | met | extracted |
+| VRECT peak to peak from 30 to 60 us after it first reaches the limit - 50 mV, in each power-up of powerup_peak: the up path hands back to the loop without ringing (review R35) (project row) | at most 50 | 422.31 | mV | ss range=1 temp=0 tramp=1e-06 | 6.8579 | 422.31 | missed | extracted |
+| Highest VRECT above the limit in a Gen-2 100% ASK burst (Tari 25 and 6.25 us) and the 200 us after it, at the 10 uA level, storage front, both ranges (project row) | at most 300 | 18.572 | mV | ff range=0 temp=0 | 14.917 | 18.572 | met | extracted |
+| As ask_over_10u, at the 1 mA level (project row) | at most 300 | 686.88 | mV | ss range=1 temp=0 | 366.16 | 686.88 | missed | extracted |
+| As ask_over_10u, at the 5 mA level, the data-0 burst of ask_hold included (project row) | at most 600 | 390.96 | mV | ff range=0 temp=70 | 335.32 | 390.96 | met | extracted |
+| Lowest VRECT below the pre-burst level in any of the seven bursts, the tag load's own droop over the pulse added back (project row) | at most 300 | 1131 | mV | ss range=1 temp=0 | 558.36 | 1131 | missed | extracted |
 | VRECT 200 us after each of the seven bursts against its pre-burst level (mean of the last 20 us) (project row) | at most 10 | 11.738 | mV | tt range=0 temp=70 | 9.054 | 11.738 | missed | extracted |
-| VRECT peak to peak over the last 50 us of the 200 us after each burst (project row) | at most 10 | 9.6227 | mV | ss range=1 temp=0 | 1.0708 | 9.6227 | met | extracted |
-| Main shunt gate GSH at the end of each low of 16 data-0 symbols (lows of 0.525 Tari, Tari 25 us) at the 5 mA level, against its mean over the 20 us before that burst, largest difference, both ranges (project row) | at most 10 | 122.06 | mV | ss range=0 temp=70 | 58.467 | 122.06 | missed | extracted |
-| The limit minus the lowest VRECT after the source falls in 2 us from the 5 mA level to the 1 mA level, storage front, both ranges, tt, 27 C (project row) | at most 300 | 489.03 | mV | tt range=1 | 478.54 | 489.03 | missed | extracted |
-| As field_step_dip, RANGE 1, ss, 0 C (project row) | at most 300 | 492.09 | mV | ss range=1 temp=0 | 492.09 | 492.09 | missed | extracted |
-| As field_step_dip, RANGE 1, ff, 70 C (project row) | at most 300 | 495.15 | mV | ff range=1 temp=70 | 495.15 | 495.15 | missed | extracted |
+| VRECT peak to peak over the last 50 us of the 200 us after each burst (project row) | at most 10 | 11.689 | mV | tt range=0 temp=0 | 1.0708 | 11.689 | missed | extracted |
+| Main shunt gate GSH at the end of each low of 16 data-0 symbols (lows of 0.525 Tari, Tari 25 us) at the 5 mA level, against its mean over the 20 us before that burst, largest difference, both ranges (project row) | at most 10 | 122.04 | mV | ss range=0 temp=70 | 58.475 | 122.04 | missed | extracted |
+| The limit minus the lowest VRECT after the source falls in 2 us from the 5 mA level to the 1 mA level, storage front, both ranges, tt, 27 C (project row) | at most 300 | 489.04 | mV | tt range=1 | 478.56 | 489.04 | missed | extracted |
+| As field_step_dip, RANGE 1, ss, 0 C (project row) | at most 300 | 492.1 | mV | ss range=1 temp=0 | 492.1 | 492.1 | missed | extracted |
+| As field_step_dip, RANGE 1, ff, 70 C (project row) | at most 300 | 495.17 | mV | ff range=1 temp=70 | 495.17 | 495.17 | missed | extracted |
 | Mean VRECT over 0.98 to 1.0 ms after that step against its settled level (the mean over the 20 us before the step), both ranges, tt, 27 C (project row) | at most 10 | 0.304 | mV | tt range=1 | 0.229 | 0.304 | met | extracted |
 | As field_step_settle, RANGE 1, ss, 0 C (project row) | at most 10 | 0.4 | mV | ss range=1 temp=0 | 0.4 | 0.4 | met | extracted |
 | As field_step_settle, RANGE 1, ff, 70 C (project row) | at most 10 | 0.009 | mV | ff range=1 temp=70 | 0.009 | 0.009 | met | extracted |
@@ -254,22 +254,22 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| ask | 12 | 6545 | 806 |
-| drop | 3 | 98 | 36 |
-| field_step | 4 | 1584 | 731 |
-| function | 14 | 1467 | 155 |
-| hold10u | 12 | 182 | 26 |
-| iq | 1 | 8 | 8 |
-| loadreg | 2 | 129 | 65 |
-| loop | 36 | 895 | 44 |
-| model | 6 | 1397 | 293 |
-| peak | 2 | 42 | 26 |
-| powerup | 24 | 597 | 59 |
-| regain | 3 | 196 | 67 |
-| slew | 36 | 487 | 15 |
-| startup | 24 | 166 | 10 |
-| under | 48 | 746 | 24 |
-| vlim | 48 | 791 | 29 |
+| ask | 12 | 11411 | 1376 |
+| drop | 3 | 181 | 66 |
+| field_step | 4 | 3222 | 1502 |
+| function | 14 | 2530 | 284 |
+| hold10u | 12 | 426 | 55 |
+| iq | 1 | 18 | 18 |
+| loadreg | 2 | 250 | 125 |
+| loop | 36 | 1661 | 81 |
+| model | 6 | 2562 | 566 |
+| peak | 2 | 79 | 50 |
+| powerup | 24 | 1316 | 124 |
+| regain | 3 | 363 | 126 |
+| slew | 36 | 949 | 33 |
+| startup | 24 | 266 | 17 |
+| under | 48 | 1447 | 43 |
+| vlim | 48 | 1532 | 57 |
 
 `signoff/vistaglimiter_top.toml`
 
@@ -281,7 +281,7 @@ Each bench's deck in that run, from its writing to its log's last write (tools/b
 
 | Bench | Runs | Total (s) | Longest run (s) |
 |---|---|---|---|
-| vlim_top | 3 | 53 | 18 |
+| vlim_top | 3 | 92 | 33 |
 <!-- end of results -->
 
 ## The real-number model
@@ -410,20 +410,20 @@ no other block shares the shunt's VSS strap.
 
 ## Area
 
-signoff's CELL.area_um2 (the bounding box) from the run of the Figures table (a clean clone of
-commit 22640bd; the same figures as the CI run of commit 7fd3006 in doc/layout.md), against the
-seed paper's limiter, 90 x 85 um = 7,650 um2 (Low Power Voltage Limiter Design for a Full
-Passive UHF RFID Sensor, Section III):
+signoff's CELL.area_um2 (the bounding box) from the run of the Figures table (the clean-clone
+CI of 8e55e40), against the seed paper's limiter, 90 x 85 um = 7,650 um2 (Low Power Voltage
+Limiter Design for a Full Passive UHF RFID Sensor, Section III):
 
 | cell | area (um2) | against 7,650 um2 |
 |---|---|---|
 | vgl_bias | 16,361 | 2.1 x |
-| vgl_amp | 22,870 | 3.0 x |
+| vgl_amp | 28,273 | 3.7 x |
 | vgl_div | 19,314 | 2.5 x |
-| vgl_shunt | 687 | 0.09 x |
-| vistaglimiter (top) | 104,724 | 13.7 x |
+| vgl_guard | 30,340 | 4.0 x |
+| vgl_shunt | 1,643 | 0.21 x |
+| vistaglimiter (top) | 168,340 | 22.0 x |
 
-The top is a row of the four blocks under one channel, so most of its box is empty; no
+The top is a row of the five blocks under one channel, so most of its box is empty; no
 compaction was tried.
 
 ## What is open
