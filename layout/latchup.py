@@ -22,7 +22,8 @@ def shapes(layout, cell, layer):
 
 
 def nplus_and_ties(layout, cell):
-    """N+ Activ and P+ Activ (ties) in the substrate, as the kit's deck derives them."""
+    """N+ Activ and P+ Activ (ties) in the substrate, as the kit's deck derives them, less its
+    digital-substrate gap (the project draws no DigiSub)."""
     act, psd = shapes(layout, cell, ACTIV), shapes(layout, cell, PSD)
     box = cell.bbox().enlarged(1000, 1000)
     pwell = db.Region(box) - shapes(layout, cell, NWELL) - shapes(layout, cell, PWELL_BLOCK)

@@ -1,4 +1,5 @@
 """layout/latchup.py (LU.b measured on every part of N+ Activ) on small drawn cases."""
+import json
 import math
 import os
 import pathlib
@@ -14,9 +15,10 @@ LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0)}
 
 # writes the case's boxes (layer x1 y1 x2 y2 in um, after a title line) as a GDS, top cell CASE
 WRITE = """
+import json
 import sys
 import klayout.db as db
-case, gds, layers = sys.argv[1], sys.argv[2], eval(sys.argv[3])
+case, gds, layers = sys.argv[1], sys.argv[2], json.loads(sys.argv[3])
 layout = db.Layout()
 layout.dbu = 0.001
 cell = layout.create_cell(case.rsplit("/", 1)[-1].split(".")[0])
@@ -26,7 +28,8 @@ for line in open(case).read().splitlines()[1:]:
 layout.write(gds)
 """
 
-FIGURE = re.compile(r"^(\S+): LU\.b(?::| MISSED:) N\+ Activ (?:at most )?(\S+) um from a substrate tie")
+FIGURE = re.compile(r"^(\S+): LU\.b(?::| MISSED:) N\+ Activ (?:at most )?(\S+) um "
+                    r"from a substrate tie")
 
 
 def run(*paths):
@@ -37,8 +40,8 @@ def run(*paths):
 
 def measure(name, tmp_path):
     gds = tmp_path / f"{name}.gds"
-    subprocess.run([PYTHON_EXE, "-c", WRITE, str(CASES / f"{name}.txt"), str(gds), repr(LAYERS)],
-                   check=True, timeout=60)
+    subprocess.run([PYTHON_EXE, "-c", WRITE, str(CASES / f"{name}.txt"), str(gds),
+                    json.dumps(LAYERS)], check=True, timeout=60)
     code, out = run(gds)
     match = FIGURE.match(out)
     assert match and match.group(1) == name, out
@@ -82,7 +85,7 @@ def test_a_miss_among_good_cells_fails(tmp_path):
     for name in ("near_15", "far_25"):
         paths.append(tmp_path / f"{name}.gds")
         subprocess.run([PYTHON_EXE, "-c", WRITE, str(CASES / f"{name}.txt"), str(paths[-1]),
-                        repr(LAYERS)], check=True, timeout=60)
+                        json.dumps(LAYERS)], check=True, timeout=60)
     for order in (paths, paths[::-1]):
         code, out = run(*order)
         assert code == 1 and out.count("MISSED") == 1, out
